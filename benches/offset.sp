@@ -1,0 +1,97 @@
+rf_sense input offset and kickback
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* VREF line, bench source through 1 kOhm onto about 2 pF of MOS decoupling
+VREFSRC vref_src 0 {vdd-0.3}
+RREF vref_src vref 1k
+XDEC0 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC4 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC5 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC6 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC7 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC8 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XDEC9 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* read bitline, wire and junction estimate of 16 cells
+CRBL rbl vss 15f
+
+* controls through kit buffers
+VSAEIN sae_in 0 PWL(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
+XBSAE sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
+VPREIN pre_in 0 PWL(0 {vdd} 4.5n {vdd} 4.6n 0)
+XBPRE pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
+
+* device under test
+XDUT rbl vref sae pre_n q vdd vss rf_sense
+
+* Q load, flop D input and wire estimate
+VCLKFF clk_ff 0 0
+XFF clk_ff q vss vss vdd vdd q_ff sky130_fd_sc_hd__dfxtp_1
+CQ q vss 10f
+
+* RBL start against VREF, set by .ic with the precharge off
+.param dv=0
+.ic v(rbl)={vdd-0.3+dv} v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+
+.control
+* binary search, 12 halvings of a 200 mV window
+setplot const
+let lo = -0.1
+let hi = 0.1
+let k = 0
+while k < 12
+  setplot const
+  let mid = (lo + hi) / 2
+  alterparam dv = $&mid
+  reset
+  tran 5p 3n
+  meas tran qend find v(q) at=2.9n
+  let qhigh = qend / v(vdd)[0]
+  set decision = $&qhigh
+  setplot const
+  if $decision > 0.5
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end
+let threshold = (lo + hi) / 2
+let offset_mv = threshold * 1000
+
+* kickback, at the threshold
+alterparam dv = $&threshold
+reset
+tran 5p 3n
+meas tran rbl_start find v(rbl) at=1n
+meas tran rbl_high max v(rbl) from=1n to=2.5n
+meas tran rbl_low min v(rbl) from=1n to=2.5n
+meas tran vref_start find v(vref) at=1n
+meas tran vref_high max v(vref) from=1n to=2.5n
+meas tran vref_low min v(vref) from=1n to=2.5n
+let rbl_up = rbl_high - rbl_start
+let rbl_down = rbl_start - rbl_low
+let vref_up = vref_high - vref_start
+let vref_down = vref_start - vref_low
+if rbl_up > rbl_down
+  let kick_rbl_mv = rbl_up * 1000
+else
+  let kick_rbl_mv = -rbl_down * 1000
+end
+if vref_up > vref_down
+  let kick_vref_mv = vref_up * 1000
+else
+  let kick_vref_mv = -vref_down * 1000
+end
+
+echo offset_mv = $&const.offset_mv
+echo kick_rbl_mv = $&kick_rbl_mv
+echo kick_vref_mv = $&kick_vref_mv
+.endc
+.end

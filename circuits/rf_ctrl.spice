@@ -1,0 +1,103 @@
+* rf_ctrl: clock tree, input latches, precharge, gated read clock and self-timed write pulse
+
+.subckt rf_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+.ends
+
+.subckt rf_ctrl_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.21} ad={wn*0.29} ps={2*wn+0.42} pd={2*wn+0.58}
+XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.21} ps={2*wn+0.58} pd={2*wn+0.42}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+.ends
+
+* Transparent while EN is high (ENB low). The feedback inverter is clocked so
+* that the input gate never fights it.
+.subckt rf_ctrl_latch D Q EN ENB VDD VSS
+XTN D X EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XTP D X ENB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XFWD X XB VDD VSS rf_ctrl_inv
+XFBN X ENB FN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XFBN2 FN XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.088 ps=1.42 pd=1.26
+XFBP X EN FP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XFBP2 FP XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.088 ps=1.42 pd=1.26
+XOUT XB Q VDD VSS rf_ctrl_inv
+.ends
+
+.subckt rf_ctrl CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ WCLK RCLK PRE_N VDD VSS
+
+* Clock tree. The input latches close on the first stage, so the hold time
+* only has to cover one inverter; 28 latches load each phase.
+XCK1 CLK CK1B VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
+XCK2 CK1B CK2 VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
+XCK3 CK2 CK3B VDD VSS rf_ctrl_inv wn=1.0 wp=2.0
+
+* Precharge released two stages after CK2, ahead of any wordline
+XPR PRE_N_B PRE_N VDD VSS rf_ctrl_inv wn=1.5 wp=3.0
+XPRB CK2 PRE_N_B VDD VSS rf_ctrl_inv wn=0.84 wp=1.68
+
+* Input latches, transparent while CLK is low
+XLWE WE WEL CK1B CK2 VDD VSS rf_ctrl_latch
+XLRE RE REL CK1B CK2 VDD VSS rf_ctrl_latch
+XLWA0 WA0 WAL0 CK1B CK2 VDD VSS rf_ctrl_latch
+XLWA1 WA1 WAL1 CK1B CK2 VDD VSS rf_ctrl_latch
+XLWA2 WA2 WAL2 CK1B CK2 VDD VSS rf_ctrl_latch
+XLWA3 WA3 WAL3 CK1B CK2 VDD VSS rf_ctrl_latch
+XLRA0 RA0 RAL0 CK1B CK2 VDD VSS rf_ctrl_latch
+XLRA1 RA1 RAL1 CK1B CK2 VDD VSS rf_ctrl_latch
+XLRA2 RA2 RAL2 CK1B CK2 VDD VSS rf_ctrl_latch
+XLRA3 RA3 RAL3 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD0 D0 DL0 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD1 D1 DL1 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD2 D2 DL2 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD3 D3 DL3 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD4 D4 DL4 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD5 D5 DL5 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD6 D6 DL6 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD7 D7 DL7 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD8 D8 DL8 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD9 D9 DL9 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD10 D10 DL10 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD11 D11 DL11 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD12 D12 DL12 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD13 D13 DL13 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD14 D14 DL14 CK1B CK2 VDD VSS rf_ctrl_latch
+XLD15 D15 DL15 CK1B CK2 VDD VSS rf_ctrl_latch
+
+* Enables latched again on the clock that they gate. The first latches reopen
+* one stage before CK2 falls, so an enable raised while CLK is high would
+* otherwise glitch the gated clock at the falling edge.
+XLWE2 WEL WEG CK3B CK2 VDD VSS rf_ctrl_latch
+XLRE2 REL REG CK3B CK2 VDD VSS rf_ctrl_latch
+
+* Gated read clock
+XRG REG CK2 RCLKB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
+XRD RCLKB RCLK VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
+
+* Gated write clock and self-timed pulse. Seven long-channel inverters set
+* the width, about 1.5 ns at tt, so that the pulse ends well before the
+* falling edge at the slow corner.
+XWG WEG CK2 WRAWB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
+XWR WRAWB WRAW VDD VSS rf_ctrl_inv wn=0.84 wp=1.68
+XDL1 WRAW DL1N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL2 DL1N DL2N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL3 DL2N DL3N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL4 DL3N DL4N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL5 DL4N DL5N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL6 DL5N DL6N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL7 DL6N WENDB VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XWP WRAW WENDB WCLKB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
+XWD WCLKB WCLK VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
+
+* Wire estimates until drawn: clock spines along 28 latches and across 16 columns
+CW_CK1B CK1B VSS 20f
+CW_CK2 CK2 VSS 20f
+CW_PRE PRE_N VSS 15f
+CW_RCLK RCLK VSS 10f
+CW_WCLK WCLK VSS 20f
+.ends

@@ -15,8 +15,8 @@ XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29}
 * Transparent while EN is high (ENB low). The feedback inverter is clocked so
 * that the input gate never fights it.
 .subckt rf_ctrl_latch D Q EN ENB VDD VSS
-XTN D X EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XTP D X ENB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XTN D EN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XTP D ENB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XFWD X XB VDD VSS rf_ctrl_inv
 XFBN X ENB FN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XFBN2 FN XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.088 ps=1.42 pd=1.26
@@ -79,18 +79,18 @@ XLRE2 REL REG CK3B CK2 VDD VSS rf_ctrl_latch
 XRG REG CK2 RCLKB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
 XRD RCLKB RCLK VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
 
-* Gated write clock and self-timed pulse. Seven long-channel inverters set
-* the width, about 1.5 ns at tt, so that the pulse ends well before the
+* Gated write clock and self-timed pulse. Seven 0.6 um long inverters set
+* the width, about 1.45 ns at tt, so that the pulse ends well before the
 * falling edge at the slow corner.
 XWG WEG CK2 WRAWB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
 XWR WRAWB WRAW VDD VSS rf_ctrl_inv wn=0.84 wp=1.68
-XDL1 WRAW DL1N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL2 DL1N DL2N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL3 DL2N DL3N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL4 DL3N DL4N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL5 DL4N DL5N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL6 DL5N DL6N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
-XDL7 DL6N WENDB VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=1.0
+XDL1 WRAW DL1N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL2 DL1N DL2N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL3 DL2N DL3N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL4 DL3N DL4N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL5 DL4N DL5N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL6 DL5N DL6N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
+XDL7 DL6N WENDB VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
 XWP WRAW WENDB WCLKB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
 XWD WCLKB WCLK VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
 

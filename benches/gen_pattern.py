@@ -37,7 +37,10 @@ def cycle(we, wa, d, re, ra):
 def rw_short_cycles():
     # RE-low cycle c6 points RA at a row holding the complement of the held word
     # and WA at a row holding the complement of D, so that a stray read or a stray
-    # write flips every bit.
+    # write flips every bit. Its WE is low, and WE is raised while CLK is still
+    # high before it (the inverse of the next value), so a write pulse started
+    # when the latches reopen would write D = 0x0000 into WA = 3 (the inverse of
+    # 12), which holds 0xAAAA and is not written again.
     return [
         cycle(1, 0, 0x5555, 0, IDLE_READ_ROW),
         cycle(1, 1, 0xAAAA, 1, 0),
@@ -45,7 +48,7 @@ def rw_short_cycles():
         cycle(1, 3, 0xAAAA, 1, 2),
         cycle(1, 0, 0xAAAA, 1, 3),
         cycle(1, 1, 0x5555, 1, 0),
-        cycle(0, 9, 0xFFFF, 0, 2),
+        cycle(0, 12, 0xFFFF, 0, 2),
         cycle(1, 2, 0xAAAA, 1, 1),
     ]
 

@@ -1,4 +1,4 @@
-leakage: array standby current per bit with its precharge and write drivers
+leakage: array standby current per bit, with what enters the cells through the bitlines
 .include preset_leakage.spice
 
 * Separate supplies: array, sense columns with their precharge, write drivers, decoders
@@ -13,9 +13,62 @@ Rref vref_src vref 1k
 XWDEC 0 0 0 0 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddd 0 rf_decoder
 XRDEC 0 0 0 0 0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddd 0 rf_decoder
 XARRAY wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
-+ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdda 0 rf_array
++ awbl0 awbl1 awbl2 awbl3 awbl4 awbl5 awbl6 awbl7 awbl8 awbl9 awbl10 awbl11 awbl12 awbl13 awbl14 awbl15
++ awblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ arbl0 arbl1 arbl2 arbl3 arbl4 arbl5 arbl6 arbl7 arbl8 arbl9 arbl10 arbl11 arbl12 arbl13 arbl14 arbl15 vdda 0 rf_array
+
+* Ammeters where the bitlines enter the array. The pass gates leak from the
+* write bitlines and the read stacks from the read bitlines, so this current
+* is the cells' own even though the periphery supplies it.
+Vmwbl0 wbl0 awbl0 0
+Vmwblb0 wblb0 awblb0 0
+Vmrbl0 rbl0 arbl0 0
+Vmwbl1 wbl1 awbl1 0
+Vmwblb1 wblb1 awblb1 0
+Vmrbl1 rbl1 arbl1 0
+Vmwbl2 wbl2 awbl2 0
+Vmwblb2 wblb2 awblb2 0
+Vmrbl2 rbl2 arbl2 0
+Vmwbl3 wbl3 awbl3 0
+Vmwblb3 wblb3 awblb3 0
+Vmrbl3 rbl3 arbl3 0
+Vmwbl4 wbl4 awbl4 0
+Vmwblb4 wblb4 awblb4 0
+Vmrbl4 rbl4 arbl4 0
+Vmwbl5 wbl5 awbl5 0
+Vmwblb5 wblb5 awblb5 0
+Vmrbl5 rbl5 arbl5 0
+Vmwbl6 wbl6 awbl6 0
+Vmwblb6 wblb6 awblb6 0
+Vmrbl6 rbl6 arbl6 0
+Vmwbl7 wbl7 awbl7 0
+Vmwblb7 wblb7 awblb7 0
+Vmrbl7 rbl7 arbl7 0
+Vmwbl8 wbl8 awbl8 0
+Vmwblb8 wblb8 awblb8 0
+Vmrbl8 rbl8 arbl8 0
+Vmwbl9 wbl9 awbl9 0
+Vmwblb9 wblb9 awblb9 0
+Vmrbl9 rbl9 arbl9 0
+Vmwbl10 wbl10 awbl10 0
+Vmwblb10 wblb10 awblb10 0
+Vmrbl10 rbl10 arbl10 0
+Vmwbl11 wbl11 awbl11 0
+Vmwblb11 wblb11 awblb11 0
+Vmrbl11 rbl11 arbl11 0
+Vmwbl12 wbl12 awbl12 0
+Vmwblb12 wblb12 awblb12 0
+Vmrbl12 rbl12 arbl12 0
+Vmwbl13 wbl13 awbl13 0
+Vmwblb13 wblb13 awblb13 0
+Vmrbl13 rbl13 arbl13 0
+Vmwbl14 wbl14 awbl14 0
+Vmwblb14 wblb14 awblb14 0
+Vmrbl14 rbl14 arbl14 0
+Vmwbl15 wbl15 awbl15 0
+Vmwblb15 wblb15 awblb15 0
+Vmrbl15 rbl15 arbl15 0
+
 XWDRV0 0 vddw wbl0 wblb0 vddw 0 rf_wdrv
 XWDRV1 0 vddw wbl1 wblb1 vddw 0 rf_wdrv
 XWDRV2 0 vddw wbl2 wblb2 vddw 0 rf_wdrv
@@ -50,17 +103,31 @@ XSENSE14 rbl14 vref 0 0 q14 vddp 0 rf_sense
 XSENSE15 rbl15 vref 0 0 q15 vddp 0 rf_sense
 
 .save v(vdda) i(vdda) i(vddp) i(vddw)
+.save i(vmwbl0) i(vmwblb0) i(vmrbl0) i(vmwbl1) i(vmwblb1) i(vmrbl1) i(vmwbl2) i(vmwblb2) i(vmrbl2) i(vmwbl3) i(vmwblb3) i(vmrbl3) i(vmwbl4) i(vmwblb4) i(vmrbl4) i(vmwbl5) i(vmwblb5) i(vmrbl5) i(vmwbl6) i(vmwblb6) i(vmrbl6) i(vmwbl7) i(vmwblb7) i(vmrbl7) i(vmwbl8) i(vmwblb8) i(vmrbl8) i(vmwbl9) i(vmwblb9) i(vmrbl9) i(vmwbl10) i(vmwblb10) i(vmrbl10) i(vmwbl11) i(vmwblb11) i(vmrbl11) i(vmwbl12) i(vmwblb12) i(vmrbl12) i(vmwbl13) i(vmwblb13) i(vmrbl13) i(vmwbl14) i(vmwblb14) i(vmrbl14) i(vmwbl15) i(vmwblb15) i(vmrbl15)
 .save v(xarray.q_0_0) v(xarray.qb_0_0) v(xarray.q_0_1) v(xarray.qb_0_1) v(xarray.q_0_2) v(xarray.qb_0_2) v(xarray.q_0_3) v(xarray.qb_0_3) v(xarray.q_0_4) v(xarray.qb_0_4) v(xarray.q_0_5) v(xarray.qb_0_5) v(xarray.q_0_6) v(xarray.qb_0_6) v(xarray.q_0_7) v(xarray.qb_0_7) v(xarray.q_0_8) v(xarray.qb_0_8) v(xarray.q_0_9) v(xarray.qb_0_9) v(xarray.q_0_10) v(xarray.qb_0_10) v(xarray.q_0_11) v(xarray.qb_0_11) v(xarray.q_0_12) v(xarray.qb_0_12) v(xarray.q_0_13) v(xarray.qb_0_13) v(xarray.q_0_14) v(xarray.qb_0_14) v(xarray.q_0_15) v(xarray.qb_0_15) v(xarray.q_1_0) v(xarray.qb_1_0) v(xarray.q_1_1) v(xarray.qb_1_1) v(xarray.q_1_2) v(xarray.qb_1_2) v(xarray.q_1_3) v(xarray.qb_1_3) v(xarray.q_1_4) v(xarray.qb_1_4) v(xarray.q_1_5) v(xarray.qb_1_5) v(xarray.q_1_6) v(xarray.qb_1_6) v(xarray.q_1_7) v(xarray.qb_1_7) v(xarray.q_1_8) v(xarray.qb_1_8) v(xarray.q_1_9) v(xarray.qb_1_9) v(xarray.q_1_10) v(xarray.qb_1_10) v(xarray.q_1_11) v(xarray.qb_1_11) v(xarray.q_1_12) v(xarray.qb_1_12) v(xarray.q_1_13) v(xarray.qb_1_13) v(xarray.q_1_14) v(xarray.qb_1_14) v(xarray.q_1_15) v(xarray.qb_1_15) v(xarray.q_2_0) v(xarray.qb_2_0) v(xarray.q_2_1) v(xarray.qb_2_1) v(xarray.q_2_2) v(xarray.qb_2_2) v(xarray.q_2_3) v(xarray.qb_2_3) v(xarray.q_2_4) v(xarray.qb_2_4) v(xarray.q_2_5) v(xarray.qb_2_5) v(xarray.q_2_6) v(xarray.qb_2_6) v(xarray.q_2_7) v(xarray.qb_2_7) v(xarray.q_2_8) v(xarray.qb_2_8) v(xarray.q_2_9) v(xarray.qb_2_9) v(xarray.q_2_10) v(xarray.qb_2_10) v(xarray.q_2_11) v(xarray.qb_2_11) v(xarray.q_2_12) v(xarray.qb_2_12) v(xarray.q_2_13) v(xarray.qb_2_13) v(xarray.q_2_14) v(xarray.qb_2_14) v(xarray.q_2_15) v(xarray.qb_2_15) v(xarray.q_3_0) v(xarray.qb_3_0) v(xarray.q_3_1) v(xarray.qb_3_1) v(xarray.q_3_2) v(xarray.qb_3_2) v(xarray.q_3_3) v(xarray.qb_3_3) v(xarray.q_3_4) v(xarray.qb_3_4) v(xarray.q_3_5) v(xarray.qb_3_5) v(xarray.q_3_6) v(xarray.qb_3_6) v(xarray.q_3_7) v(xarray.qb_3_7) v(xarray.q_3_8) v(xarray.qb_3_8) v(xarray.q_3_9) v(xarray.qb_3_9) v(xarray.q_3_10) v(xarray.qb_3_10) v(xarray.q_3_11) v(xarray.qb_3_11) v(xarray.q_3_12) v(xarray.qb_3_12) v(xarray.q_3_13) v(xarray.qb_3_13) v(xarray.q_3_14) v(xarray.qb_3_14) v(xarray.q_3_15) v(xarray.qb_3_15) v(xarray.q_4_0) v(xarray.qb_4_0) v(xarray.q_4_1) v(xarray.qb_4_1) v(xarray.q_4_2) v(xarray.qb_4_2) v(xarray.q_4_3) v(xarray.qb_4_3) v(xarray.q_4_4) v(xarray.qb_4_4) v(xarray.q_4_5) v(xarray.qb_4_5) v(xarray.q_4_6) v(xarray.qb_4_6) v(xarray.q_4_7) v(xarray.qb_4_7) v(xarray.q_4_8) v(xarray.qb_4_8) v(xarray.q_4_9) v(xarray.qb_4_9) v(xarray.q_4_10) v(xarray.qb_4_10) v(xarray.q_4_11) v(xarray.qb_4_11) v(xarray.q_4_12) v(xarray.qb_4_12) v(xarray.q_4_13) v(xarray.qb_4_13) v(xarray.q_4_14) v(xarray.qb_4_14) v(xarray.q_4_15) v(xarray.qb_4_15) v(xarray.q_5_0) v(xarray.qb_5_0) v(xarray.q_5_1) v(xarray.qb_5_1) v(xarray.q_5_2) v(xarray.qb_5_2) v(xarray.q_5_3) v(xarray.qb_5_3) v(xarray.q_5_4) v(xarray.qb_5_4) v(xarray.q_5_5) v(xarray.qb_5_5) v(xarray.q_5_6) v(xarray.qb_5_6) v(xarray.q_5_7) v(xarray.qb_5_7) v(xarray.q_5_8) v(xarray.qb_5_8) v(xarray.q_5_9) v(xarray.qb_5_9) v(xarray.q_5_10) v(xarray.qb_5_10) v(xarray.q_5_11) v(xarray.qb_5_11) v(xarray.q_5_12) v(xarray.qb_5_12) v(xarray.q_5_13) v(xarray.qb_5_13) v(xarray.q_5_14) v(xarray.qb_5_14) v(xarray.q_5_15) v(xarray.qb_5_15) v(xarray.q_6_0) v(xarray.qb_6_0) v(xarray.q_6_1) v(xarray.qb_6_1) v(xarray.q_6_2) v(xarray.qb_6_2) v(xarray.q_6_3) v(xarray.qb_6_3) v(xarray.q_6_4) v(xarray.qb_6_4) v(xarray.q_6_5) v(xarray.qb_6_5) v(xarray.q_6_6) v(xarray.qb_6_6) v(xarray.q_6_7) v(xarray.qb_6_7) v(xarray.q_6_8) v(xarray.qb_6_8) v(xarray.q_6_9) v(xarray.qb_6_9) v(xarray.q_6_10) v(xarray.qb_6_10) v(xarray.q_6_11) v(xarray.qb_6_11) v(xarray.q_6_12) v(xarray.qb_6_12) v(xarray.q_6_13) v(xarray.qb_6_13) v(xarray.q_6_14) v(xarray.qb_6_14) v(xarray.q_6_15) v(xarray.qb_6_15) v(xarray.q_7_0) v(xarray.qb_7_0) v(xarray.q_7_1) v(xarray.qb_7_1) v(xarray.q_7_2) v(xarray.qb_7_2) v(xarray.q_7_3) v(xarray.qb_7_3) v(xarray.q_7_4) v(xarray.qb_7_4) v(xarray.q_7_5) v(xarray.qb_7_5) v(xarray.q_7_6) v(xarray.qb_7_6) v(xarray.q_7_7) v(xarray.qb_7_7) v(xarray.q_7_8) v(xarray.qb_7_8) v(xarray.q_7_9) v(xarray.qb_7_9) v(xarray.q_7_10) v(xarray.qb_7_10) v(xarray.q_7_11) v(xarray.qb_7_11) v(xarray.q_7_12) v(xarray.qb_7_12) v(xarray.q_7_13) v(xarray.qb_7_13) v(xarray.q_7_14) v(xarray.qb_7_14) v(xarray.q_7_15) v(xarray.qb_7_15) v(xarray.q_8_0) v(xarray.qb_8_0) v(xarray.q_8_1) v(xarray.qb_8_1) v(xarray.q_8_2) v(xarray.qb_8_2) v(xarray.q_8_3) v(xarray.qb_8_3) v(xarray.q_8_4) v(xarray.qb_8_4) v(xarray.q_8_5) v(xarray.qb_8_5) v(xarray.q_8_6) v(xarray.qb_8_6) v(xarray.q_8_7) v(xarray.qb_8_7) v(xarray.q_8_8) v(xarray.qb_8_8) v(xarray.q_8_9) v(xarray.qb_8_9) v(xarray.q_8_10) v(xarray.qb_8_10) v(xarray.q_8_11) v(xarray.qb_8_11) v(xarray.q_8_12) v(xarray.qb_8_12) v(xarray.q_8_13) v(xarray.qb_8_13) v(xarray.q_8_14) v(xarray.qb_8_14) v(xarray.q_8_15) v(xarray.qb_8_15) v(xarray.q_9_0) v(xarray.qb_9_0) v(xarray.q_9_1) v(xarray.qb_9_1) v(xarray.q_9_2) v(xarray.qb_9_2) v(xarray.q_9_3) v(xarray.qb_9_3) v(xarray.q_9_4) v(xarray.qb_9_4) v(xarray.q_9_5) v(xarray.qb_9_5) v(xarray.q_9_6) v(xarray.qb_9_6) v(xarray.q_9_7) v(xarray.qb_9_7) v(xarray.q_9_8) v(xarray.qb_9_8) v(xarray.q_9_9) v(xarray.qb_9_9) v(xarray.q_9_10) v(xarray.qb_9_10) v(xarray.q_9_11) v(xarray.qb_9_11) v(xarray.q_9_12) v(xarray.qb_9_12) v(xarray.q_9_13) v(xarray.qb_9_13) v(xarray.q_9_14) v(xarray.qb_9_14) v(xarray.q_9_15) v(xarray.qb_9_15) v(xarray.q_10_0) v(xarray.qb_10_0) v(xarray.q_10_1) v(xarray.qb_10_1) v(xarray.q_10_2) v(xarray.qb_10_2) v(xarray.q_10_3) v(xarray.qb_10_3) v(xarray.q_10_4) v(xarray.qb_10_4) v(xarray.q_10_5) v(xarray.qb_10_5) v(xarray.q_10_6) v(xarray.qb_10_6) v(xarray.q_10_7) v(xarray.qb_10_7) v(xarray.q_10_8) v(xarray.qb_10_8) v(xarray.q_10_9) v(xarray.qb_10_9) v(xarray.q_10_10) v(xarray.qb_10_10) v(xarray.q_10_11) v(xarray.qb_10_11) v(xarray.q_10_12) v(xarray.qb_10_12) v(xarray.q_10_13) v(xarray.qb_10_13) v(xarray.q_10_14) v(xarray.qb_10_14) v(xarray.q_10_15) v(xarray.qb_10_15) v(xarray.q_11_0) v(xarray.qb_11_0) v(xarray.q_11_1) v(xarray.qb_11_1) v(xarray.q_11_2) v(xarray.qb_11_2) v(xarray.q_11_3) v(xarray.qb_11_3) v(xarray.q_11_4) v(xarray.qb_11_4) v(xarray.q_11_5) v(xarray.qb_11_5) v(xarray.q_11_6) v(xarray.qb_11_6) v(xarray.q_11_7) v(xarray.qb_11_7) v(xarray.q_11_8) v(xarray.qb_11_8) v(xarray.q_11_9) v(xarray.qb_11_9) v(xarray.q_11_10) v(xarray.qb_11_10) v(xarray.q_11_11) v(xarray.qb_11_11) v(xarray.q_11_12) v(xarray.qb_11_12) v(xarray.q_11_13) v(xarray.qb_11_13) v(xarray.q_11_14) v(xarray.qb_11_14) v(xarray.q_11_15) v(xarray.qb_11_15) v(xarray.q_12_0) v(xarray.qb_12_0) v(xarray.q_12_1) v(xarray.qb_12_1) v(xarray.q_12_2) v(xarray.qb_12_2) v(xarray.q_12_3) v(xarray.qb_12_3) v(xarray.q_12_4) v(xarray.qb_12_4) v(xarray.q_12_5) v(xarray.qb_12_5) v(xarray.q_12_6) v(xarray.qb_12_6) v(xarray.q_12_7) v(xarray.qb_12_7) v(xarray.q_12_8) v(xarray.qb_12_8) v(xarray.q_12_9) v(xarray.qb_12_9) v(xarray.q_12_10) v(xarray.qb_12_10) v(xarray.q_12_11) v(xarray.qb_12_11) v(xarray.q_12_12) v(xarray.qb_12_12) v(xarray.q_12_13) v(xarray.qb_12_13) v(xarray.q_12_14) v(xarray.qb_12_14) v(xarray.q_12_15) v(xarray.qb_12_15) v(xarray.q_13_0) v(xarray.qb_13_0) v(xarray.q_13_1) v(xarray.qb_13_1) v(xarray.q_13_2) v(xarray.qb_13_2) v(xarray.q_13_3) v(xarray.qb_13_3) v(xarray.q_13_4) v(xarray.qb_13_4) v(xarray.q_13_5) v(xarray.qb_13_5) v(xarray.q_13_6) v(xarray.qb_13_6) v(xarray.q_13_7) v(xarray.qb_13_7) v(xarray.q_13_8) v(xarray.qb_13_8) v(xarray.q_13_9) v(xarray.qb_13_9) v(xarray.q_13_10) v(xarray.qb_13_10) v(xarray.q_13_11) v(xarray.qb_13_11) v(xarray.q_13_12) v(xarray.qb_13_12) v(xarray.q_13_13) v(xarray.qb_13_13) v(xarray.q_13_14) v(xarray.qb_13_14) v(xarray.q_13_15) v(xarray.qb_13_15) v(xarray.q_14_0) v(xarray.qb_14_0) v(xarray.q_14_1) v(xarray.qb_14_1) v(xarray.q_14_2) v(xarray.qb_14_2) v(xarray.q_14_3) v(xarray.qb_14_3) v(xarray.q_14_4) v(xarray.qb_14_4) v(xarray.q_14_5) v(xarray.qb_14_5) v(xarray.q_14_6) v(xarray.qb_14_6) v(xarray.q_14_7) v(xarray.qb_14_7) v(xarray.q_14_8) v(xarray.qb_14_8) v(xarray.q_14_9) v(xarray.qb_14_9) v(xarray.q_14_10) v(xarray.qb_14_10) v(xarray.q_14_11) v(xarray.qb_14_11) v(xarray.q_14_12) v(xarray.qb_14_12) v(xarray.q_14_13) v(xarray.qb_14_13) v(xarray.q_14_14) v(xarray.qb_14_14) v(xarray.q_14_15) v(xarray.qb_14_15) v(xarray.q_15_0) v(xarray.qb_15_0) v(xarray.q_15_1) v(xarray.qb_15_1) v(xarray.q_15_2) v(xarray.qb_15_2) v(xarray.q_15_3) v(xarray.qb_15_3) v(xarray.q_15_4) v(xarray.qb_15_4) v(xarray.q_15_5) v(xarray.qb_15_5) v(xarray.q_15_6) v(xarray.qb_15_6) v(xarray.q_15_7) v(xarray.qb_15_7) v(xarray.q_15_8) v(xarray.qb_15_8) v(xarray.q_15_9) v(xarray.qb_15_9) v(xarray.q_15_10) v(xarray.qb_15_10) v(xarray.q_15_11) v(xarray.qb_15_11) v(xarray.q_15_12) v(xarray.qb_15_12) v(xarray.q_15_13) v(xarray.qb_15_13) v(xarray.q_15_14) v(xarray.qb_15_14) v(xarray.q_15_15) v(xarray.qb_15_15)
-* Idle current once the preset has settled; each supply is metered apart
-.meas tran iarray avg i(vdda) from=20n to=40n
-.meas tran isense avg i(vddp) from=20n to=40n
-.meas tran idriver avg i(vddw) from=20n to=40n
-.meas tran array_only_na param='-1e9*iarray/256'
-.meas tran per_bit_na param='-1e9*(iarray+isense+idriver)/256'
-
+* Idle current once the preset has settled. The measures live in the control
+* block, because ngspice prints a .meas again after the run and a parameter
+* expression fails there.
 .control
-* Run here and not on a .tran line, which batch mode would run twice
 tran 0.5n 40n
+meas tran iarray avg i(vdda) from=20n to=40n
+meas tran isense avg i(vddp) from=20n to=40n
+meas tran idriver avg i(vddw) from=20n to=40n
+let ibitlines = 0
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran iwbl avg i(vmwbl$col) from=20n to=40n
+  meas tran iwblb avg i(vmwblb$col) from=20n to=40n
+  meas tran irbl avg i(vmrbl$col) from=20n to=40n
+  let ibitlines = ibitlines + iwbl + iwblb + irbl
+end
+let array_only_na = -1e9*iarray/256
+let bitline_na = 1e9*ibitlines/256
+let per_bit_na = array_only_na + bitline_na
+let periphery_na = -1e9*(isense + idriver)/256 - bitline_na
+echo "array_only_na = $&array_only_na"
+echo "bitline_na = $&bitline_na"
+echo "per_bit_na = $&per_bit_na"
+echo "periphery_na = $&periphery_na"
 .endc
 .include leakage_drift.spice
 .control

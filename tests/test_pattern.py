@@ -163,7 +163,7 @@ def test_short_pattern_table():
         (1, 3, 0xAAAA, 1, 2),
         (1, 0, 0xAAAA, 1, 3),
         (1, 1, 0x5555, 1, 0),
-        (0, 9, 0xFFFF, 0, 2),
+        (0, 12, 0xFFFF, 0, 2),
         (1, 2, 0xAAAA, 1, 1),
     ]
 

@@ -40,12 +40,13 @@ CQ q vss 10f
 .ic v(rbl)={vdd-0.3+dv} v(xdut.hold)=0 v(xdut.hold_b)={vdd}
 
 .control
-* binary search, 12 halvings of a 200 mV window
+* Binary search, 14 halvings of a 500 mV window. A 200 mV window clipped
+* samples at its edge at ss and sf, which understated the sigma.
 setplot const
-let lo = -0.1
-let hi = 0.1
+let lo = -0.25
+let hi = 0.25
 let k = 0
-while k < 12
+while k < 14
   setplot const
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
@@ -64,6 +65,12 @@ while k < 12
 end
 let threshold = (lo + hi) / 2
 let offset_mv = threshold * 1000
+
+* A threshold at the window's edge is no measurement. The figure is then
+* left out, so that the row fails instead of taking a clipped value.
+let edge = 0.25 - 2 * (hi - lo)
+let clipped = abs(threshold) gt edge
+set clipped = $&clipped
 
 * kickback, at the threshold
 alterparam dv = $&threshold
@@ -90,7 +97,11 @@ else
   let kick_vref_mv = -vref_down * 1000
 end
 
-echo offset_mv = $&const.offset_mv
+if $clipped
+  echo offset search stopped at the window edge, no figure
+else
+  echo offset_mv = $&const.offset_mv
+end
 echo kick_rbl_mv = $&kick_rbl_mv
 echo kick_vref_mv = $&kick_vref_mv
 .endc

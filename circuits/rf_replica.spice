@@ -12,20 +12,36 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29}
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
 .ends
 
-* One load unit: four read-stack drains, so that the load tracks the cells'
+* One load unit: sixteen read-stack drains, so that the load tracks the cells'
 * junctions over corners. The gates sit at VSS like an unselected row.
 .subckt rf_replica_unit N VSS
 XD0 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD1 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD2 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD3 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD4 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD5 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD6 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD7 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD8 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD9 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD10 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD11 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD12 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD13 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD14 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD15 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 .ends
 
-* Transmission gate, so that a unit charges to the full supply and joins the
-* bitline from the start of the discharge at every corner.
-.subckt rf_replica_switch A B EN ENB VDD VSS
-XN A EN B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* One trim step: a load unit behind a transmission gate, so that the unit
+* charges to the full supply and joins the bitline from the start of the
+* discharge at every corner.
+.subckt rf_replica_step RBL EN ENB VDD VSS
+* minimum, it only conducts once the bitline has fallen a threshold
+XN RBL EN L VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* carries the unit's charge in the first 50 ps, when the NMOS is still off
+XP RBL ENB L VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+XU L VSS rf_replica_unit
 .ends
 
 .subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE VDD VSS
@@ -34,9 +50,13 @@ XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 p
 XGATE VDD RCLK RWLRB VDD VSS rf_replica_nand2 wn=1.0 wp=0.84
 XDRV RWLRB RWLR VDD VSS rf_replica_inv wn=1.26 wp=2.52
 
-* Discharge cells: read stack held on through QB
+* Discharge cells: read stack held on through QB.
+* Four cells, so that the bitline is past the detector's threshold while a
+* real column has swung about a quarter of the supply.
 XA0 VSS RWLR VDD VDD RBLR QA0 VDD VDD VSS rf_bitcell
 XA1 VSS RWLR VDD VDD RBLR QA1 VDD VDD VSS rf_bitcell
+XA2 VSS RWLR VDD VDD RBLR QA2 VDD VDD VSS rf_bitcell
+XA3 VSS RWLR VDD VDD RBLR QA3 VDD VDD VSS rf_bitcell
 
 * Bitline load: cells of the other rows, read stack off
 XB0 VSS VSS VDD VDD RBLR QB0 VSS VDD VSS rf_bitcell
@@ -51,8 +71,6 @@ XB8 VSS VSS VDD VDD RBLR QB8 VSS VDD VSS rf_bitcell
 XB9 VSS VSS VDD VDD RBLR QB9 VSS VDD VSS rf_bitcell
 XB10 VSS VSS VDD VDD RBLR QB10 VSS VDD VSS rf_bitcell
 XB11 VSS VSS VDD VDD RBLR QB11 VSS VDD VSS rf_bitcell
-XB12 VSS VSS VDD VDD RBLR QB12 VSS VDD VSS rf_bitcell
-XB13 VSS VSS VDD VDD RBLR QB13 VSS VDD VSS rf_bitcell
 
 * Wordline load: the rest of the replica row, read bitlines tied high
 XC0 VSS RWLR VDD VDD VDD QC0 VSS VDD VSS rf_bitcell
@@ -67,8 +85,6 @@ XC8 VSS RWLR VDD VDD VDD QC8 VSS VDD VSS rf_bitcell
 XC9 VSS RWLR VDD VDD VDD QC9 VSS VDD VSS rf_bitcell
 XC10 VSS RWLR VDD VDD VDD QC10 VSS VDD VSS rf_bitcell
 XC11 VSS RWLR VDD VDD VDD QC11 VSS VDD VSS rf_bitcell
-XC12 VSS RWLR VDD VDD VDD QC12 VSS VDD VSS rf_bitcell
-XC13 VSS RWLR VDD VDD VDD QC13 VSS VDD VSS rf_bitcell
 
 * Wire estimates, equal to a real read bitline and wordline until drawn
 CW_RBLR RBLR VSS 4f
@@ -78,23 +94,26 @@ CW_RWLR RWLR VSS 11f
 XPRE RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Trim load, binary weighted. Code 0 is the fastest.
+* Bit b repeats the same step 2^b times, so that the switch junctions scale
+* with the load and the weights stay binary. With one switch a bit, code 3
+* came out slower than code 4.
 XT0 TRIM0 TRIM0B VDD VSS rf_replica_inv
 XT1 TRIM1 TRIM1B VDD VSS rf_replica_inv
 XT2 TRIM2 TRIM2B VDD VSS rf_replica_inv
-XS0 RBLR L0 TRIM0 TRIM0B VDD VSS rf_replica_switch
-XS1 RBLR L1 TRIM1 TRIM1B VDD VSS rf_replica_switch
-XS2 RBLR L2 TRIM2 TRIM2B VDD VSS rf_replica_switch
-XU0 L0 VSS rf_replica_unit
-XU1 L1 VSS rf_replica_unit
-XU2 L1 VSS rf_replica_unit
-XU3 L2 VSS rf_replica_unit
-XU4 L2 VSS rf_replica_unit
-XU5 L2 VSS rf_replica_unit
-XU6 L2 VSS rf_replica_unit
+XL0_0 RBLR TRIM0 TRIM0B VDD VSS rf_replica_step
+XL1_0 RBLR TRIM1 TRIM1B VDD VSS rf_replica_step
+XL1_1 RBLR TRIM1 TRIM1B VDD VSS rf_replica_step
+XL2_0 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
+XL2_1 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
+XL2_2 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
+XL2_3 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
 
-* Detector and SAE driver, three stages tapered into 16 latches
-XDET RBLR DETB VDD VSS rf_replica_inv wn=0.42 wp=0.84
-XSA1 DETB SAEB VDD VSS rf_replica_inv wn=1.2 wp=2.4
-XSA2 SAEB SAE VDD VSS rf_replica_inv wn=3.6 wp=7.2
+* Detector and SAE driver, three stages into 16 latches, skewed for the rising SAE edge
+* strong PMOS, so that the detector trips early and DETB rises fast
+XDET RBLR DETB VDD VSS rf_replica_inv wn=0.42 wp=2.52
+* NMOS as strong as the PMOS for the falling SAEB
+XSA1 DETB SAEB VDD VSS rf_replica_inv wn=1.5 wp=1.5
+* about 70 fF of latch inputs and wire, rising edge near 60 ps at tt
+XSA2 SAEB SAE VDD VSS rf_replica_inv wn=2.0 wp=9.0
 CW_SAE SAE VSS 12f
 .ends

@@ -22,10 +22,10 @@ XSAEDN sae_d sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 XSAEDP sae_d sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * first stage, input pair and tail
-* The kit's mismatch grows for narrow and short devices, so 0.2 um2 at w=0.5 l=0.4
-* gives about 16 mV a device. 0.4 um2 at w=1 l=0.4 keeps the pair near 12 mV.
-XINR dn RBL tail VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XINV dp VREF tail VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 0.9 um2 of gate each. With 0.4 um2 the pair still set most of the offset,
+* 35 mV sigma at sf. Larger gates load the floating RBL and raise its kick.
+XINR dn RBL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XINV dp VREF tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * weak tail, so that dn and dp fall over about 150 ps and the second stage sees them
 XTAIL tail sae_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -36,19 +36,22 @@ XRSTP dp SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 * kickback compensation
 * An input device draws channel charge from its gate as the tail and then its drain fall.
 * These devices give charge back from channels that vanish as sae_f and then sae_d rise,
-* identical on both inputs. Minimum device on the fast edge, the rest on the slow one.
-XCER sae_f RBL sae_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCEV sae_f VREF sae_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCLR sae_d RBL sae_d VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCLV sae_d VREF sae_d VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* identical on both inputs. Both scale with the input pair's gate area.
+XCER sae_f RBL sae_f VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.225 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
+XCEV sae_f VREF sae_f VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.225 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
+XCLR sae_d RBL sae_d VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XCLV sae_d VREF sae_d VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * second stage tail
 XTOP top sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * second stage latch
-* l=0.3 throughout, because minimum NMOS in this kit mismatch by about 55 mV
-XLPP outp outn top VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XLPN outn outp top VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* l=0.3 on the NMOS, because minimum NMOS in this kit mismatch by about 55 mV.
+* Low-threshold PMOS, because at sf, 1.62 V, -40 C a 10 mV shift on one
+* standard PMOS moved the offset by 46 mV while the pair barely regenerated.
+* The low-threshold pair moves it by 14 mV.
+XLPP outp outn top VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLPN outn outp top VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLNP outp outn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLNN outn outp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 

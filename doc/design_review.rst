@@ -29,8 +29,8 @@ First review
        pin (rf_ctrl). Setup 1.0 ns and hold 0.3 ns are the pattern's.
      - rw_short at every corner, whose inputs hold each value only from
        1.0 ns before to 0.3 ns after the edge and carry the inverse
-       otherwise. The crossing run at ff, 1.98 V, -40 C is not run yet and
-       is pending.
+       otherwise. The crossing runs of rw_short at ff, 1.98 V, -40 C and at
+       ss, 1.62 V, 85 C gave no read or storage error.
    * - 2
      - With both write bitlines at the data, both pass gates of a cell leak,
        which makes five paths where the budget had four.
@@ -53,16 +53,20 @@ First review
        from RBL and VREF, and about 2 pF of MOS decoupling on VREF in
        circuits/regfile.spice.
      - The offset bench, which prints the kick on RBL and on VREF beside the
-       offset of each sample. The sense bench's decision margin (the VREF
-       shift that flips each decision) is not built yet and is pending.
+       offset of each sample. The peak kick on RBL (42 to 75 mV) and the
+       mean offset at sf (23 mV) still miss the plan's budgets and are on
+       the pending list. The sense bench's decision margin (the VREF shift
+       that flips each decision) is not built yet and is pending.
    * - 5
      - Trim loads behind NMOS switches charge only to VDD - Vt at low supply
        and never join the replica bitline in time.
      - Trim does nothing at ss
      - Transmission-gate switches in rf_replica.
      - The replica bench, which steps the code from 0 to 7 at every corner
-       and prints the smallest delay step. The fit in the model and
-       ``make trimscan`` are not built yet and are pending.
+       and prints the smallest delay step (row replica_steps, at least
+       1 ps). It found the codes out of order with one switch a bit, which
+       is now fixed. The fit in the model and ``make trimscan`` are not
+       built yet and are pending.
    * - 6
      - A read with RE low fired the wordline of RA and changed Q.
      - Breaks the Q hold
@@ -87,7 +91,11 @@ First review
      - ss at 85 C is likely slower than ss at -40 C at 1.62 V.
      - Degrades margin
      - Access and the write pulse are to be sized at the slower of the two.
-     - The crossing runs are not run yet and are pending.
+     - rw_short at ss, 1.62 V, 85 C read in 1.88 ns against 2.24 ns at
+       ss, 1.62 V, -40 C, so the cold corner is the slower one for access.
+       The replica's code 4 delay is within 5 ps at both temperatures. The
+       crossings of the offset and sense benches are not run yet and are
+       pending.
 
 Second review
 -------------
@@ -147,8 +155,13 @@ Second review
      - Still open, listed
      - The least high time must be the larger of the write pulse plus 1 ns
        and the time until the SR latch has switched at code 7 at the slowest
-       crossing, and its limit run must include code 7.
-     - The limit run is not built yet and is on the pending list.
+       crossing, and its limit run must include code 7. In this design the
+       write side is the larger one so far. At ss, 1.62 V, SAE fires 1.20 ns
+       after the CLK pin at code 7 (replica bench, both temperatures), and
+       the sense latch took 0.93 ns from SAE to Q at ss in the offset bench,
+       while the write pulse of rf_ctrl alone lasts 2.19 ns at ss, 1.62 V,
+       85 C (a debug deck with estimated decoder loads, not a bench).
+     - The limit run at code 7 is not built yet and is on the pending list.
    * - 6
      - March C- with all-0 and all-1 words passes a short between adjacent
        columns.

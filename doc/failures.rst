@@ -73,3 +73,73 @@ control block, and a ``.meas`` with a parameter expression fails when it is
 evaluated again after ``alterparam``. The analyses now run inside the control
 blocks with no ``.tran`` line, and the sense bench computes its distances
 with control-language ``meas`` and ``let``.
+
+Power lost from rw_full
+-----------------------
+
+The first rw_full run at tt reported no power figure although the transient
+had finished. The average supply current was measured after the control
+block had resampled the vectors with ``linearize`` for the storage dump, and
+``meas`` then failed on the resampled supply. The power is now computed
+before the storage dump, and the post script fails the bench when the figure
+is missing.
+
+Replica trim codes out of order
+-------------------------------
+
+The replica bench at tt (sign-off sim run ``rep_old``) gave SAE delays of
+0.467 ns at code 3 and 0.457 ns at code 4, so a higher code made the read
+faster, and the whole range from code 0 to 7 spanned only 87 ps. Each trim
+bit had one transmission gate in front of its load units, so bit 2 carried
+four units behind one switch while bit 0 and bit 1 had a switch each. The
+switches' own junctions did not scale with the load, and the large unit of
+bit 2 joined the bitline late through its single switch. Each bit now repeats
+a whole step (switch and unit) 2^b times, each unit has sixteen read-stack
+drains, and the replica reads through four cells instead of two. The same
+bench (run ``rep_new``) then gave steps of 13.9 to 15.6 ps from 0.323 ns at
+code 0 to 0.428 ns at code 7. The row replica_steps now requires every step
+to be at least 1 ps at every corner.
+
+Sense latch leakage in the periphery
+------------------------------------
+
+The leakage bench at ff, 1.98 V, 85 C (run ``leak_ff``) put the array's
+share at 0.054 nA a bit, but the sixteen sense latches together drew about
+1.86 uA from VDD in standby. The leaking devices are the standard-threshold
+PMOS of the second stage and the output latch, which sit off with their gates
+at the supply. This current does not enter the array and no row covers it,
+but it is about 7 nA for each stored bit. High-threshold or longer PMOS in
+the sense latch would cut it and are left for the polishing of rf_sense.
+
+Offset search clipped at its window
+-----------------------------------
+
+The first offset runs searched a window of plus and minus 100 mV. In the
+first whole sign-off run (``regfile``) two samples at ss and three at sf
+ended at 99.98 mV, the window's edge, so the sigma of 51.4 mV at sf was
+understated. The search now spans plus and minus 250 mV, and a sample that
+ends at the edge prints no figure, so that the row fails instead of taking
+a clipped value. With the wider window, 8 samples at ss gave 47.9 mV.
+
+Sense latch offset at the slow NMOS corners
+-------------------------------------------
+
+The first sense latch missed the 20 mV offset target at every corner but fs,
+worst at sf (1.62 V, -40 C). A scratch deck shifted the gate of one device
+of each pair by 10 mV at the nominal sf corner and found the threshold
+again. One standard-threshold PMOS of the second-stage latch moved the
+offset by 46 mV, one input device by 10 mV and one second-stage input by
+3 mV. At sf the latch's outputs rose together to about 0.5 V and regenerated
+slowly, so the PMOS pair's own mismatch decided. Low-threshold PMOS
+(pfet_01v8_lvt, 0.84/0.35) cut that shift to 14 mV, and 40 samples gave
+34.6 mV at sf and 19.9 mV at tt (run ``off_v3``). Larger PMOS did not help
+further (36.8 mV at sf with 1.68/0.5, run ``off_v4``), which left the input
+pair. At 1.5/0.6 (0.9 um2) with the kickback devices scaled to the same gate
+area, 40 samples gave 15.1, 17.7, 15.0, 27.3 and 11.1 mV at tt, ss, ff, sf
+and fs (run ``off_v6``). A 2.0/0.8 pair with the old kickback devices gave 24.6 mV at sf
+(run ``off_v5``) but a mean offset of 100 mV, because its gate charge pulled
+the floating RBL down by over 200 mV. The mean at sf is still 23.3 mV, because the slow compensation edge
+(sae_d) comes after the decision there, and the sf sigma still misses the
+20 mV target. A compensation driven by the inverted first-stage outputs
+instead of sae_d gave a steadier mean over corners (31 to 48 mV) but came
+too late to cancel it, and was not kept.

@@ -14,7 +14,7 @@ XWDEC 0 0 0 0 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 ww
 XRDEC 0 0 0 0 0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddd 0 rf_decoder
 XARRAY wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + awbl0 awbl1 awbl2 awbl3 awbl4 awbl5 awbl6 awbl7 awbl8 awbl9 awbl10 awbl11 awbl12 awbl13 awbl14 awbl15
-+ awblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ awblb0 awblb1 awblb2 awblb3 awblb4 awblb5 awblb6 awblb7 awblb8 awblb9 awblb10 awblb11 awblb12 awblb13 awblb14 awblb15
 + arbl0 arbl1 arbl2 arbl3 arbl4 arbl5 arbl6 arbl7 arbl8 arbl9 arbl10 arbl11 arbl12 arbl13 arbl14 arbl15 vdda 0 rf_array
 
 * Ammeters where the bitlines enter the array. The pass gates leak from the
@@ -101,6 +101,26 @@ XSENSE12 rbl12 vref 0 0 q12 vddp 0 rf_sense
 XSENSE13 rbl13 vref 0 0 q13 vddp 0 rf_sense
 XSENSE14 rbl14 vref 0 0 q14 vddp 0 rf_sense
 XSENSE15 rbl15 vref 0 0 q15 vddp 0 rf_sense
+
+* Output latches resolved, as the first read would leave them. Without this
+* the operating point puts each SR latch at its metastable point, where it
+* draws about 0.1 mA at ff.
+.ic v(xsense0.hold)=0 v(xsense0.hold_b)={vdd}
+.ic v(xsense1.hold)=0 v(xsense1.hold_b)={vdd}
+.ic v(xsense2.hold)=0 v(xsense2.hold_b)={vdd}
+.ic v(xsense3.hold)=0 v(xsense3.hold_b)={vdd}
+.ic v(xsense4.hold)=0 v(xsense4.hold_b)={vdd}
+.ic v(xsense5.hold)=0 v(xsense5.hold_b)={vdd}
+.ic v(xsense6.hold)=0 v(xsense6.hold_b)={vdd}
+.ic v(xsense7.hold)=0 v(xsense7.hold_b)={vdd}
+.ic v(xsense8.hold)=0 v(xsense8.hold_b)={vdd}
+.ic v(xsense9.hold)=0 v(xsense9.hold_b)={vdd}
+.ic v(xsense10.hold)=0 v(xsense10.hold_b)={vdd}
+.ic v(xsense11.hold)=0 v(xsense11.hold_b)={vdd}
+.ic v(xsense12.hold)=0 v(xsense12.hold_b)={vdd}
+.ic v(xsense13.hold)=0 v(xsense13.hold_b)={vdd}
+.ic v(xsense14.hold)=0 v(xsense14.hold_b)={vdd}
+.ic v(xsense15.hold)=0 v(xsense15.hold_b)={vdd}
 
 .save v(vdda) i(vdda) i(vddp) i(vddw)
 .save i(vmwbl0) i(vmwblb0) i(vmrbl0) i(vmwbl1) i(vmwblb1) i(vmrbl1) i(vmwbl2) i(vmwblb2) i(vmrbl2) i(vmwbl3) i(vmwblb3) i(vmrbl3) i(vmwbl4) i(vmwblb4) i(vmrbl4) i(vmwbl5) i(vmwblb5) i(vmrbl5) i(vmwbl6) i(vmwblb6) i(vmrbl6) i(vmwbl7) i(vmwblb7) i(vmrbl7) i(vmwbl8) i(vmwblb8) i(vmrbl8) i(vmwbl9) i(vmwblb9) i(vmrbl9) i(vmwbl10) i(vmwblb10) i(vmrbl10) i(vmwbl11) i(vmwblb11) i(vmrbl11) i(vmwbl12) i(vmwblb12) i(vmrbl12) i(vmwbl13) i(vmwblb13) i(vmrbl13) i(vmwbl14) i(vmwblb14) i(vmrbl14) i(vmwbl15) i(vmwblb15) i(vmrbl15)

@@ -13,8 +13,11 @@ XSAEBP sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps
 * local sharp SAE for the first-stage tail
 * The tail turns on only after the first-stage reset PMOS are off, so that their
 * mismatch does not enter the comparison while SAE is still rising.
+* High-threshold PMOS here and in the output latch and Q driver, because these
+* sit off in standby, and at minimum length a standard PMOS leaks about 9 nA
+* per um at ff, 85 C.
 XSAEFN sae_f sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XSAEFP sae_f sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XSAEFP sae_f sae_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
 * slow compensation clock
 * long PMOS so that sae_d rises with the first-stage discharge, not ahead of it
@@ -43,7 +46,10 @@ XCLR sae_d RBL sae_d VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 as=0.435 ad=0.435 
 XCLV sae_d VREF sae_d VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * second stage tail
-XTOP top sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Wide, so that the latch regenerates before the first stage has lost its
+* difference. A standard 1.0 um device gave 27.6 mV offset sigma at sf, this
+* one 17.3 mV.
+XTOP top sae_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * second stage latch
 * l=0.3 on the NMOS, because minimum NMOS in this kit mismatch by about 55 mV.
@@ -62,15 +68,15 @@ XSWN outn dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps
 * output SR latch, set by outp
 XSRAN hold_b outp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSRBN hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSRAP sra outp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
-XSRBP hold_b hold sra VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.0882 ad=0.2436 ps=0.21 pd=2.26
+XSRAP sra outp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
+XSRBP hold_b hold sra VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.0882 ad=0.2436 ps=0.21 pd=2.26
 XSSAN hold outn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSSBN hold hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSSAP ssa outn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
-XSSBP hold hold_b ssa VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.0882 ad=0.2436 ps=0.21 pd=2.26
+XSSAP ssa outn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
+XSSBP hold hold_b ssa VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.0882 ad=0.2436 ps=0.21 pd=2.26
 
 * Q driver
 * flop D input plus about 10 fF of wire
 XQN Q hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XQP Q hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XQP Q hold_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends rf_sense

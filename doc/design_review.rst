@@ -54,8 +54,8 @@ First review
        from RBL and VREF, and about 2 pF of MOS decoupling on VREF in
        circuits/regfile.spice.
      - The offset bench, which prints the kick on RBL and on VREF beside the
-       offset of each sample. The peak kick on RBL (42 to 75 mV) and the
-       mean offset at sf (23 mV) still miss the plan's budgets and are on
+       offset of each sample. The peak kick on RBL (46 to 70 mV) and the
+       mean offset at fs (-12 mV) still miss the plan's budgets and are on
        the pending list. The sense bench's decision margin (the VREF shift
        that flips each decision) is not built yet and is pending.
    * - 5

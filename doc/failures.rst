@@ -109,7 +109,27 @@ share at 0.054 nA a bit, but the sixteen sense latches together drew about
 PMOS of the second stage and the output latch, which sit off with their gates
 at the supply. This current does not enter the array and no row covers it,
 but it is about 7 nA for each stored bit. High-threshold or longer PMOS in
-the sense latch would cut it and are left for the polishing of rf_sense.
+the sense latch would cut it and are left for the polishing of rf_sense. With
+the second sense latch (below) the same bench (run ``leak_fix``) gave 3.25 uA
+for the sixteen latches, about 12.7 nA for each stored bit. An operating
+point of one latch at ff, 1.98 V, 85 C put 208 nA of its current in four
+places, all standard PMOS of minimum length that sit off in standby: the Q
+driver (67 nA), the sae_f inverter (67 nA), the output SR latch (37 nA) and
+the second-stage tail (37 nA). These are now pfet_01v8_hvt, and the sixteen
+latches draw 8.0 nA in all (run ``leak_v12``).
+
+Leakage bench missed fifteen write bitlines
+-------------------------------------------
+
+The array instance of the leakage bench took WBLB of columns 1 to 15 from the
+driver side of their ammeters, so the current that enters the cells through
+those bitlines was counted as the periphery's. In the all-zero state that
+path leaks little, and per_bit_na at ff, 1.98 V, 85 C rose from 0.0541 to
+0.0563 nA once the ports were corrected (run ``leak_fix``). The same run
+also showed that the operating point left every output SR latch at its
+metastable point, drawing about 0.1 mA each at ff, because both of its
+inputs are idle in standby. The bench now starts the latches resolved, as
+the first read leaves them.
 
 Offset search clipped at its window
 -----------------------------------
@@ -138,8 +158,16 @@ pair. At 1.5/0.6 (0.9 um2) with the kickback devices scaled to the same gate
 area, 40 samples gave 15.1, 17.7, 15.0, 27.3 and 11.1 mV at tt, ss, ff, sf
 and fs (run ``off_v6``). A 2.0/0.8 pair with the old kickback devices gave 24.6 mV at sf
 (run ``off_v5``) but a mean offset of 100 mV, because its gate charge pulled
-the floating RBL down by over 200 mV. The mean at sf is still 23.3 mV, because the slow compensation edge
-(sae_d) comes after the decision there, and the sf sigma still misses the
+the floating RBL down by over 200 mV. The mean at sf was still 23.3 mV, because the slow compensation edge
+(sae_d) comes after the decision there, and the sf sigma still missed the
 20 mV target. A compensation driven by the inverted first-stage outputs
 instead of sae_d gave a steadier mean over corners (31 to 48 mV) but came
 too late to cancel it, and was not kept.
+
+The second-stage tail then proved to be the lever. Its PMOS had to become
+high-threshold for standby (see Sense latch leakage in the periphery), and
+at the same 1.0 um width the sigma at sf rose to 38.7 mV (run ``off_v10``). At 2.0 um it gave 20.7 mV and
+at 3.0 um 17.3 mV (runs ``off_v11b`` and ``off_v12``), because a stronger
+tail makes the latch regenerate while the first stage still holds its
+difference. With 3.0 um, 40 samples gave 11.9, 12.8, 12.3, 17.3 and 9.9 mV
+at tt, ss, ff, sf and fs, with means from -12.2 mV (fs) to 9.8 mV (sf).

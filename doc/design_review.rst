@@ -30,7 +30,7 @@ First review
      - rw_short at every corner, whose inputs hold each value only from
        1.0 ns before to 0.3 ns after the edge and carry the inverse
        otherwise. The crossing runs of rw_short at ff, 1.98 V, -40 C and at
-       ss, 1.62 V, 85 C (``rws_x2`` and ``rws_x1``) gave no read or storage
+       ss, 1.62 V, 85 C (``x_ffm40`` and ``x_ss85``) gave no read or storage
        error.
    * - 2
      - With both write bitlines at the data, both pass gates of a cell leak,
@@ -92,13 +92,13 @@ First review
      - ss at 85 C is likely slower than ss at -40 C at 1.62 V.
      - Degrades margin
      - Access and the write pulse are to be sized at the slower of the two.
-     - rw_short at ss, 1.62 V, 85 C read in 1.946 ns against 1.939 ns at
-       ss, 1.62 V, -40 C (runs ``rws_x1`` and ``rws_v6``), so the two
-       differ by 7 ps and the hot one is slower by that much. The
-       replica's code 4 delay is within 5 ps at both temperatures, and the
-       sense bench gave 321.9 mV at the hot crossing. The offset bench gave
-       14.0 mV sigma there and 16.7 mV at ff, 1.98 V, -40 C (runs
-       ``off_x1`` and ``off_x2``). None of the crossings is in CI yet.
+     - rw_short at ss, 1.62 V, 85 C read in 1.988 ns against 2.001 ns at
+       ss, 1.62 V, -40 C (runs ``x_ss85`` and ``rws_v12``), so the cold
+       corner is the slower one, by 13 ps. The replica's code 4 delay is
+       within 5 ps at both temperatures, and the sense bench gave 321.9 mV
+       at the hot crossing. The offset bench gave 11.6 mV sigma there and
+       12.3 mV at ff, 1.98 V, -40 C (runs ``off_x1b`` and ``off_x2b``).
+       None of the crossings is in CI yet.
 
 Second review
 -------------

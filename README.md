@@ -37,12 +37,54 @@ bitline is sensed single-ended against a reference from the bench.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; no
-block is drawn yet, so no figure is from an extracted layout. Each names the
-sign-off run that made it (`signoff run signoff/regfile.toml`, folder
-`build/signoff/regfile`) or the `signoff sim` run, with its output folder.
+Every figure below comes from the schematic with estimated wire loads. No
+block is drawn yet, so no figure is from an extracted layout. The run named
+`ci` is `signoff run signoff/regfile.toml -j 4` as `.ci/run` called it on a
+clean clone of this version. The other runs are `signoff sim` runs, named by
+their output folder under `build/signoff/`.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| read_access | at most 4 ns | 2.001 ns | ss, 1.62 V, -40 C | schematic | ci |
+| read_access_stretch (stretch) | at most 3 ns | 2.001 ns | ss, 1.62 V, -40 C | schematic | ci |
+| read_distance | at least 100 mV | 319.5 mV | ss, 1.62 V, -40 C | schematic | ci |
+| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 17.3 mV | sf, 1.62 V, -40 C | schematic | ci |
+| read_margin (goal) | at least 100 mV | 250.5 mV | distance less 4 sigma | schematic | ci |
+| hold_snm | at least 150 mV, mean less 3 sigma | 428.8 mV | sf, 1.62 V | schematic | ci |
+| write_margin | at least 250 mV, mean less 3 sigma | 342.9 mV | fs, 1.62 V | schematic | ci |
+| leakage | at most 2 nA a bit | 0.056 nA | ff, 1.98 V, 85 C | schematic | ci |
+| leakage_stretch (stretch) | at most 0.5 nA a bit | 0.056 nA | ff, 1.98 V, 85 C | schematic | ci |
+| power | at most 1 mW | 0.916 mW | tt, 1.8 V, 27 C | schematic | ci |
+| function_full | 0 read errors | 0 | tt | schematic | ci |
+| function | 0 read errors | 0 | all five corners | schematic | ci |
+| storage_short (project) | 0 storage errors | 0 | all five corners | schematic | ci |
+| storage_full (project) | 0 storage errors | 0 | tt | schematic | ci |
+| replica_steps (project) | at least 1 ps a code | 10.4 ps | ff, 1.98 V, 85 C | schematic | ci |
+| model_swing | at most 15 % | not built | | | pending |
+| bist_bench, bist_reset, bist_setup, bist_hold, bist_route | | not built | | | pending |
+
+The power row has 8 % of margin left. It rose from 0.77 mW in the first cut
+to 0.92 mW as the sense latch and the replica grew for offset and trim
+steps.
+
+The crossings of temperature and supply ran by hand and are not yet part of
+`make test`.
+
+| Bench | Condition | Figure | Run |
+|---|---|---|---|
+| rw_short | ss, 1.62 V, 85 C | 0 errors, access 1.988 ns | x_ss85 |
+| rw_short | ff, 1.98 V, -40 C | 0 errors, access 0.924 ns | x_ffm40 |
+| sense | ss, 1.62 V, 85 C | distance 321.9 mV | x_ss85 |
+| sense | ff, 1.98 V, -40 C | distance 330.4 mV | x_ffm40 |
+| offset | ss, 1.62 V, 85 C | 11.6 mV sigma | off_x1b |
+| offset | ff, 1.98 V, -40 C | 12.3 mV sigma | off_x2b |
+| replica | ss, 1.62 V, 85 C and -40 C | steps of 20.2 ps or more, SAE 1.12 ns after CLK at code 4 | rep_ss_cross |
+
+The whole register file has 3,837 transistors: the array 2,048, the
+controller 322, the replica 369, two decoders of 200, sixteen sense columns
+of 33, sixteen write drivers of 10 and 10 decoupling devices on VREF. One
+whole-circuit run of the rw_full pattern (`make sim` at tt) took 10 min 57 s
+and 3.36 GB of memory on one thread.
 
 ## Using it
 
@@ -75,4 +117,8 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 
 ## Continuous integration
 
-`.ci/run` builds the venv and calls `make test`. CI_TIME
+`.ci/run` builds the venv and calls `make test`. On a clean clone with an
+empty HOME it took 32 min 6 s in all, 31 min 51 s of it after the install,
+with at most 3.36 GB in one ngspice process and four at a time. Its verdict
+was SIGNOFF OPEN: every row that is built passed, and the rows of the parts
+not built yet are on the pending list.

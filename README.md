@@ -67,8 +67,9 @@ The power row has 8 % of margin left. It rose from 0.77 mW in the first cut
 to 0.92 mW as the sense latch and the replica grew for offset and trim
 steps.
 
-The crossings of temperature and supply ran by hand and are not yet part of
-`make test`.
+The crossings of temperature and supply run once outside CI, as the
+specification asks. The passive corners crossed against the transistor
+corners have not run yet.
 
 | Bench | Condition | Figure | Run |
 |---|---|---|---|
@@ -79,6 +80,10 @@ The crossings of temperature and supply ran by hand and are not yet part of
 | offset | ss, 1.62 V, 85 C | 11.6 mV sigma | off_x1b |
 | offset | ff, 1.98 V, -40 C | 12.3 mV sigma | off_x2b |
 | replica | ss, 1.62 V, 85 C and -40 C | steps of 20.2 ps or more, SAE 1.12 ns after CLK at code 4 | rep_ss_cross |
+| rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.354 ns | x_ff85lv |
+| sense | ff, 1.62 V, 85 C | distance 330.3 mV | x_ff85lv |
+| replica | ff, 1.62 V, 85 C | steps of 13.1 ps or more | x_ff85lv |
+| offset | ff, 1.62 V, 85 C | 10.4 mV sigma | off_x3 |
 
 The whole register file has 3,837 transistors: the array 2,048, the
 controller 322, the replica 369, two decoders of 200, sixteen sense columns

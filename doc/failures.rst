@@ -105,12 +105,9 @@ Sense latch leakage in the periphery
 
 The leakage bench at ff, 1.98 V, 85 C (run ``leak_ff``) put the array's
 share at 0.054 nA a bit, but the sixteen sense latches together drew about
-1.86 uA from VDD in standby. The leaking devices are the standard-threshold
-PMOS of the second stage and the output latch, which sit off with their gates
-at the supply. This current does not enter the array and no row covers it,
-but it is about 7 nA for each stored bit. High-threshold or longer PMOS in
-the sense latch would cut it and are left for the polishing of rf_sense. With
-the second sense latch (below) the same bench (run ``leak_fix``) gave 3.25 uA
+1.86 uA from VDD in standby. This current does not enter the array and no
+row covers it, but it is about 7 nA for each stored bit. With the second
+sense latch (below) the same bench (run ``leak_fix``) gave 3.25 uA
 for the sixteen latches, about 12.7 nA for each stored bit. An operating
 point of one latch at ff, 1.98 V, 85 C put 208 nA of its current in four
 places, all standard PMOS of minimum length that sit off in standby: the Q
@@ -136,7 +133,7 @@ Offset search clipped at its window
 
 The first offset runs searched a window of plus and minus 100 mV. In the
 first whole sign-off run (``regfile``) two samples at ss and three at sf
-ended at 99.98 mV, the window's edge, so the sigma of 51.4 mV at sf was
+ended at 99.98 mV, the window's edge, so the sigma of 52.0 mV at sf was
 understated. The search now spans plus and minus 250 mV, and a sample that
 ends at the edge prints no figure, so that the row fails instead of taking
 a clipped value. With the wider window, 8 samples at ss gave 47.9 mV.
@@ -153,21 +150,22 @@ offset by 46 mV, one input device by 10 mV and one second-stage input by
 slowly, so the PMOS pair's own mismatch decided. Low-threshold PMOS
 (pfet_01v8_lvt, 0.84/0.35) cut that shift to 14 mV, and 40 samples gave
 34.6 mV at sf and 19.9 mV at tt (run ``off_v3``). Larger PMOS did not help
-further (36.8 mV at sf with 1.68/0.5, run ``off_v4``), which left the input
+further (37.3 mV at sf with 1.68/0.5, run ``off_v4``), which left the input
 pair. At 1.5/0.6 (0.9 um2) with the kickback devices scaled to the same gate
-area, 40 samples gave 15.1, 17.7, 15.0, 27.3 and 11.1 mV at tt, ss, ff, sf
-and fs (run ``off_v6``). A 2.0/0.8 pair with the old kickback devices gave 24.6 mV at sf
-(run ``off_v5``) but a mean offset of 100 mV, because its gate charge pulled
-the floating RBL down by over 200 mV. The mean at sf was still 23.3 mV, because the slow compensation edge
-(sae_d) comes after the decision there, and the sf sigma still missed the
+area, 40 samples gave 15.3, 17.9, 15.2, 27.6 and 11.3 mV at tt, ss, ff, sf
+and fs (run ``off_v6``). A 2.0/0.8 pair with the old kickback devices gave
+24.9 mV at sf (run ``off_v5``) but a mean offset of 100 mV, because its gate
+charge pulled the floating RBL down by over 200 mV. The mean at sf was still
+23.3 mV, because the slow compensation edge (sae_d) comes after the decision
+there, and the sf sigma still missed the
 20 mV target. A compensation driven by the inverted first-stage outputs
 instead of sae_d gave a steadier mean over corners (31 to 48 mV) but came
 too late to cancel it, and was not kept.
 
 The second-stage tail then proved to be the lever. Its PMOS had to become
 high-threshold for standby (see Sense latch leakage in the periphery), and
-at the same 1.0 um width the sigma at sf rose to 38.7 mV (run ``off_v10``). At 2.0 um it gave 20.7 mV and
-at 3.0 um 17.3 mV (runs ``off_v11b`` and ``off_v12``), because a stronger
+at the same 1.0 um width the sigma at sf rose to 38.7 mV (run ``off_v10``).
+At 2.0 um it gave 20.7 mV and at 3.0 um 17.3 mV (runs ``off_v11b`` and ``off_v12``), because a stronger
 tail makes the latch regenerate while the first stage still holds its
-difference. With 3.0 um, 40 samples gave 11.9, 12.8, 12.3, 17.3 and 9.9 mV
+difference. With 3.0 um, 40 samples gave 12.1, 13.0, 12.4, 17.3 and 10.0 mV
 at tt, ss, ff, sf and fs, with means from -12.2 mV (fs) to 9.8 mV (sf).

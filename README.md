@@ -40,7 +40,7 @@ bitline is sensed single-ended against a reference from the bench.
 Every figure below comes from the schematic with estimated wire loads. No
 block is drawn yet, so no figure is from an extracted layout. The run named
 `ci` is `signoff run signoff/regfile.toml -j 4` as `.ci/run` called it on a
-clean clone of this version. The other runs are `signoff sim` runs, named by
+clean clone of main with an empty HOME. The other runs are `signoff sim` runs, named by
 their output folder under `build/signoff/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
@@ -63,9 +63,9 @@ their output folder under `build/signoff/`.
 | model_swing | at most 15 % | not built | | | pending |
 | bist_bench, bist_reset, bist_setup, bist_hold, bist_route | | not built | | | pending |
 
-The power row has 8 % of margin left. It rose from 0.77 mW in the first cut
-to 0.92 mW as the sense latch and the replica grew for offset and trim
-steps.
+The power row has 8 % of margin left. It was 0.78 mW with the first sense
+latch, 0.87 mW with the larger input pair and 0.92 mW with the wider
+second-stage tail, each from the rw_full run at tt.
 
 The crossings of temperature and supply run once outside CI, as the
 specification asks. The passive corners crossed against the transistor

@@ -123,7 +123,8 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone with an
-empty HOME it took 32 min 6 s in all, 31 min 51 s of it after the install,
-with at most 3.36 GB in one ngspice process and four at a time. Its verdict
+empty HOME it took 35 min 37 s in all, 35 min 20 s of it after the install,
+with at most 3.36 GB in one ngspice process and four at a time. An earlier
+clean-clone run of the same circuits and benches took 32 min 6 s. Its verdict
 was SIGNOFF OPEN: every row that is built passed, and the rows of the parts
 not built yet are on the pending list.

@@ -43,8 +43,9 @@ CQ q vss 10f
 * Binary search, 14 halvings of a 500 mV window. A 200 mV window clipped
 * samples at its edge at ss and sf, which understated the sigma.
 setplot const
-let lo = -0.25
-let hi = 0.25
+let window = 0.25
+let lo = -window
+let hi = window
 let k = 0
 while k < 14
   setplot const
@@ -68,7 +69,7 @@ let offset_mv = threshold * 1000
 
 * A threshold at the window's edge is no measurement. The figure is then
 * left out, so that the row fails instead of taking a clipped value.
-let edge = 0.25 - 2 * (hi - lo)
+let edge = window - 2 * (hi - lo)
 let clipped = abs(threshold) gt edge
 set clipped = $&clipped
 

@@ -1,24 +1,5 @@
 Replica read path, SAE delay against trim code
 
-* Clock path gates, sized as the controller's
-.subckt clock_inv A Y VDD VSS wn=0.42 wp=0.84
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
-.ends
-
-.subckt clock_nand2 A B Y VDD VSS wn=1.0 wp=1.0
-XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.21} ad={wn*0.29} ps={2*wn+0.42} pd={2*wn+0.58}
-XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.21} ps={2*wn+0.58} pd={2*wn+0.42}
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
-.ends
-
-* Gate load of the 28 input latches on one clock phase
-.subckt latch_load N VDD VSS
-XN VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 as=3.41 ad=3.41 ps=24.1 pd=24.1
-XP VDD N VDD VDD sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 as=3.41 ad=3.41 ps=24.1 pd=24.1
-.ends
-
 * Supplies
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -39,32 +20,18 @@ Xbclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 Vre re_src 0 {vdd}
 Xbre re_src 0 0 vddb vddb re sky130_fd_sc_hd__buf_2
 
-* Clock tree as in the controller
-XCK1 clk ck1b vdd 0 clock_inv wn=2.0 wp=4.0
-XCK2 ck1b ck2 vdd 0 clock_inv wn=2.0 wp=4.0
-XCK3 ck2 ck3b vdd 0 clock_inv wn=1.0 wp=2.0
-XL1 ck1b vdd 0 latch_load
-XL2 ck2 vdd 0 latch_load
-* clock spine wire estimates
-CW_CK1B ck1b 0 20f
-CW_CK2 ck2 0 20f
-
-* Precharge release, two stages after CK2
-XPRB ck2 pre_n_b vdd 0 clock_inv wn=0.84 wp=1.68
-XPR pre_n_b pre_n vdd 0 clock_inv wn=1.5 wp=3.0
-* precharge line wire estimate
-CW_PRE pre_n 0 15f
-
-* Read clock, gated by RE
-XRG re ck2 rclkb vdd 0 clock_nand2
-XRD rclkb rclk vdd 0 clock_inv wn=2.0 wp=4.0
-* read clock wire estimate
-CW_RCLK rclk 0 10f
+* The controller itself makes RCLK and PRE_N, so that the replica sees the
+* real clock tree and latch loads. WE is low and every address and data bit
+* is 0, so only the read clock fires.
+Vwe we_src 0 0
+Xbwe we_src 0 0 vddb vddb we sky130_fd_sc_hd__buf_2
+XCTRL clk we re 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wal0 wal1 wal2 wal3 ral0 ral1 ral2 ral3
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
++ wclk rclk pre_n vdd 0 rf_ctrl
 
 * Read decoder on RCLK, row 0 selected. Its wordlines only load their own drivers here.
-Vra ra_src 0 0
-Xbra ra_src 0 0 vddb vddb ra sky130_fd_sc_hd__buf_2
-XRDEC ra ra ra ra rclk rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
+XRDEC ral0 ral1 ral2 ral3 rclk rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
 
 * Device under test
 XREP rclk pre_n trim0 trim1 trim2 sae vdd 0 rf_replica

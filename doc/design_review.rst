@@ -159,11 +159,13 @@ Second review
      - The least high time must be the larger of the write pulse plus 1 ns
        and the time until the SR latch has switched at code 7 at the slowest
        crossing, and its limit run must include code 7. In this design the
-       write side is the larger one so far. At ss, 1.62 V, SAE fires 1.20 ns
-       after the CLK pin at code 7 (replica bench, both temperatures), and
-       the sense latch took 0.93 ns from SAE to Q at ss in the offset bench,
-       while the write pulse of rf_ctrl alone lasts 2.19 ns at ss, 1.62 V,
-       85 C (a debug deck with estimated decoder loads, not a bench).
+       write side is the larger one so far. At ss, 1.62 V, SAE fires 1.10 ns
+       after the CLK pin at code 4 and 1.17 ns at code 7 (replica bench at
+       both temperatures, runs ``rep_ctrl`` and ``rep_x85``), and Q settles
+       2.00 ns after CLK at code 4 (rw_short at ss). The write pulse of
+       rf_ctrl alone lasts 2.19 ns at ss, 1.62 V, 85 C (a debug deck with
+       estimated decoder loads, not a bench), so the write side asks for
+       about 3.2 ns of high time against about 2.1 ns for a read at code 7.
      - The limit run at code 7 is not built yet and is on the pending list.
    * - 6
      - March C- with all-0 and all-1 words passes a short between adjacent

@@ -79,10 +79,10 @@ corners have not run yet.
 | sense | ff, 1.98 V, -40 C | distance 330.4 mV | x_ffm40 |
 | offset | ss, 1.62 V, 85 C | 11.6 mV sigma | off_x1b |
 | offset | ff, 1.98 V, -40 C | 12.3 mV sigma | off_x2b |
-| replica | ss, 1.62 V, 85 C and -40 C | steps of 20.2 ps or more, SAE 1.12 ns after CLK at code 4 | rep_ss_cross |
+| replica | ss, 1.62 V, 85 C | steps of 24.4 ps or more, SAE 1.09 ns after CLK at code 4 | rep_x85 |
 | rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.354 ns | x_ff85lv |
 | sense | ff, 1.62 V, 85 C | distance 330.3 mV | x_ff85lv |
-| replica | ff, 1.62 V, 85 C | steps of 13.1 ps or more | x_ff85lv |
+| replica | ff, 1.62 V, 85 C | steps of 13.2 ps or more | rep_x85 |
 | offset | ff, 1.62 V, 85 C | 10.4 mV sigma | off_x3 |
 
 The whole register file has 3,837 transistors: the array 2,048, the

@@ -98,7 +98,7 @@ First review
        within 5 ps at both temperatures, and the sense bench gave 321.9 mV
        at the hot crossing. The offset bench gave 11.6 mV sigma there and
        12.3 mV at ff, 1.98 V, -40 C (runs ``off_x1b`` and ``off_x2b``).
-       None of the crossings is in CI yet.
+       The crossings run once outside CI, as the specification asks.
 
 Second review
 -------------

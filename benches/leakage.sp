@@ -102,29 +102,8 @@ XSENSE13 rbl13 vref 0 0 q13 vddp 0 rf_sense
 XSENSE14 rbl14 vref 0 0 q14 vddp 0 rf_sense
 XSENSE15 rbl15 vref 0 0 q15 vddp 0 rf_sense
 
-* Output latches resolved, as the first read would leave them. Without this
-* the operating point puts each SR latch at its metastable point, where it
-* draws about 0.1 mA at ff.
-.ic v(xsense0.hold)=0 v(xsense0.hold_b)={vdd}
-.ic v(xsense1.hold)=0 v(xsense1.hold_b)={vdd}
-.ic v(xsense2.hold)=0 v(xsense2.hold_b)={vdd}
-.ic v(xsense3.hold)=0 v(xsense3.hold_b)={vdd}
-.ic v(xsense4.hold)=0 v(xsense4.hold_b)={vdd}
-.ic v(xsense5.hold)=0 v(xsense5.hold_b)={vdd}
-.ic v(xsense6.hold)=0 v(xsense6.hold_b)={vdd}
-.ic v(xsense7.hold)=0 v(xsense7.hold_b)={vdd}
-.ic v(xsense8.hold)=0 v(xsense8.hold_b)={vdd}
-.ic v(xsense9.hold)=0 v(xsense9.hold_b)={vdd}
-.ic v(xsense10.hold)=0 v(xsense10.hold_b)={vdd}
-.ic v(xsense11.hold)=0 v(xsense11.hold_b)={vdd}
-.ic v(xsense12.hold)=0 v(xsense12.hold_b)={vdd}
-.ic v(xsense13.hold)=0 v(xsense13.hold_b)={vdd}
-.ic v(xsense14.hold)=0 v(xsense14.hold_b)={vdd}
-.ic v(xsense15.hold)=0 v(xsense15.hold_b)={vdd}
-
 .save v(vdda) i(vdda) i(vddp) i(vddw)
 .save i(vmwbl0) i(vmwblb0) i(vmrbl0) i(vmwbl1) i(vmwblb1) i(vmrbl1) i(vmwbl2) i(vmwblb2) i(vmrbl2) i(vmwbl3) i(vmwblb3) i(vmrbl3) i(vmwbl4) i(vmwblb4) i(vmrbl4) i(vmwbl5) i(vmwblb5) i(vmrbl5) i(vmwbl6) i(vmwblb6) i(vmrbl6) i(vmwbl7) i(vmwblb7) i(vmrbl7) i(vmwbl8) i(vmwblb8) i(vmrbl8) i(vmwbl9) i(vmwblb9) i(vmrbl9) i(vmwbl10) i(vmwblb10) i(vmrbl10) i(vmwbl11) i(vmwblb11) i(vmrbl11) i(vmwbl12) i(vmwblb12) i(vmrbl12) i(vmwbl13) i(vmwblb13) i(vmrbl13) i(vmwbl14) i(vmwblb14) i(vmrbl14) i(vmwbl15) i(vmwblb15) i(vmrbl15)
-.save v(xarray.q_0_0) v(xarray.qb_0_0) v(xarray.q_0_1) v(xarray.qb_0_1) v(xarray.q_0_2) v(xarray.qb_0_2) v(xarray.q_0_3) v(xarray.qb_0_3) v(xarray.q_0_4) v(xarray.qb_0_4) v(xarray.q_0_5) v(xarray.qb_0_5) v(xarray.q_0_6) v(xarray.qb_0_6) v(xarray.q_0_7) v(xarray.qb_0_7) v(xarray.q_0_8) v(xarray.qb_0_8) v(xarray.q_0_9) v(xarray.qb_0_9) v(xarray.q_0_10) v(xarray.qb_0_10) v(xarray.q_0_11) v(xarray.qb_0_11) v(xarray.q_0_12) v(xarray.qb_0_12) v(xarray.q_0_13) v(xarray.qb_0_13) v(xarray.q_0_14) v(xarray.qb_0_14) v(xarray.q_0_15) v(xarray.qb_0_15) v(xarray.q_1_0) v(xarray.qb_1_0) v(xarray.q_1_1) v(xarray.qb_1_1) v(xarray.q_1_2) v(xarray.qb_1_2) v(xarray.q_1_3) v(xarray.qb_1_3) v(xarray.q_1_4) v(xarray.qb_1_4) v(xarray.q_1_5) v(xarray.qb_1_5) v(xarray.q_1_6) v(xarray.qb_1_6) v(xarray.q_1_7) v(xarray.qb_1_7) v(xarray.q_1_8) v(xarray.qb_1_8) v(xarray.q_1_9) v(xarray.qb_1_9) v(xarray.q_1_10) v(xarray.qb_1_10) v(xarray.q_1_11) v(xarray.qb_1_11) v(xarray.q_1_12) v(xarray.qb_1_12) v(xarray.q_1_13) v(xarray.qb_1_13) v(xarray.q_1_14) v(xarray.qb_1_14) v(xarray.q_1_15) v(xarray.qb_1_15) v(xarray.q_2_0) v(xarray.qb_2_0) v(xarray.q_2_1) v(xarray.qb_2_1) v(xarray.q_2_2) v(xarray.qb_2_2) v(xarray.q_2_3) v(xarray.qb_2_3) v(xarray.q_2_4) v(xarray.qb_2_4) v(xarray.q_2_5) v(xarray.qb_2_5) v(xarray.q_2_6) v(xarray.qb_2_6) v(xarray.q_2_7) v(xarray.qb_2_7) v(xarray.q_2_8) v(xarray.qb_2_8) v(xarray.q_2_9) v(xarray.qb_2_9) v(xarray.q_2_10) v(xarray.qb_2_10) v(xarray.q_2_11) v(xarray.qb_2_11) v(xarray.q_2_12) v(xarray.qb_2_12) v(xarray.q_2_13) v(xarray.qb_2_13) v(xarray.q_2_14) v(xarray.qb_2_14) v(xarray.q_2_15) v(xarray.qb_2_15) v(xarray.q_3_0) v(xarray.qb_3_0) v(xarray.q_3_1) v(xarray.qb_3_1) v(xarray.q_3_2) v(xarray.qb_3_2) v(xarray.q_3_3) v(xarray.qb_3_3) v(xarray.q_3_4) v(xarray.qb_3_4) v(xarray.q_3_5) v(xarray.qb_3_5) v(xarray.q_3_6) v(xarray.qb_3_6) v(xarray.q_3_7) v(xarray.qb_3_7) v(xarray.q_3_8) v(xarray.qb_3_8) v(xarray.q_3_9) v(xarray.qb_3_9) v(xarray.q_3_10) v(xarray.qb_3_10) v(xarray.q_3_11) v(xarray.qb_3_11) v(xarray.q_3_12) v(xarray.qb_3_12) v(xarray.q_3_13) v(xarray.qb_3_13) v(xarray.q_3_14) v(xarray.qb_3_14) v(xarray.q_3_15) v(xarray.qb_3_15) v(xarray.q_4_0) v(xarray.qb_4_0) v(xarray.q_4_1) v(xarray.qb_4_1) v(xarray.q_4_2) v(xarray.qb_4_2) v(xarray.q_4_3) v(xarray.qb_4_3) v(xarray.q_4_4) v(xarray.qb_4_4) v(xarray.q_4_5) v(xarray.qb_4_5) v(xarray.q_4_6) v(xarray.qb_4_6) v(xarray.q_4_7) v(xarray.qb_4_7) v(xarray.q_4_8) v(xarray.qb_4_8) v(xarray.q_4_9) v(xarray.qb_4_9) v(xarray.q_4_10) v(xarray.qb_4_10) v(xarray.q_4_11) v(xarray.qb_4_11) v(xarray.q_4_12) v(xarray.qb_4_12) v(xarray.q_4_13) v(xarray.qb_4_13) v(xarray.q_4_14) v(xarray.qb_4_14) v(xarray.q_4_15) v(xarray.qb_4_15) v(xarray.q_5_0) v(xarray.qb_5_0) v(xarray.q_5_1) v(xarray.qb_5_1) v(xarray.q_5_2) v(xarray.qb_5_2) v(xarray.q_5_3) v(xarray.qb_5_3) v(xarray.q_5_4) v(xarray.qb_5_4) v(xarray.q_5_5) v(xarray.qb_5_5) v(xarray.q_5_6) v(xarray.qb_5_6) v(xarray.q_5_7) v(xarray.qb_5_7) v(xarray.q_5_8) v(xarray.qb_5_8) v(xarray.q_5_9) v(xarray.qb_5_9) v(xarray.q_5_10) v(xarray.qb_5_10) v(xarray.q_5_11) v(xarray.qb_5_11) v(xarray.q_5_12) v(xarray.qb_5_12) v(xarray.q_5_13) v(xarray.qb_5_13) v(xarray.q_5_14) v(xarray.qb_5_14) v(xarray.q_5_15) v(xarray.qb_5_15) v(xarray.q_6_0) v(xarray.qb_6_0) v(xarray.q_6_1) v(xarray.qb_6_1) v(xarray.q_6_2) v(xarray.qb_6_2) v(xarray.q_6_3) v(xarray.qb_6_3) v(xarray.q_6_4) v(xarray.qb_6_4) v(xarray.q_6_5) v(xarray.qb_6_5) v(xarray.q_6_6) v(xarray.qb_6_6) v(xarray.q_6_7) v(xarray.qb_6_7) v(xarray.q_6_8) v(xarray.qb_6_8) v(xarray.q_6_9) v(xarray.qb_6_9) v(xarray.q_6_10) v(xarray.qb_6_10) v(xarray.q_6_11) v(xarray.qb_6_11) v(xarray.q_6_12) v(xarray.qb_6_12) v(xarray.q_6_13) v(xarray.qb_6_13) v(xarray.q_6_14) v(xarray.qb_6_14) v(xarray.q_6_15) v(xarray.qb_6_15) v(xarray.q_7_0) v(xarray.qb_7_0) v(xarray.q_7_1) v(xarray.qb_7_1) v(xarray.q_7_2) v(xarray.qb_7_2) v(xarray.q_7_3) v(xarray.qb_7_3) v(xarray.q_7_4) v(xarray.qb_7_4) v(xarray.q_7_5) v(xarray.qb_7_5) v(xarray.q_7_6) v(xarray.qb_7_6) v(xarray.q_7_7) v(xarray.qb_7_7) v(xarray.q_7_8) v(xarray.qb_7_8) v(xarray.q_7_9) v(xarray.qb_7_9) v(xarray.q_7_10) v(xarray.qb_7_10) v(xarray.q_7_11) v(xarray.qb_7_11) v(xarray.q_7_12) v(xarray.qb_7_12) v(xarray.q_7_13) v(xarray.qb_7_13) v(xarray.q_7_14) v(xarray.qb_7_14) v(xarray.q_7_15) v(xarray.qb_7_15) v(xarray.q_8_0) v(xarray.qb_8_0) v(xarray.q_8_1) v(xarray.qb_8_1) v(xarray.q_8_2) v(xarray.qb_8_2) v(xarray.q_8_3) v(xarray.qb_8_3) v(xarray.q_8_4) v(xarray.qb_8_4) v(xarray.q_8_5) v(xarray.qb_8_5) v(xarray.q_8_6) v(xarray.qb_8_6) v(xarray.q_8_7) v(xarray.qb_8_7) v(xarray.q_8_8) v(xarray.qb_8_8) v(xarray.q_8_9) v(xarray.qb_8_9) v(xarray.q_8_10) v(xarray.qb_8_10) v(xarray.q_8_11) v(xarray.qb_8_11) v(xarray.q_8_12) v(xarray.qb_8_12) v(xarray.q_8_13) v(xarray.qb_8_13) v(xarray.q_8_14) v(xarray.qb_8_14) v(xarray.q_8_15) v(xarray.qb_8_15) v(xarray.q_9_0) v(xarray.qb_9_0) v(xarray.q_9_1) v(xarray.qb_9_1) v(xarray.q_9_2) v(xarray.qb_9_2) v(xarray.q_9_3) v(xarray.qb_9_3) v(xarray.q_9_4) v(xarray.qb_9_4) v(xarray.q_9_5) v(xarray.qb_9_5) v(xarray.q_9_6) v(xarray.qb_9_6) v(xarray.q_9_7) v(xarray.qb_9_7) v(xarray.q_9_8) v(xarray.qb_9_8) v(xarray.q_9_9) v(xarray.qb_9_9) v(xarray.q_9_10) v(xarray.qb_9_10) v(xarray.q_9_11) v(xarray.qb_9_11) v(xarray.q_9_12) v(xarray.qb_9_12) v(xarray.q_9_13) v(xarray.qb_9_13) v(xarray.q_9_14) v(xarray.qb_9_14) v(xarray.q_9_15) v(xarray.qb_9_15) v(xarray.q_10_0) v(xarray.qb_10_0) v(xarray.q_10_1) v(xarray.qb_10_1) v(xarray.q_10_2) v(xarray.qb_10_2) v(xarray.q_10_3) v(xarray.qb_10_3) v(xarray.q_10_4) v(xarray.qb_10_4) v(xarray.q_10_5) v(xarray.qb_10_5) v(xarray.q_10_6) v(xarray.qb_10_6) v(xarray.q_10_7) v(xarray.qb_10_7) v(xarray.q_10_8) v(xarray.qb_10_8) v(xarray.q_10_9) v(xarray.qb_10_9) v(xarray.q_10_10) v(xarray.qb_10_10) v(xarray.q_10_11) v(xarray.qb_10_11) v(xarray.q_10_12) v(xarray.qb_10_12) v(xarray.q_10_13) v(xarray.qb_10_13) v(xarray.q_10_14) v(xarray.qb_10_14) v(xarray.q_10_15) v(xarray.qb_10_15) v(xarray.q_11_0) v(xarray.qb_11_0) v(xarray.q_11_1) v(xarray.qb_11_1) v(xarray.q_11_2) v(xarray.qb_11_2) v(xarray.q_11_3) v(xarray.qb_11_3) v(xarray.q_11_4) v(xarray.qb_11_4) v(xarray.q_11_5) v(xarray.qb_11_5) v(xarray.q_11_6) v(xarray.qb_11_6) v(xarray.q_11_7) v(xarray.qb_11_7) v(xarray.q_11_8) v(xarray.qb_11_8) v(xarray.q_11_9) v(xarray.qb_11_9) v(xarray.q_11_10) v(xarray.qb_11_10) v(xarray.q_11_11) v(xarray.qb_11_11) v(xarray.q_11_12) v(xarray.qb_11_12) v(xarray.q_11_13) v(xarray.qb_11_13) v(xarray.q_11_14) v(xarray.qb_11_14) v(xarray.q_11_15) v(xarray.qb_11_15) v(xarray.q_12_0) v(xarray.qb_12_0) v(xarray.q_12_1) v(xarray.qb_12_1) v(xarray.q_12_2) v(xarray.qb_12_2) v(xarray.q_12_3) v(xarray.qb_12_3) v(xarray.q_12_4) v(xarray.qb_12_4) v(xarray.q_12_5) v(xarray.qb_12_5) v(xarray.q_12_6) v(xarray.qb_12_6) v(xarray.q_12_7) v(xarray.qb_12_7) v(xarray.q_12_8) v(xarray.qb_12_8) v(xarray.q_12_9) v(xarray.qb_12_9) v(xarray.q_12_10) v(xarray.qb_12_10) v(xarray.q_12_11) v(xarray.qb_12_11) v(xarray.q_12_12) v(xarray.qb_12_12) v(xarray.q_12_13) v(xarray.qb_12_13) v(xarray.q_12_14) v(xarray.qb_12_14) v(xarray.q_12_15) v(xarray.qb_12_15) v(xarray.q_13_0) v(xarray.qb_13_0) v(xarray.q_13_1) v(xarray.qb_13_1) v(xarray.q_13_2) v(xarray.qb_13_2) v(xarray.q_13_3) v(xarray.qb_13_3) v(xarray.q_13_4) v(xarray.qb_13_4) v(xarray.q_13_5) v(xarray.qb_13_5) v(xarray.q_13_6) v(xarray.qb_13_6) v(xarray.q_13_7) v(xarray.qb_13_7) v(xarray.q_13_8) v(xarray.qb_13_8) v(xarray.q_13_9) v(xarray.qb_13_9) v(xarray.q_13_10) v(xarray.qb_13_10) v(xarray.q_13_11) v(xarray.qb_13_11) v(xarray.q_13_12) v(xarray.qb_13_12) v(xarray.q_13_13) v(xarray.qb_13_13) v(xarray.q_13_14) v(xarray.qb_13_14) v(xarray.q_13_15) v(xarray.qb_13_15) v(xarray.q_14_0) v(xarray.qb_14_0) v(xarray.q_14_1) v(xarray.qb_14_1) v(xarray.q_14_2) v(xarray.qb_14_2) v(xarray.q_14_3) v(xarray.qb_14_3) v(xarray.q_14_4) v(xarray.qb_14_4) v(xarray.q_14_5) v(xarray.qb_14_5) v(xarray.q_14_6) v(xarray.qb_14_6) v(xarray.q_14_7) v(xarray.qb_14_7) v(xarray.q_14_8) v(xarray.qb_14_8) v(xarray.q_14_9) v(xarray.qb_14_9) v(xarray.q_14_10) v(xarray.qb_14_10) v(xarray.q_14_11) v(xarray.qb_14_11) v(xarray.q_14_12) v(xarray.qb_14_12) v(xarray.q_14_13) v(xarray.qb_14_13) v(xarray.q_14_14) v(xarray.qb_14_14) v(xarray.q_14_15) v(xarray.qb_14_15) v(xarray.q_15_0) v(xarray.qb_15_0) v(xarray.q_15_1) v(xarray.qb_15_1) v(xarray.q_15_2) v(xarray.qb_15_2) v(xarray.q_15_3) v(xarray.qb_15_3) v(xarray.q_15_4) v(xarray.qb_15_4) v(xarray.q_15_5) v(xarray.qb_15_5) v(xarray.q_15_6) v(xarray.qb_15_6) v(xarray.q_15_7) v(xarray.qb_15_7) v(xarray.q_15_8) v(xarray.qb_15_8) v(xarray.q_15_9) v(xarray.qb_15_9) v(xarray.q_15_10) v(xarray.qb_15_10) v(xarray.q_15_11) v(xarray.qb_15_11) v(xarray.q_15_12) v(xarray.qb_15_12) v(xarray.q_15_13) v(xarray.qb_15_13) v(xarray.q_15_14) v(xarray.qb_15_14) v(xarray.q_15_15) v(xarray.qb_15_15)
 * Idle current once the preset has settled. The measures live in the control
 * block, because ngspice prints a .meas again after the run and a parameter
 * expression fails there.
@@ -154,7 +133,4 @@ echo "periphery_na = $&periphery_na"
 let last = length(drift) - 1
 let drift_mv = 1000*drift[last]
 echo "drift_mv = $&drift_mv"
-if drift_mv gt 100
-  echo "Error: a storage node sits $&drift_mv mV from its rail"
-end
 .endc

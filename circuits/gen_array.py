@@ -66,9 +66,15 @@ def preset_flipped(words, prefix="xrf.xarray"):
     return "\n".join(lines)
 
 
+def sense_latches_resolved(prefix="xsense"):
+    """.ic lines that start each output SR latch resolved, as the first read leaves it."""
+    return "\n".join(f".ic v({prefix}{c}.hold)=0 v({prefix}{c}.hold_b)={{vdd}}" for c in range(COLUMNS))
+
+
 def drift_check(prefix="xarray"):
-    """Control lines that find the largest distance of any storage node from its rail, for an all-zero array."""
-    lines = [".control", "let drift = 0*time"]
+    """Saves and control lines that find the largest distance of any storage node from its rail, for an all-zero array."""
+    lines = [f".save v({prefix}.q_{r}_{c}) v({prefix}.qb_{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
+    lines += [".control", "let drift = 0*time"]
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines.append(f"let dev = abs(v({prefix}.q_{r}_{c}))")
@@ -99,7 +105,10 @@ def outputs():
         BENCHES / "leakage_drift.spice": "\n".join([STAMP, drift_check(), ""]),
         BENCHES / "storage_save.spice": "\n".join([STAMP, storage_save(), ""]),
         BENCHES / "storage_dump.spice": "\n".join([STAMP, storage_dump(), ""]),
-        BENCHES / "preset_leakage.spice": "\n".join([STAMP, "* Every row stores 0x0000, the state with the read stacks on", preset(zero, "xarray"), ""]),
+        BENCHES / "preset_leakage.spice": "\n".join([STAMP, "* Every row stores 0x0000, the state with the read stacks on", preset(zero, "xarray"),
+                                                     "* Output latches resolved. Left to the operating point, each sits at its",
+                                                     "* metastable point and draws about 0.1 mA at ff.",
+                                                     sense_latches_resolved(), ""]),
     }
     return files
 

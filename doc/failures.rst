@@ -157,15 +157,16 @@ and fs (run ``off_v6``). A 2.0/0.8 pair with the old kickback devices gave
 24.9 mV at sf (run ``off_v5``) but a mean offset of 100 mV, because its gate
 charge pulled the floating RBL down by over 200 mV. The mean at sf was still
 23.3 mV, because the slow compensation edge (sae_d) comes after the decision
-there, and the sf sigma still missed the
-20 mV target. A compensation driven by the inverted first-stage outputs
-instead of sae_d gave a steadier mean over corners (31 to 48 mV) but came
-too late to cancel it, and was not kept.
+there, and the sf sigma still missed the 20 mV target. A compensation
+driven by the inverted first-stage outputs instead of sae_d gave a steadier
+mean over corners (31 to 48 mV) but came too late to cancel it, and was not
+kept.
 
 The second-stage tail then proved to be the lever. Its PMOS had to become
 high-threshold for standby (see Sense latch leakage in the periphery), and
 at the same 1.0 um width the sigma at sf rose to 38.7 mV (run ``off_v10``).
-At 2.0 um it gave 20.7 mV and at 3.0 um 17.3 mV (runs ``off_v11b`` and ``off_v12``), because a stronger
-tail makes the latch regenerate while the first stage still holds its
-difference. With 3.0 um, 40 samples gave 12.1, 13.0, 12.4, 17.3 and 10.0 mV
-at tt, ss, ff, sf and fs, with means from -12.2 mV (fs) to 9.8 mV (sf).
+At 2.0 um it gave 20.7 mV and at 3.0 um 17.3 mV (runs ``off_v11b`` and
+``off_v12``), because a stronger tail makes the latch regenerate while the
+first stage still holds its difference. With 3.0 um, 40 samples gave 12.1,
+13.0, 12.4, 17.3 and 10.0 mV at tt, ss, ff, sf and fs, with means from
+-12.2 mV (fs) to 9.8 mV (sf).

@@ -40,8 +40,8 @@ bitline is sensed single-ended against a reference from the bench.
 Every figure below comes from the schematic with estimated wire loads. No
 block is drawn yet, so no figure is from an extracted layout. The run named
 `ci` is `signoff run signoff/regfile.toml -j 4` as `.ci/run` called it on a
-clean clone of main with an empty HOME. The other runs are `signoff sim` runs, named by
-their output folder under `build/signoff/`.
+clean clone of main with an empty HOME. The other runs are `signoff sim`
+runs, named by their output folder under `build/signoff/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -54,6 +54,7 @@ their output folder under `build/signoff/`.
 | write_margin | at least 250 mV, mean less 3 sigma | 342.9 mV | fs, 1.62 V | schematic | ci |
 | leakage | at most 2 nA a bit | 0.056 nA | ff, 1.98 V, 85 C | schematic | ci |
 | leakage_stretch (stretch) | at most 0.5 nA a bit | 0.056 nA | ff, 1.98 V, 85 C | schematic | ci |
+| leakage_state (project) | storage within 100 mV of its rail | 0.0002 mV | ff, 1.98 V, 85 C | schematic | ci |
 | power | at most 1 mW | 0.916 mW | tt, 1.8 V, 27 C | schematic | ci |
 | function_full | 0 read errors | 0 | tt | schematic | ci |
 | function | 0 read errors | 0 | all five corners | schematic | ci |

@@ -124,9 +124,10 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone of
-commit 2caa07e with an empty HOME it took 27 min 46 s in all, of which the
-sign-off run's rows took 1,517 s and its planted fault 126 s, with at most
-3.36 GB in one ngspice process and four at a time. Two earlier clean-clone
-runs of the same circuits took 35 min 37 s and 32 min 6 s and gave the same
-figures to the precision of the table. Its verdict was SIGNOFF OPEN: every row that is built passed, and the
-rows of the parts not built yet are on the pending list.
+commit 7a3d657 with an empty HOME it took 29 min 1 s in all, of which the
+sign-off run's rows took 1,591 s and its planted fault 128 s, with at most
+3.36 GB in one ngspice process and four at a time. Its verdict was SIGNOFF
+OPEN: every row that is built passed, and the rows of the parts not built
+yet are on the pending list. Earlier clean-clone runs of the same circuits
+took between 27 min 46 s and 35 min 37 s and gave the same figures to the
+precision of the table.

@@ -183,8 +183,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true",
                         help="compare the files with what would be written, write nothing")
-    parser.add_argument("--dir", type=Path, default=ROOT / "benches",
-                        help="folder of the files (default: benches/)")
+    parser.add_argument("--dir", type=Path, default=ROOT / "benches" / "generated",
+                        help="folder of the files (default: benches/generated/)")
     args = parser.parse_args(argv)
 
     stale = []

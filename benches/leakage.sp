@@ -1,5 +1,5 @@
 leakage: array standby current per bit, with what enters the cells through the bitlines
-.include preset_leakage.spice
+.include generated/preset_leakage.spice
 
 * Separate supplies: array, sense columns with their precharge, write drivers, decoders
 Vdda vdda 0 {vdd}
@@ -128,7 +128,7 @@ echo "bitline_na = $&bitline_na"
 echo "per_bit_na = $&per_bit_na"
 echo "periphery_na = $&periphery_na"
 .endc
-.include leakage_drift.spice
+.include generated/leakage_drift.spice
 .control
 let last = length(drift) - 1
 let drift_mv = 1000*drift[last]

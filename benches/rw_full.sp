@@ -1,12 +1,12 @@
 rw_full: whole register file, checkerboard and inverse over all 16 rows, 33 cycles
 .include harness.spice
-.include rw_full.stim.spice
-.include preset_zero.spice
+.include generated/rw_full.stim.spice
+.include generated/preset_zero.spice
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(vdd) i(vdd)
-.include storage_save.spice
+.include generated/storage_save.spice
 
 .control
 * A 50 ps largest step moved sense enable by 12 ps against 10 ps, which
@@ -25,4 +25,4 @@ set wr_singlescale
 set wr_vecnames
 wrdata rw_q.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
-.include storage_dump.spice
+.include generated/storage_dump.spice

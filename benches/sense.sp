@@ -1,6 +1,6 @@
 sense: read distance at sense enable, row 5 against the opposite word in every other row
 .include harness.spice
-.include preset_sense.spice
+.include generated/preset_sense.spice
 
 * flip = 0: row 5 holds 0x5555, the rest 0xAAAA, D = 0x0000.
 * flip = 1: everything inverted. Row 10 is written in the same cycle, so a

@@ -12,8 +12,8 @@ import pytest
 from regfile.measure import rw
 
 ROOT = Path(__file__).resolve().parent.parent
-SHORT = ROOT / "benches" / "rw_short.json"
-FULL = ROOT / "benches" / "rw_full.json"
+SHORT = ROOT / "benches" / "generated" / "rw_short.json"
+FULL = ROOT / "benches" / "generated" / "rw_full.json"
 
 VDD = 1.8
 RAMP = 0.1
@@ -378,7 +378,7 @@ def test_command_line(tmp_path):
     run.access = {4: 2.61}
     run.write(tmp_path)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, "-m", "regfile.measure.rw", "benches/rw_short.json"],
+    result = subprocess.run([sys.executable, "-m", "regfile.measure.rw", "benches/generated/rw_short.json"],
                             cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
@@ -389,7 +389,7 @@ def test_command_line(tmp_path):
 
 def test_command_line_fails_without_data(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, "-m", "regfile.measure.rw", "benches/rw_short.json"],
+    result = subprocess.run([sys.executable, "-m", "regfile.measure.rw", "benches/generated/rw_short.json"],
                             cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""

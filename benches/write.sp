@@ -12,8 +12,10 @@ xbwen0 wen_src 0 0 vdd vdd wen0 sky130_fd_sc_hd__buf_2
 xbd1 d1_src 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
 xbd0 d0_src 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 
-* write wordline, slow ramp from 0 to the supply
-vwwl wwl 0 pwl(0 0 2n 0 102n {vdd})
+* write wordline, slow ramp of VDD in 100 ns
+* The ramp runs on at the same slope to twice the supply, so that a cell which
+* does not flip at VDD still gives its margin, negative, instead of no crossing.
+vwwl wwl 0 pwl(0 0 2n 0 202n {2*vdd})
 
 * write of 1 into a cell storing 0
 xdrv1 wen1 d1 wbl1 wblb1 vdd 0 rf_wdrv
@@ -36,7 +38,7 @@ cwblb0 wblb0 0 5f
 .ic v(q1)=0 v(qb1)={vdd} v(q0)={vdd} v(qb0)=0
 
 .control
-tran 10p 104n
+tran 10p 204n
 meas tran wwl_flip1 find v(wwl) when v(q1)=v(qb1) cross=1
 meas tran wwl_flip0 find v(wwl) when v(q0)=v(qb0) cross=1
 let margin1 = 1000*(vsupply - wwl_flip1)

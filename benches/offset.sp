@@ -1,5 +1,10 @@
 rf_sense input offset and kickback
 
+* Read-bitline metal. The drawn column measures 10.4 fF at ss (row rbl_cap of
+* the array's configuration), and these 16 schematic cells 4.9 fF of it, so
+* the column's total load is the extracted one.
+.param rbl_wire_cap=5.5f
+
 * supplies
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -18,8 +23,24 @@ XDEC7 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 
 XDEC8 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XDEC9 vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* read bitline, wire and junction estimate of 16 cells
-CRBL rbl vss 15f
+* read bitline column, 16 idle cells and the column's metal
+XCELL0 vss vss vdd vdd rbl cell0_q cell0_qb vdd vss rf_bitcell
+XCELL1 vss vss vdd vdd rbl cell1_q cell1_qb vdd vss rf_bitcell
+XCELL2 vss vss vdd vdd rbl cell2_q cell2_qb vdd vss rf_bitcell
+XCELL3 vss vss vdd vdd rbl cell3_q cell3_qb vdd vss rf_bitcell
+XCELL4 vss vss vdd vdd rbl cell4_q cell4_qb vdd vss rf_bitcell
+XCELL5 vss vss vdd vdd rbl cell5_q cell5_qb vdd vss rf_bitcell
+XCELL6 vss vss vdd vdd rbl cell6_q cell6_qb vdd vss rf_bitcell
+XCELL7 vss vss vdd vdd rbl cell7_q cell7_qb vdd vss rf_bitcell
+XCELL8 vss vss vdd vdd rbl cell8_q cell8_qb vdd vss rf_bitcell
+XCELL9 vss vss vdd vdd rbl cell9_q cell9_qb vdd vss rf_bitcell
+XCELL10 vss vss vdd vdd rbl cell10_q cell10_qb vdd vss rf_bitcell
+XCELL11 vss vss vdd vdd rbl cell11_q cell11_qb vdd vss rf_bitcell
+XCELL12 vss vss vdd vdd rbl cell12_q cell12_qb vdd vss rf_bitcell
+XCELL13 vss vss vdd vdd rbl cell13_q cell13_qb vdd vss rf_bitcell
+XCELL14 vss vss vdd vdd rbl cell14_q cell14_qb vdd vss rf_bitcell
+XCELL15 vss vss vdd vdd rbl cell15_q cell15_qb vdd vss rf_bitcell
+CRBLWIRE rbl vss {rbl_wire_cap}
 
 * controls through kit buffers
 VSAEIN sae_in 0 PWL(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
@@ -38,6 +59,11 @@ CQ q vss 10f
 * RBL start against VREF, set by .ic with the precharge off
 .param dv=0
 .ic v(rbl)={vdd-0.3+dv} v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+* column cells store 0 (QB high), the state in which each read stack draws most from RBL
+.ic v(cell0_q)=0 v(cell0_qb)={vdd} v(cell1_q)=0 v(cell1_qb)={vdd} v(cell2_q)=0 v(cell2_qb)={vdd} v(cell3_q)=0 v(cell3_qb)={vdd}
++ v(cell4_q)=0 v(cell4_qb)={vdd} v(cell5_q)=0 v(cell5_qb)={vdd} v(cell6_q)=0 v(cell6_qb)={vdd} v(cell7_q)=0 v(cell7_qb)={vdd}
++ v(cell8_q)=0 v(cell8_qb)={vdd} v(cell9_q)=0 v(cell9_qb)={vdd} v(cell10_q)=0 v(cell10_qb)={vdd} v(cell11_q)=0 v(cell11_qb)={vdd}
++ v(cell12_q)=0 v(cell12_qb)={vdd} v(cell13_q)=0 v(cell13_qb)={vdd} v(cell14_q)=0 v(cell14_qb)={vdd} v(cell15_q)=0 v(cell15_qb)={vdd}
 
 .control
 * Binary search, 14 halvings of a 500 mV window. A 200 mV window clipped

@@ -28,7 +28,7 @@ Xbwe we_src 0 0 vddb vddb we sky130_fd_sc_hd__buf_2
 XCTRL clk we re 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wal0 wal1 wal2 wal3 ral0 ral1 ral2 ral3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ wclk rclk pre_n vdd 0 rf_ctrl
++ wclk wen rclk pre_n vdd 0 rf_ctrl
 
 * Read decoder on RCLK, row 0 selected. Its wordlines only load their own drivers here.
 XRDEC ral0 ral1 ral2 ral3 rclk rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder

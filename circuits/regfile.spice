@@ -8,7 +8,7 @@
 * Control and decoders
 XCTRL CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WCLK RCLK PRE_N VDD VSS rf_ctrl
++ WCLK WEN RCLK PRE_N VDD VSS rf_ctrl
 XWDEC WAL0 WAL1 WAL2 WAL3 WCLK WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS rf_decoder
 XRDEC RAL0 RAL1 RAL2 RAL3 RCLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS rf_decoder
 
@@ -19,22 +19,22 @@ XARRAY WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS rf_array
 
 * Write drivers
-XWDRV0 WCLK DL0 WBL0 WBLB0 VDD VSS rf_wdrv
-XWDRV1 WCLK DL1 WBL1 WBLB1 VDD VSS rf_wdrv
-XWDRV2 WCLK DL2 WBL2 WBLB2 VDD VSS rf_wdrv
-XWDRV3 WCLK DL3 WBL3 WBLB3 VDD VSS rf_wdrv
-XWDRV4 WCLK DL4 WBL4 WBLB4 VDD VSS rf_wdrv
-XWDRV5 WCLK DL5 WBL5 WBLB5 VDD VSS rf_wdrv
-XWDRV6 WCLK DL6 WBL6 WBLB6 VDD VSS rf_wdrv
-XWDRV7 WCLK DL7 WBL7 WBLB7 VDD VSS rf_wdrv
-XWDRV8 WCLK DL8 WBL8 WBLB8 VDD VSS rf_wdrv
-XWDRV9 WCLK DL9 WBL9 WBLB9 VDD VSS rf_wdrv
-XWDRV10 WCLK DL10 WBL10 WBLB10 VDD VSS rf_wdrv
-XWDRV11 WCLK DL11 WBL11 WBLB11 VDD VSS rf_wdrv
-XWDRV12 WCLK DL12 WBL12 WBLB12 VDD VSS rf_wdrv
-XWDRV13 WCLK DL13 WBL13 WBLB13 VDD VSS rf_wdrv
-XWDRV14 WCLK DL14 WBL14 WBLB14 VDD VSS rf_wdrv
-XWDRV15 WCLK DL15 WBL15 WBLB15 VDD VSS rf_wdrv
+XWDRV0 WEN DL0 WBL0 WBLB0 VDD VSS rf_wdrv
+XWDRV1 WEN DL1 WBL1 WBLB1 VDD VSS rf_wdrv
+XWDRV2 WEN DL2 WBL2 WBLB2 VDD VSS rf_wdrv
+XWDRV3 WEN DL3 WBL3 WBLB3 VDD VSS rf_wdrv
+XWDRV4 WEN DL4 WBL4 WBLB4 VDD VSS rf_wdrv
+XWDRV5 WEN DL5 WBL5 WBLB5 VDD VSS rf_wdrv
+XWDRV6 WEN DL6 WBL6 WBLB6 VDD VSS rf_wdrv
+XWDRV7 WEN DL7 WBL7 WBLB7 VDD VSS rf_wdrv
+XWDRV8 WEN DL8 WBL8 WBLB8 VDD VSS rf_wdrv
+XWDRV9 WEN DL9 WBL9 WBLB9 VDD VSS rf_wdrv
+XWDRV10 WEN DL10 WBL10 WBLB10 VDD VSS rf_wdrv
+XWDRV11 WEN DL11 WBL11 WBLB11 VDD VSS rf_wdrv
+XWDRV12 WEN DL12 WBL12 WBLB12 VDD VSS rf_wdrv
+XWDRV13 WEN DL13 WBL13 WBLB13 VDD VSS rf_wdrv
+XWDRV14 WEN DL14 WBL14 WBLB14 VDD VSS rf_wdrv
+XWDRV15 WEN DL15 WBL15 WBLB15 VDD VSS rf_wdrv
 
 * Sense columns
 XSENSE0 RBL0 VREF SAE PRE_N Q0 VDD VSS rf_sense

@@ -1,4 +1,4 @@
-* rf_ctrl: clock tree, input latches, precharge, gated read clock and self-timed write pulse
+* rf_ctrl: clock tree, input latches, precharge, gated read clock, self-timed write pulse and write driver enable
 
 .subckt rf_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
@@ -29,7 +29,7 @@ XOUT XB Q VDD VSS rf_ctrl_inv
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WCLK RCLK PRE_N VDD VSS
++ WCLK WEN RCLK PRE_N VDD VSS
 
 * Clock tree. The input latches close on the first stage, so the hold time
 * only has to cover one inverter; 28 latches load each phase.
@@ -91,8 +91,66 @@ XDL4 DL3N DL4N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
 XDL5 DL4N DL5N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
 XDL6 DL5N DL6N VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
 XDL7 DL6N WENDB VDD VSS rf_ctrl_inv wn=0.42 wp=0.42 l=0.6
-XWP WRAW WENDB WCLKB VDD VSS rf_ctrl_nand2 wn=1.0 wp=1.0
-XWD WCLKB WCLK VDD VSS rf_ctrl_inv wn=2.0 wp=4.0
+* twice as strong as before, since it now drives the enable gate as well
+XWP WRAW WENDB WCLKB VDD VSS rf_ctrl_nand2 wn=2.0 wp=2.0
+* decoder clock inputs, replica row and spine, half the load that it had with the drivers on it
+XWD WCLKB WCLK VDD VSS rf_ctrl_inv wn=1.26 wp=2.52
+
+* Replica write wordline. Its NAND and driver are those of rf_decoder_row
+* with the row select tied high, and the line carries the load of a written
+* row, 16 pass gates on a low bitline, 16 on a high one and the wire.
+XRWG VDD WCLK REPLICA_WWLB VDD VSS rf_ctrl_nand2 wn=1.0 wp=0.84
+XRWD REPLICA_WWLB REPLICA_WWL VDD VSS rf_ctrl_inv wn=1.26 wp=2.52
+
+* Pass gates on a low bitline
+XRLL0 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL1 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL2 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL3 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL4 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL5 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL6 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL7 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL8 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL9 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL10 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL11 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL12 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL13 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL14 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLL15 VSS REPLICA_WWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Pass gates on a high bitline
+XRLH0 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH1 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH2 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH3 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH4 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH5 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH6 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH7 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH8 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH9 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH10 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH11 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH12 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH13 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH14 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRLH15 VDD REPLICA_WWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* the wire and coupling that the drawn array extracts on each write wordline, 23.7 fF
+CW_REPLICA_WWL REPLICA_WWL VSS 23.7f
+
+* minimum size, so that it adds little to the replica's load
+XRWS REPLICA_WWL REPLICA_OFF VDD VSS rf_ctrl_inv
+
+* Write driver enable, WCLK or the replica wordline. It rises with WCLK, so
+* that the bitlines are driven before the wordline rises, and falls only once
+* the replica wordline is off, so that the drivers hold the bitlines until
+* the written row has closed. The replica input sits next to the output,
+* since it is the one that ends the pulse.
+* PMOS as strong as the old WCLK driver's for an earlier start, NMOS pair for the release alone
+XWE REPLICA_OFF WCLKB WEN VDD VSS rf_ctrl_nand2 wn=2.0 wp=4.0
 
 * Wire estimates until drawn: clock spines along 28 latches and across 16 columns
 CW_CK1B CK1B VSS 20f
@@ -100,4 +158,5 @@ CW_CK2 CK2 VSS 20f
 CW_PRE PRE_N VSS 15f
 CW_RCLK RCLK VSS 10f
 CW_WCLK WCLK VSS 20f
+CW_WEN WEN VSS 20f
 .ends

@@ -79,10 +79,10 @@ def stop_ps(count):
     return edge_ps(count - 1) + PERIOD + TAIL
 
 
-def clock_points(count):
+def clock_points(count, high=PERIOD // 2):
     points = [(0, 0)]
     for k in range(count):
-        for instant, old, new in ((edge_ps(k), 0, 1), (edge_ps(k) + PERIOD // 2, 1, 0)):
+        for instant, old, new in ((edge_ps(k), 0, 1), (edge_ps(k) + high, 1, 0)):
             points += [(instant - HALF_RAMP, old), (instant + HALF_RAMP, new)]
     return points
 
@@ -134,14 +134,16 @@ def pwl_source(name, node, points):
     return lines
 
 
-def stimulus_text(bench, cycles):
+def stimulus_text(bench, cycles, high=PERIOD // 2):
     count = len(cycles)
     lines = [
         f"* {NOTICE}",
         f"* {bench}: {count} cycles of {PERIOD // 1000} ns, setup {SETUP / 1000} ns, "
         f"hold {HOLD / 1000} ns, stop at {stop_ps(count) / 1000:g} ns",
     ]
-    lines += pwl_source("clk", "clk_src", clock_points(count))
+    if high != PERIOD // 2:
+        lines.append(f"* CLK high for {high / 1000:g} ns of each cycle")
+    lines += pwl_source("clk", "clk_src", clock_points(count, high))
     for name, values in input_bits(cycles).items():
         lines += pwl_source(name, f"{name}_src", input_points(values))
     return "\n".join(lines) + "\n"
@@ -170,11 +172,11 @@ def pattern_text(cycles):
     return "\n".join(lines) + "\n"
 
 
-def outputs():
+def outputs(high=PERIOD // 2):
     files = {}
     for bench, make_cycles in PATTERNS.items():
         cycles = make_cycles()
-        files[f"{bench}.stim.spice"] = stimulus_text(bench, cycles)
+        files[f"{bench}.stim.spice"] = stimulus_text(bench, cycles, high)
         files[f"{bench}.json"] = pattern_text(cycles)
     return files
 
@@ -185,10 +187,15 @@ def main(argv=None):
                         help="compare the files with what would be written, write nothing")
     parser.add_argument("--dir", type=Path, default=ROOT / "benches" / "generated",
                         help="folder of the files (default: benches/generated/)")
+    parser.add_argument("--clock-high-ps", type=int, default=PERIOD // 2,
+                        help="CLK high time of each cycle, for the runs at the least high time "
+                             "(default: half the period); write those to a folder under build/")
     args = parser.parse_args(argv)
+    if not HOLD + 2 * HALF_RAMP <= args.clock_high_ps <= PERIOD - SETUP - 2 * HALF_RAMP:
+        parser.error(f"--clock-high-ps must lie from {HOLD + 2 * HALF_RAMP} to {PERIOD - SETUP - 2 * HALF_RAMP}")
 
     stale = []
-    for name, text in outputs().items():
+    for name, text in outputs(args.clock_high_ps).items():
         path = args.dir / name
         if args.check:
             if not path.is_file() or path.read_text() != text:

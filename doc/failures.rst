@@ -170,3 +170,76 @@ At 2.0 um it gave 20.7 mV and at 3.0 um 17.3 mV (runs ``off_v11b`` and
 first stage still holds its difference. With 3.0 um, 40 samples gave 12.1,
 13.0, 12.4, 17.3 and 10.0 mV at tt, ss, ff, sf and fs, with means from
 -12.2 mV (fs) to 9.8 mV (sf).
+
+Read-bitline capacitance read as zero
+-------------------------------------
+
+The first run of the array's capacitance bench (``rblcap_tt``) printed
+0 fF for every column, which the row's 15 fF bound would have passed. The
+bench raised each column's AC drive with ``alter @vrbl$col[acmag] = 1``, and
+ngspice read ``$col[acmag]`` as an index into the loop variable, so no
+source was driven. The bench now uses ``alter vrbl$col acmag = 1``, which
+gave 10.1 fF a column at tt, and prints no figure at all when no column
+gives a capacitance, so that the row fails instead.
+
+Implant spacing at the tap rows
+-------------------------------
+
+The first drawn array passed LVS but failed psdm.1 in KLayout's deck 128
+times. The P implant of each P-tap sat 0.22 um beside, and 0.36 um
+diagonally from, the P implant that the rows spread over their whole N-well
+stripe and 0.27 um into the tap row. The rows' P implant now covers only
+the two P strips with the 0.125 um enclosure, and reaches into the tap row
+only over the pull-up strip whose source ends there. The same array then
+passed both decks.
+
+Write sweep ended at the supply
+-------------------------------
+
+The write bench ramped the wordline from 0 to VDD. With the planted wide
+pull-up at fs, 5 of 40 samples never flipped and printed nothing, and one
+flipped while the wordline sat at VDD after the ramp and printed 0 mV. The
+row failed only because figures were missing. The ramp now runs on to twice
+the supply at the same slope, so the same samples give -113.3 to -1.5 mV,
+and the faulty cell misses the row by its figure (-123.3 mV mean less
+3 sigma). The 40 samples of the clean cell gave the same figures to every
+printed digit (runs ``write_sweep_fs`` and ``write_sweep_fault_fs``).
+
+Bitlines released before the wordline
+-------------------------------------
+
+At ss, 1.62 V, -40 C a write bitline rose through 10% of VDD 225 ps before
+the selected wordline fell through 10% (run ``release_base_ss``), and the
+stored 0 of the written row rose to 0.15 V. WCLK drove the drivers' enable
+directly, one gate from the bitlines, while the wordline sits two gates and
+a loaded line away. The enable is now WCLK or a replica write wordline built
+and loaded like a real one, and rw_short gives 192 to 417 ps at every corner
+and crossing.
+
+Release check took the start bump for the release
+-------------------------------------------------
+
+The first version of the release measurement timed the first rise of a
+bitline through 10% in the cycle, and printed -1163 ps at ff (run
+``release_ff``). At ff the flipping cell lifts the driven bitline briefly
+above 10% as the wordline rises, about 1.2 ns before the real release. The
+measurement now takes each line's last rise in the cycle and fails when a
+line is still low at the end of the period. The same waveforms then gave
+171 ps.
+
+Replica wordline lighter than the drawn one
+-------------------------------------------
+
+The replica write wordline first carried the schematic array's 11.2 fF wire
+estimate, while the drawn array extracts 23.7 fF on each write wordline. The
+replica then fell before a real wordline and the margin shrank to 374 ps at
+ss and 171 ps at ff. With 23.7 fF it tracks the drawn line and gives 417 ps
+and 196 ps.
+
+Wordline started later after the split
+--------------------------------------
+
+Halving the WCLK inverter and adding the enable gate on WCLKB made the
+wordline rise 40 ps later at ss in a debug deck of rf_ctrl. The NAND that
+drives WCLKB was weak for the extra load. At twice its width the wordline
+rises 43 ps earlier than before the change, and the bitlines 98 ps earlier.

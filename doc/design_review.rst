@@ -44,8 +44,11 @@ First review
      - A tap column every 8 columns cannot reach the n-well stripes of a
        thin cell.
      - Blocks layout
-     - Tap rows parallel to the wordlines.
-     - Not built yet. The array layout is pending.
+     - Tap rows parallel to the wordlines, at the top, at the bottom and
+       between rows 7 and 8 (layout/rf_array.py).
+     - DRC of the drawn array in KLayout's deck and Magic's full rules, and
+       LVS, in the array's configuration. The script prints the largest
+       distance from a gate to a tap of its own stripe or strip, 7.17 um.
    * - 4
      - Kickback of the sense latch on a floating RBL was not budgeted and
        could take 60 to 100 mV from a stored 1.
@@ -54,9 +57,9 @@ First review
        from RBL and VREF, and about 2 pF of MOS decoupling on VREF in
        circuits/regfile.spice.
      - The offset bench, which prints the kick on RBL and on VREF beside the
-       offset of each sample. The peak kick on RBL (46 to 70 mV) and the
-       mean offset at fs (-12 mV) still miss the plan's budgets and are on
-       the pending list. The sense bench's decision margin (the VREF shift
+       offset of each sample. With the array's own column on RBL the peak
+       kick (55 to 101 mV) and the mean offset at fs (-14.6 mV) still miss
+       the plan's budgets and are on the pending list (run ``ci``). The sense bench's decision margin (the VREF shift
        that flips each decision) is not built yet and is pending.
    * - 5
      - Trim loads behind NMOS switches charge only to VDD - Vt at low supply
@@ -86,8 +89,10 @@ First review
    * - 8
      - ``.ic`` on storage nodes needs those nets in the extracted array.
      - Blocks read distance after extraction
-     - The layout must label q_ROW_COL and qb_ROW_COL.
-     - Not built yet. The layout is pending.
+     - The layout script labels q_ROW_COL and qb_ROW_COL on the storage
+       straps in the top cell.
+     - The sense and leakage benches on the extracted array, whose ``.ic``
+       lines reach every storage node (runs ``ext_ss`` and ``ci``).
    * - 9
      - ss at 85 C is likely slower than ss at -40 C at 1.62 V.
      - Degrades margin
@@ -128,13 +133,14 @@ Second review
    * - 2
      - The read margin was measured without a write in the same cycle,
        although a falling write bitline couples into the floating RBL.
-     - Fixed in the bench, layout not built yet
+     - Fixed
      - The sense bench writes row 10 in the read cycle, with D = 0x0000 and
        then 0xFFFF, so WBL falls in every column in one run and WBLB in the
-       other. The layout must place VDD or VSS between RBL and the write
-       bitlines.
-     - The sense bench (row read_distance). The layout rule is on the
-       pending list.
+       other. In the drawn cell the metal 1 of each RBL has VSS on one side
+       and the RWL contact and VDD on the other, so no write bitline is its
+       neighbour.
+     - The sense bench on the extracted array, which keeps the coupling
+       capacitors (row read_distance). Finding 13 below gives the figures.
    * - 3
      - A write that also reaches row r + 8 passes rw_full, because the
        checkerboard repeats every two rows.
@@ -174,3 +180,112 @@ Second review
      - The BIST must repeat March C- with 0x5555 and its inverse, and its
        RTL bench must plant an adjacent-column short and require BIST_FAIL.
      - The BIST is not built yet. The rule is on the pending list.
+
+Review of the first landing
+---------------------------
+
+The whole register file was read as first landed: its netlists, the
+waveforms of a sense run at each of ss, 1.62 V, -40 C and ff, 1.98 V, 85 C,
+an AC run of one column and a whole sign-off run. Findings 10 and 16 (the
+trim's range and the mean offset in the read margin) belong to the model and
+stay on the pending list with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 11
+     - At ss, 1.62 V, -40 C a write bitline rose through 10% of VDD
+       225 ps before the selected WWL fell through 10% (run
+       ``release_base_ss``), and the stored 0 of the written row rose to
+       0.15 V under the open wordline.
+     - Fixed
+     - The write drivers' enable is WCLK or a replica write wordline, which
+       has a decoder row's NAND and driver and the load of a drawn row
+       (32 pass gates and the extracted 23.7 fF of wire). The bitlines are
+       released three gates after the replica wordline has fallen.
+     - The project row write_release on rw_short at every corner, the
+       least time from WWL falling through 10% to a write bitline rising
+       through 10%, at least 0 ps. It read 416.8, 269.9, 196.1, 366.0 and
+       313.2 ps at ss, tt, ff, sf and fs, and 397.0 and 192.1 ps at the
+       crossings ss, 1.62 V, 85 C and ff, 1.98 V, -40 C (runs
+       ``release_ss2`` to ``release_x_ffm40``), and the same at the five
+       corners in run ``ci``.
+   * - 12
+     - The offset bench floated RBL on 15 fF and the latch's input, about
+       25 fF, against 18.5 fF for the array's column with its sense
+       column.
+     - Fixed
+     - The bench's RBL carries 16 rf_bitcell instances and 5.5 fF of
+       metal, which makes the column's 10.4 fF, the figure of the drawn
+       array at ss (row rbl_cap). The lighter line is kicked harder, so the
+       sigma rose, from 17.3 to 19.3 mV at sf (run ``off_ext_sf``).
+     - The offset bench (row latch_offset): 14.9, 15.2, 15.7, 19.3 and
+       12.4 mV sigma at tt, ss, ff, sf and fs (run ``ci``).
+   * - 13
+     - The schematic array had no capacitance between lines, so a falling
+       write bitline could not couple into the floating RBL in the sense
+       runs.
+     - Fixed
+     - The array is drawn with VSS beside each RBL on one side and the RWL
+       contact and VDD on the other, and every whole-circuit bench runs its
+       extracted netlist, which keeps the coupling capacitors. RBL7's
+       wiring is 6.73 fF: 2.80 to VSS, 1.14 to VDD, 1.07 to the sixteen
+       RWL, 0.73 to the sixteen WWL, 0.83 to its column's storage nodes,
+       0.018 to RBL8, 0.004 to WBL7 and none to WBLB7
+       (``layout/coupling.py`` on the extracted netlist).
+     - The sense bench on the extracted array, with row 10 written in the
+       read cycle: 319.7 mV at ss (run ``ext_ss``), against 319.5 mV on the
+       schematic, and 320.2 mV at the worst corner in run ``ci``.
+   * - 14
+     - Power had 8% of margin (0.916 mW at tt) before any wire was drawn.
+     - Measured, met with 2.9% left
+     - The power_blocks bench meters each block's supply apart. The sense
+       columns with their precharge take half of the energy and the clock
+       tree with the input latches a fifth, so a reduction would start at
+       the read bitline's swing, which the trim's re-timing in the model's
+       issue shortens.
+     - The breakdown in the README (runs ``power_blocks_tt`` on the
+       schematic and ``power_ext_tt`` on the extracted array), and the power
+       row on the extracted array, 0.971 mW (run ``ci``), 2.9% under the
+       limit.
+   * - 15
+     - The planted wide pull-up was caught only because 5 of 200 write runs
+       printed nothing.
+     - Fixed
+     - The write bench ramps WWL on to twice the supply at the same slope,
+       so a cell that does not flip at VDD gives its negative margin. Good
+       cells gave the same figures to every printed digit.
+     - The write bench at fs (run ``write_sweep_fs``, 342.9 mV) and the
+       same with the planted fault (run ``write_sweep_fault_fs``,
+       -123.3 mV, so the row fails by its figure, 6 of 40 samples
+       negative).
+   * - 20
+     - One P-tap a column leaves every other substrate strip between the
+       N-well stripes untapped.
+     - Fixed
+     - Each column's tap segment has an N-tap in its stripe and a P-tap
+       under each of its two VSS lines, one in each substrate strip that
+       the column touches, so every one of the 17 strips has P-taps in
+       every tap row.
+     - Magic's full DRC of the array in the array's configuration, and the
+       layout script's largest distance from a gate to a tap of its own
+       stripe or strip, 7.17 um.
+
+The generated includes of the benches (presets, storage saves and dumps,
+stimuli and the metered top level) now stand in ``benches/generated/``, each
+naming its generator in its first line, and ``make generated`` fails when one
+differs from its generator's output.
+
+The kit's resistor and capacitor corners replace only the kit's resistors and
+capacitors, and the register file has none, so they would move nothing. The
+drawn wiring's resistance was checked instead with the array extracted with
+resistance at ss, 1.62 V, -40 C. rw_short read in 2.005 ns against 2.004 ns
+with capacitance alone, and the sense bench gave 319.9 mV against 319.7 mV
+(runs ``ext_rc_rws_ss`` and ``ext_rc_ss`` against ``release_ss2`` and
+``ext_ss``).

@@ -71,22 +71,17 @@ class Painter:
         layer = self.layout.layer(*LAYERS[name])
         self.cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def diff_contact(self, x, y, li_along_x=False):
+    def diff_contact(self, x, y):
         self.square("licon", x, y, 0.085)
-        if li_along_x:
-            self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
-        else:
-            self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     def poly_contact(self, x, y):
         self.square("licon", x, y, 0.085)
         self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
         self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
 
-    def mcon(self, x, y, along_x=False):
+    def mcon(self, x, y):
         self.square("mcon", x, y, 0.085)
-        if along_x:
-            self.box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
 
     def via(self, x, y):
         self.square("via", x, y, 0.075)

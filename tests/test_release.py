@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from post_run import run_post
 from regfile.measure import release
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,15 +21,7 @@ def judge(case, tmp_path, monkeypatch, capsys):
     """Runs the script on one case file; returns exit code, figures and errors."""
     if case is not None:
         shutil.copy(CASES / case, tmp_path / release.RELEASE_FILE)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = release.main([str(PATTERN)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_post(release.main, PATTERN, tmp_path, VDD, monkeypatch, capsys)
 
 
 # Known answers

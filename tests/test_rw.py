@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from post_run import run_post
 from regfile.measure import rw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,15 +126,7 @@ class Run:
 
 
 def judge(monkeypatch, capsys, folder, pattern=SHORT):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = rw.main([str(pattern)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_post(rw.main, pattern, folder, VDD, monkeypatch, capsys)
 
 
 # Working register file

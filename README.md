@@ -221,7 +221,8 @@ ran at a time, the job count that the Makefile takes from the cores and the
 memory. The verdicts were SIGNOFF PASS for the array and SIGNOFF OPEN for the
 register file, where every row that is built passed and the rows of the
 parts not built yet are on the pending list. On a machine with two cores the
-same run takes two slots, so it should stay near 80 minutes.
+Makefile gives two slots, and the 152 CPU-minutes then come to roughly
+80 minutes, an estimate that no run has checked.
 
 The whole register file has 3,881 transistors: the array 2,048, the
 controller 366, the replica 369, two decoders of 200, sixteen sense columns

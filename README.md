@@ -220,7 +220,10 @@ its planted fault 228 s. The largest ngspice process held 3.38 GB, and four
 ran at a time, the job count that the Makefile takes from the cores and the
 memory. The verdicts were SIGNOFF PASS for the array and SIGNOFF OPEN for the
 register file, where every row that is built passed and the rows of the
-parts not built yet are on the pending list. On a machine with two cores the
+parts not built yet are on the pending list. A second clean-clone run at commit 6d03371, which changed only
+comments, tests and the layout script's unused options, took 53 min 18 s
+(3,176 s after the install, 173 CPU-minutes) and gave the same figures and
+verdicts. On a machine with two cores the
 Makefile gives two slots, and the 152 CPU-minutes then come to roughly
 80 minutes, an estimate that no run has checked.
 

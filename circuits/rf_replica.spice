@@ -12,8 +12,10 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29}
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
 .ends
 
-* One load unit: sixteen read-stack drains, so that the load tracks the cells'
+* One load unit: 22 read-stack drains, so that the load tracks the cells'
 * junctions over corners. The gates sit at VSS like an unselected row.
+* 22 rather than 16, so that four steps below code 4 reach the failing
+* boundary at ss while code 4 keeps its distance at fs.
 .subckt rf_replica_unit N VSS
 XD0 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD1 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
@@ -31,6 +33,12 @@ XD12 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.
 XD13 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD14 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 XD15 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD16 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD17 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD18 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD19 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD20 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XD21 N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
 .ends
 
 * One trim step: a load unit behind a transmission gate, so that the unit
@@ -44,19 +52,32 @@ XP RBL ENB L VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.
 XU L VSS rf_replica_unit
 .ends
 
-.subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE VDD VSS
+.subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE RCLKW VDD VSS
+
+* Read wordline clock, cut when SAE fires. Every read wordline and the
+* replica's own fall about 100 ps after SAE, so a bitline reading 0 stops near
+* half the supply instead of discharging to VSS for the rest of the phase.
+* The latch has taken its decision by then and RBL only floats.
+* 16 decoder rows, the replica row and about 6 fF of wire, as RCLK carried before
+XWG RCLK SAEB RCLKWB VDD VSS rf_replica_nand2 wn=1.0 wp=1.0
+XWD RCLKWB RCLKW VDD VSS rf_replica_inv wn=2.0 wp=4.0
 
 * Replica wordline, the same gates as a decoder row after its select
-XGATE VDD RCLK RWLRB VDD VSS rf_replica_nand2 wn=1.0 wp=0.84
+XGATE VDD RCLKW RWLRB VDD VSS rf_replica_nand2 wn=1.0 wp=0.84
 XDRV RWLRB RWLR VDD VSS rf_replica_inv wn=1.26 wp=2.52
 
 * Discharge cells: read stack held on through QB.
-* Four cells, so that the bitline is past the detector's threshold while a
-* real column has swung about a quarter of the supply.
+* Seven cells, so that at ss the lowest code fires SAE before a column reading
+* 0 has fallen far enough. With four the column had swung 0.81 V at ss at
+* code 4 and every code passed, and with six code 0 missed the margin by only
+* 0.2 mV.
 XA0 VSS RWLR VDD VDD RBLR QA0 VDD VDD VSS rf_bitcell
 XA1 VSS RWLR VDD VDD RBLR QA1 VDD VDD VSS rf_bitcell
 XA2 VSS RWLR VDD VDD RBLR QA2 VDD VDD VSS rf_bitcell
 XA3 VSS RWLR VDD VDD RBLR QA3 VDD VDD VSS rf_bitcell
+XA4 VSS RWLR VDD VDD RBLR QA4 VDD VDD VSS rf_bitcell
+XA5 VSS RWLR VDD VDD RBLR QA5 VDD VDD VSS rf_bitcell
+XA6 VSS RWLR VDD VDD RBLR QA6 VDD VDD VSS rf_bitcell
 
 * Bitline load: cells of the other rows, read stack off
 XB0 VSS VSS VDD VDD RBLR QB0 VSS VDD VSS rf_bitcell
@@ -68,9 +89,6 @@ XB5 VSS VSS VDD VDD RBLR QB5 VSS VDD VSS rf_bitcell
 XB6 VSS VSS VDD VDD RBLR QB6 VSS VDD VSS rf_bitcell
 XB7 VSS VSS VDD VDD RBLR QB7 VSS VDD VSS rf_bitcell
 XB8 VSS VSS VDD VDD RBLR QB8 VSS VDD VSS rf_bitcell
-XB9 VSS VSS VDD VDD RBLR QB9 VSS VDD VSS rf_bitcell
-XB10 VSS VSS VDD VDD RBLR QB10 VSS VDD VSS rf_bitcell
-XB11 VSS VSS VDD VDD RBLR QB11 VSS VDD VSS rf_bitcell
 
 * Wordline load: the rest of the replica row, read bitlines tied high
 XC0 VSS RWLR VDD VDD VDD QC0 VSS VDD VSS rf_bitcell
@@ -82,9 +100,6 @@ XC5 VSS RWLR VDD VDD VDD QC5 VSS VDD VSS rf_bitcell
 XC6 VSS RWLR VDD VDD VDD QC6 VSS VDD VSS rf_bitcell
 XC7 VSS RWLR VDD VDD VDD QC7 VSS VDD VSS rf_bitcell
 XC8 VSS RWLR VDD VDD VDD QC8 VSS VDD VSS rf_bitcell
-XC9 VSS RWLR VDD VDD VDD QC9 VSS VDD VSS rf_bitcell
-XC10 VSS RWLR VDD VDD VDD QC10 VSS VDD VSS rf_bitcell
-XC11 VSS RWLR VDD VDD VDD QC11 VSS VDD VSS rf_bitcell
 
 * Wire estimates, equal to a real read bitline and wordline until drawn
 CW_RBLR RBLR VSS 4f

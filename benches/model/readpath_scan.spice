@@ -1,0 +1,29 @@
+* Read path at every trim code: SAE time, both bitlines and VREF at SAE, and both decisions
+.save v(vdd) v(clk) v(rclk) v(pre_n) v(rwl5) v(sae) v(rbla) v(rblb) v(vref) v(qa) v(qb) v(xrep.rblr)
+.control
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code=$code
+  reset
+  tran 10p 3.4n 0 10p
+  let half = v(vdd)[0]/2
+  meas tran t_clk when v(clk)=$&half rise=1
+  meas tran t_rclk when v(rclk)=$&half rise=1
+  meas tran t_rwl when v(rwl5)=$&half rise=1
+  let low = 0.1*v(vdd)[0]
+  let high = 0.9*v(vdd)[0]
+  meas tran t_rwl_low when v(rwl5)=$&low rise=1
+  meas tran t_rwl_high when v(rwl5)=$&high rise=1
+  meas tran t_sae when v(sae)=$&half rise=1
+  meas tran v_pre find v(rbla) at=$&t_rwl
+  meas tran v_pre_one find v(rblb) at=$&t_rwl
+  meas tran v_zero find v(rbla) at=$&t_sae
+  meas tran v_one find v(rblb) at=$&t_sae
+  meas tran v_ref find v(vref) at=$&t_sae
+  meas tran q_zero find v(qa) at=3.35n
+  meas tran q_one find v(qb) at=3.35n
+  echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref q_zero $&q_zero q_one $&q_one"
+  if $code eq 4
+    wrdata readpath_code4.txt v(rwl5) v(sae) v(rbla) v(rblb) v(vref)
+  end
+end
+.endc

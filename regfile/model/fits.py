@@ -1,0 +1,236 @@
+"""Fit data of one corner for the read-margin model, and the replica delay line."""
+
+import json
+import math
+import os
+from typing import NamedTuple
+
+import numpy
+
+CODES = list(range(8))
+COLUMNS = 16
+ROWS = 16
+
+# Allow a microvolt at the table ends, which a SPICE sweep may round off the supply
+COVER_TOLERANCE = 1e-6
+
+
+class DelayLine(NamedTuple):
+    """t_sae(code) = intercept + slope * code, least squares over the eight codes."""
+
+    intercept: float
+    slope: float
+    worst_residual: float
+    worst_code: int
+
+    def at(self, code):
+        return self.intercept + self.slope * code
+
+
+def delay_line(codes, delays):
+    """Fit t_sae = a + b * code to the simulated delays by least squares.
+
+    The delays must rise at every step. The worst residual is the simulated
+    delay less the line's, at the code where its size is largest.
+    """
+    codes = numpy.asarray(codes, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.ndim != 1 or len(codes) < 2:
+        raise ValueError("delay line needs one delay for each of at least two codes")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("delay line: a delay is NaN or infinite")
+    order = numpy.argsort(codes)
+    steps = numpy.diff(delays[order])
+    if numpy.any(steps <= 0):
+        where = int(codes[order][1:][numpy.argmax(steps <= 0)])
+        raise ValueError(f"delay line: the delay does not rise from code {where - 1} to code {where}")
+    design = numpy.column_stack([numpy.ones_like(codes), codes])
+    (intercept, slope), *_ = numpy.linalg.lstsq(design, delays, rcond=None)
+    residuals = delays - (intercept + slope * codes)
+    worst = int(numpy.argmax(numpy.abs(residuals)))
+    return DelayLine(float(intercept), float(slope), float(residuals[worst]), int(codes[worst]))
+
+
+# Validation
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{where} must be a number, not {type(value).__name__}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{where} is {value}, not a finite number")
+    return value
+
+
+def _numbers(value, where, length=None, least=None):
+    if not isinstance(value, (list, tuple)):
+        raise ValueError(f"{where} must be a list of numbers, not {type(value).__name__}")
+    if length is not None and len(value) != length:
+        raise ValueError(f"{where} has {len(value)} values, not {length}")
+    if least is not None and len(value) < least:
+        raise ValueError(f"{where} has {len(value)} values, fewer than {least}")
+    return [_number(item, f"{where}[{i}]") for i, item in enumerate(value)]
+
+
+def _ascending(values, where):
+    for i in range(1, len(values)):
+        if values[i] <= values[i - 1]:
+            raise ValueError(f"{where} is not strictly ascending at index {i} "
+                             f"({values[i - 1]} then {values[i]})")
+
+
+def _table(data, key, columns):
+    if key not in data:
+        raise ValueError(f"missing key {key}")
+    table = data[key]
+    if not isinstance(table, dict):
+        raise ValueError(f"{key} must be an object with keys {', '.join(columns)}")
+    for column in columns:
+        if column not in table:
+            raise ValueError(f"missing key {key}.{column}")
+    return table
+
+
+def _require(data, key):
+    if key not in data:
+        raise ValueError(f"missing key {key}")
+    return data[key]
+
+
+def _read(source):
+    if isinstance(source, dict):
+        return source, "fit data"
+    path = os.fspath(source)
+    with open(path) as handle:
+        text = handle.read()
+    try:
+        return json.loads(text), path
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not valid JSON ({error})") from None
+
+
+def load(source):
+    """Read and check the fit data of one corner, from a JSON file or a dict.
+
+    Returns a new dict with every number a float, the lists as lists and
+    cell_sigma_rel set to 0 when it is absent. Any other missing, malformed or
+    non-physical entry raises ValueError naming the key. Keys outside the
+    format are ignored.
+    """
+    data, name = _read(source)
+    if not isinstance(data, dict):
+        raise ValueError(f"{name}: the fit data must be a JSON object")
+    try:
+        return _check(data)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
+
+
+def _check(data):
+    fit = {}
+
+    # Conditions
+    corner = _require(data, "corner")
+    if not isinstance(corner, str) or not corner:
+        raise ValueError("corner must be a non-empty string")
+    fit["corner"] = corner
+    for key in ("vdd", "temp", "vref", "precharge"):
+        fit[key] = _number(_require(data, key), key)
+    if fit["vdd"] <= 0:
+        raise ValueError(f"vdd is {fit['vdd']}, not positive")
+
+    # Replica
+    codes = _require(data, "codes")
+    if (not isinstance(codes, list) or any(isinstance(c, bool) or not isinstance(c, int) for c in codes)
+            or codes != CODES):
+        raise ValueError(f"codes must be the integers {CODES}")
+    fit["codes"] = list(codes)
+    delays = _numbers(_require(data, "sae_delay"), "sae_delay", length=len(CODES))
+    if delays[0] <= 0:
+        raise ValueError(f"sae_delay[0] is {delays[0]}, not positive")
+    for code in range(1, len(delays)):
+        if delays[code] <= delays[code - 1]:
+            raise ValueError(f"sae_delay does not rise from code {code - 1} to code {code} "
+                             f"({delays[code - 1]} then {delays[code]})")
+    fit["sae_delay"] = delays
+
+    # Read current
+    table = _table(data, "read_current", ("v", "i_zero", "i_one"))
+    v = _numbers(table["v"], "read_current.v", least=5)
+    _ascending(v, "read_current.v")
+    if v[0] > COVER_TOLERANCE or v[-1] < fit["vdd"] - COVER_TOLERANCE:
+        raise ValueError(f"read_current.v runs from {v[0]} to {v[-1]} V, not over 0 to vdd {fit['vdd']} V")
+    current = {"v": v}
+    # Optional wordline levels, with one current row per level
+    levels = None
+    if "rwl" in table:
+        levels = _numbers(table["rwl"], "read_current.rwl", least=2)
+        _ascending(levels, "read_current.rwl")
+        current["rwl"] = levels
+    for key in ("i_zero", "i_one"):
+        rows = table[key] if levels is not None else [table[key]]
+        if levels is not None and (not isinstance(rows, list) or len(rows) != len(levels)):
+            raise ValueError(f"read_current.{key} must have one row for each of the {len(levels)} wordline levels")
+        checked = []
+        for k, row in enumerate(rows):
+            where = f"read_current.{key}" + (f"[{k}]" if levels is not None else "")
+            values = _numbers(row, where, length=len(v))
+            negative = [i for i, value in enumerate(values) if value < 0]
+            if negative:
+                raise ValueError(f"{where}[{negative[0]}] is {values[negative[0]]}, "
+                                 "negative (the current is out of RBL)")
+            checked.append(values)
+        current[key] = checked if levels is not None else checked[0]
+    fit["read_current"] = current
+
+    # Optional wordline ramp and the stored 1's own start level
+    fit["wordline_rise"] = 0.0
+    if "wordline_rise" in data:
+        fit["wordline_rise"] = _number(data["wordline_rise"], "wordline_rise")
+        if fit["wordline_rise"] < 0:
+            raise ValueError(f"wordline_rise is {fit['wordline_rise']}, negative")
+    fit["precharge_one"] = fit["precharge"]
+    if "precharge_one" in data:
+        fit["precharge_one"] = _number(data["precharge_one"], "precharge_one")
+
+    # Capacitance
+    table = _table(data, "capacitance", ("v", "c"))
+    v = _numbers(table["v"], "capacitance.v", least=2)
+    _ascending(v, "capacitance.v")
+    c = _numbers(table["c"], "capacitance.c", length=len(v))
+    for i, value in enumerate(c):
+        if value <= 0:
+            raise ValueError(f"capacitance.c[{i}] is {value}, not positive")
+    fit["capacitance"] = {"v": v, "c": c}
+
+    # Column wires
+    wire = _numbers(_require(data, "wire"), "wire", length=COLUMNS)
+    for i, value in enumerate(wire):
+        if value < 0:
+            raise ValueError(f"wire[{i}] is {value}, negative")
+    critical = _require(data, "critical")
+    if isinstance(critical, bool) or not isinstance(critical, int):
+        raise ValueError(f"critical must be an integer column, not {critical!r}")
+    if not 0 <= critical < COLUMNS:
+        raise ValueError(f"critical is {critical}, outside 0 to {COLUMNS - 1}")
+    least = min(c) + min(wire) - wire[critical]
+    if least <= 0:
+        column = wire.index(min(wire))
+        raise ValueError(f"column {column} would have {least} F on its bitline, "
+                         f"its wire being {wire[critical] - min(wire)} F below the critical column's")
+    fit["wire"] = wire
+    fit["critical"] = critical
+
+    # Latch
+    offset = _table(data, "offset", ("mean", "sigma"))
+    fit["offset"] = {"mean": _number(offset["mean"], "offset.mean"),
+                     "sigma": _number(offset["sigma"], "offset.sigma")}
+    if fit["offset"]["sigma"] <= 0:
+        raise ValueError(f"offset.sigma is {fit['offset']['sigma']}, not positive")
+    fit["noise_rms"] = _number(_require(data, "noise_rms"), "noise_rms")
+    if fit["noise_rms"] < 0:
+        raise ValueError(f"noise_rms is {fit['noise_rms']}, negative")
+    fit["cell_sigma_rel"] = _number(data.get("cell_sigma_rel", 0.0), "cell_sigma_rel")
+    if fit["cell_sigma_rel"] < 0:
+        raise ValueError(f"cell_sigma_rel is {fit['cell_sigma_rel']}, negative")
+    return fit

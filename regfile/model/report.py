@@ -1,0 +1,143 @@
+"""Text tables of the read-margin model: margin and bit-error rate against trim code, and the 256-bit scan."""
+
+import argparse
+import math
+import sys
+
+from regfile.model import equations
+
+FLOOR = -300
+
+
+def format_rate(log10_rate):
+    """A rate from its log10, as 1.3e-45, or < 1e-300 below that."""
+    if not log10_rate >= FLOOR:
+        return f"< 1e{FLOOR}"
+    exponent = math.floor(log10_rate)
+    mantissa = 10 ** (log10_rate - exponent)
+    if round(mantissa, 1) >= 10:
+        mantissa /= 10
+        exponent += 1
+    return f"{mantissa:.1f}e{exponent:+03d}"
+
+
+def _millivolts(volts):
+    return f"{volts * 1e3:.1f}"
+
+
+def _picoseconds(seconds):
+    return f"{seconds * 1e12:.1f}"
+
+
+def _table(headers, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
+    lines = ["  ".join(str(cell).rjust(width) for cell, width in zip(line, widths))
+             for line in [headers] + rows]
+    lines.insert(1, "  ".join("-" * width for width in widths))
+    return "\n".join(lines)
+
+
+def chosen_code(result):
+    """The trim scan's code, or None when no code has the margin with a guard step left."""
+    return equations.trim_scan([entry["least_margin"] for entry in result["codes"]])
+
+
+def heading(result):
+    line = result["delay_line"]
+    text = [
+        f"Corner {result['corner']}, {result['vdd']:g} V, {result['temp']:g} C",
+        "",
+        f"VREF is {result['vref']:.4f} V and the bitline starts at {result['precharge']:.4f} V. "
+        f"The model was fitted on column {result['critical']}.",
+        f"The replica fits t_sae = {_picoseconds(line['intercept'])} ps + "
+        f"{_picoseconds(line['slope'])} ps a code, with its worst residual "
+        f"{line['worst_residual'] * 1e12:+.2f} ps at code {line['worst_code']}. "
+        "SAE fires at the fitted time.",
+        f"The latch offset has a mean of {_millivolts(result['offset_mean'])} mV and a sigma of "
+        f"{_millivolts(result['offset_sigma'])} mV, the noise is {_millivolts(result['noise_rms'])} mV rms "
+        f"and a cell's read current has a relative sigma of {result['cell_sigma_rel'] * 100:.1f} %.",
+        "The 16 rows of a column are equal in this model, so a column's bits share one error rate.",
+    ]
+    if result["precharge"] > result["current_top"]:
+        text.append(f"The read current above {result['current_top']:.4f} V, the top of its table, "
+                    "is held at its last value.")
+    return "\n".join(text)
+
+
+def margin_table(result):
+    """Margin and bit-error rate against the eight trim codes."""
+    headers = ["Code", "t_sae fit ps", "t_sae sim ps", "Swing mV", "d0 mV", "d1 mV", "Margin mV",
+               "Conservative mV", "Least margin mV", "Column", "Bit error", "Array bit error",
+               "Word error"]
+    rows = []
+    for entry in result["codes"]:
+        rows.append([
+            entry["code"],
+            _picoseconds(entry["t_sae_fit"]),
+            _picoseconds(entry["t_sae_sim"]),
+            _millivolts(entry["swing"]),
+            _millivolts(entry["d0"]),
+            _millivolts(entry["d1"]),
+            _millivolts(entry["margin"]),
+            _millivolts(entry["conservative_margin"]),
+            _millivolts(entry["least_margin"]),
+            entry["least_margin_column"],
+            format_rate(entry["log10_ber_critical"]),
+            format_rate(entry["log10_ber_array"]),
+            format_rate(entry["log10_word_error"]),
+        ])
+    notes = (f"Swing, distances, margins and the bit error are those of column {result['critical']}. "
+             "The least margin is the smallest over the 16 columns, with its column. "
+             "The word error is the chance that a 16-bit read has any wrong bit.")
+    return _table(headers, rows) + "\n\n" + notes
+
+
+def bit_scan(result):
+    """The 256 bits at the default code, worst first."""
+    bits = sorted(result["bits"], key=lambda bit: (-bit["log10_error"], bit["distance"],
+                                                   bit["row"], bit["column"]))
+    headers = ["Rank", "Row", "Column", "d0 mV", "d1 mV", "Distance mV", "Bit error"]
+    rows = [[rank, bit["row"], bit["column"], _millivolts(bit["d0"]), _millivolts(bit["d1"]),
+             _millivolts(bit["distance"]), format_rate(bit["log10_error"])]
+            for rank, bit in enumerate(bits, start=1)]
+    return (f"The 256 bits at code {result['default_code']}, worst first\n\n"
+            + _table(headers, rows))
+
+
+def trim_line(result):
+    code = chosen_code(result)
+    limit = _millivolts(equations.MARGIN_LIMIT)
+    if code is None:
+        return (f"The trim scan finds no code. No code has {limit} mV of read margin in every column "
+                f"with {equations.GUARD_STEPS} guard step left.")
+    return (f"The trim scan chooses code {code}, the fastest code with {limit} mV of read margin "
+            f"in every column plus {equations.GUARD_STEPS} guard step.")
+
+
+def corner_report(result):
+    """Every table of one corner as text."""
+    return "\n\n".join([heading(result), margin_table(result), trim_line(result),
+                        bit_scan(result)]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("fits", nargs="+", help="fit data of one corner, a JSON file")
+    args = parser.parse_args(argv)
+    failed = 0
+    for index, path in enumerate(args.fits):
+        try:
+            result = equations.evaluate(path)
+        except (OSError, ValueError) as error:
+            message = str(error)
+            print(message if path in message else f"{path}: {message}", file=sys.stderr)
+            failed += 1
+            continue
+        if index:
+            sys.stdout.write("\n")
+        sys.stdout.write(f"{path}\n\n" + corner_report(result))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+"""The read-margin model on known answers, the hand-made fit in tests/cases/model_linear.json and garbled inputs."""
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from regfile.model import equations, fits, report
+
+CASES = Path(__file__).parent / "cases"
+LINEAR = CASES / "model_linear.json"
+PS = 1e-12
+FF = 1e-15
+
+
+@pytest.fixture
+def linear():
+    return json.loads(LINEAR.read_text())
+
+
+# Bitline integrator
+
+def test_constant_current_falls_on_a_line():
+    # 20 uA on 10 fF is 2 mV a picosecond, so 250 ps takes 0.5 V off 1.8 V
+    times = [0.0, 50 * PS, 250 * PS, 100 * PS]
+    volts = equations.bitline_voltage(times, 1.8, ([0.0, 1.8], [20e-6, 20e-6]), ([0.0, 1.8], [10 * FF, 10 * FF]))
+    assert volts == pytest.approx([1.8 - 2e9 * t for t in times], abs=1e-5)
+    assert equations.bitline_voltage(250 * PS, 1.8, ([0.0, 1.8], [20e-6, 20e-6]),
+                                     ([0.0, 1.8], [10 * FF, 10 * FF])) == pytest.approx(1.3, abs=1e-5)
+
+
+def test_added_capacitance_slows_the_fall():
+    # 10 fF more on 10 fF halves the slope
+    volts = equations.bitline_voltage(250 * PS, 1.8, ([0.0, 1.8], [20e-6, 20e-6]),
+                                      ([0.0, 1.8], [10 * FF, 10 * FF]), added_capacitance=10 * FF)
+    assert volts == pytest.approx(1.55, abs=1e-5)
+
+
+def test_current_against_voltage_decays():
+    # I = V / R, read exactly off a linear table, gives V0 exp(-t / RC)
+    resistance, capacitance = 50e3, 10 * FF
+    v = [0.0, 0.5, 1.0, 1.5, 1.8]
+    i = [x / resistance for x in v]
+    times = [100 * PS, 500 * PS, 1000 * PS]
+    volts = equations.bitline_voltage(times, 1.8, (v, i), ([0.0, 1.8], [capacitance, capacitance]))
+    assert volts == pytest.approx([1.8 * math.exp(-t / (resistance * capacitance)) for t in times], abs=1e-4)
+
+
+def test_capacitance_against_voltage():
+    # C = c0 + k V with a constant I integrates to c0 (V0 - V) + k (V0^2 - V^2) / 2 = I t
+    c0, k, current, start, t = 5 * FF, 5 * FF, 20e-6, 1.8, 300 * PS
+    volts = equations.bitline_voltage(t, start, ([0.0, 1.8], [current, current]),
+                                      ([0.0, 1.8], [c0, c0 + k * 1.8]))
+    charge = c0 * start + k * start ** 2 / 2 - current * t
+    expected = (-c0 + math.sqrt(c0 ** 2 + 2 * k * charge)) / k
+    assert volts == pytest.approx(expected, abs=1e-4)
+    assert volts == pytest.approx(1.3324, abs=1e-4)
+
+
+# Gaussian tail and error rates
+
+@pytest.mark.parametrize("z, rate", [(-3, 1.3499e-3), (-6, 9.866e-10), (-13.3, 1.1573e-40)])
+def test_gaussian_tail(z, rate):
+    assert 10 ** equations.log10_phi(z) == pytest.approx(rate, rel=1e-4)
+
+
+def test_deep_tail_stays_finite():
+    # Phi(-40) is 3.655e-350, below the smallest double
+    assert equations.log10_phi(-40) == pytest.approx(-349.4370, abs=1e-3)
+    assert report.format_rate(equations.log10_phi(-40)) == "< 1e-300"
+    assert report.format_rate(-math.inf) == "< 1e-300"
+
+
+@pytest.mark.parametrize("rate, text", [(1.3e-45, "1.3e-45"), (9.99e-5, "1.0e-04"), (2.5e-3, "2.5e-03"),
+                                        (1e-300, "1.0e-300")])
+def test_rate_format(rate, text):
+    assert report.format_rate(math.log10(rate)) == text
+
+
+def test_error_rate_signs():
+    # A stored 0 sits d0 below VREF, so a positive offset mean helps it and hurts a stored 1
+    assert equations.log10_error_zero(0.06, 0.0, 0.02) == pytest.approx(math.log10(1.3499e-3), abs=1e-4)
+    assert equations.log10_error_zero(0.06, 0.06, 0.02) == pytest.approx(math.log10(9.866e-10), abs=1e-4)
+    assert equations.log10_error_one(0.06, 0.0, 0.02) == pytest.approx(math.log10(1.3499e-3), abs=1e-4)
+    assert equations.log10_error_one(0.06, -0.06, 0.02) == pytest.approx(math.log10(9.866e-10), abs=1e-4)
+    assert equations.log10_error_zero(-0.02, 0.0, 0.02) == pytest.approx(math.log10(0.8413), abs=1e-4)
+
+
+def test_bit_error_is_the_mean_of_both_data():
+    rate = equations.log10_bit_error(math.log10(1.3499e-3), math.log10(9.866e-10))
+    assert 10 ** rate == pytest.approx((1.3499e-3 + 9.866e-10) / 2, rel=1e-4)
+    assert equations.log10_bit_error(-400.0, -400.0) == pytest.approx(-400.0)
+
+
+def test_array_and_word():
+    assert 10 ** equations.log10_mean([-3.0, -5.0]) == pytest.approx((1e-3 + 1e-5) / 2, rel=1e-9)
+    assert 10 ** equations.log10_any_error([-3.0] * 16) == pytest.approx(1 - 0.999 ** 16, rel=1e-9)
+    assert equations.log10_any_error([-320.0] * 16) == pytest.approx(-320 + math.log10(16), abs=1e-9)
+
+
+def test_total_sigma():
+    assert equations.total_sigma(0.012, 0.005, 0.0, 0.5) == pytest.approx(0.013)
+    assert equations.total_sigma(0.012, 0.005, 0.05, 0.48) == pytest.approx(math.sqrt(0.000745))
+
+
+# Distances and margins
+
+@pytest.mark.parametrize("v_zero, v_one, d0, d1", [(1.38, 1.76, 0.12, 0.26), (1.24, 1.62, 0.26, 0.12)])
+def test_distances_and_margin_in_either_order(v_zero, v_one, d0, d1):
+    assert equations.distances(1.5, v_zero, v_one) == pytest.approx((d0, d1))
+    assert equations.read_margin(d0, d1, 0.01) == pytest.approx(0.08)
+    assert equations.swing(1.8, v_zero) == pytest.approx(1.8 - v_zero)
+
+
+def test_zero_above_vref_is_a_negative_distance():
+    d0, d1 = equations.distances(1.5, 1.52, 1.79)
+    assert d0 == pytest.approx(-0.02)
+    assert d1 == pytest.approx(0.29)
+    assert equations.read_margin(d0, d1, 0.01) == pytest.approx(-0.06)
+
+
+@pytest.mark.parametrize("mean", [-0.0046, 0.0046])
+def test_conservative_margin_takes_the_mean_either_way(mean):
+    assert equations.conservative_margin(0.2, 0.15, mean, 0.0152) == pytest.approx(0.15 - 0.0046 - 0.0608)
+    assert equations.read_margin(0.2, 0.15, 0.0152) == pytest.approx(0.15 - 0.0608)
+
+
+# Trim scan
+
+@pytest.mark.parametrize("margins, code", [
+    ([0.05, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24, 0.27], 3),
+    ([0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08], None),
+    ([0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.11], None),
+    ([0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.10, 0.11], 7),
+])
+def test_trim_scan(margins, code):
+    assert equations.trim_scan(margins) == code
+
+
+# Replica delay line
+
+def test_delay_line_keeps_its_worst_residual():
+    # 2 ps more at code 3 leaves 2 ps (1 - 1/8 - 0.25/42) in its residual
+    delays = [(800 + 40 * code + (2 if code == 3 else 0)) * PS for code in range(8)]
+    line = fits.delay_line(range(8), delays)
+    assert line.worst_code == 3
+    assert line.worst_residual == pytest.approx(1.738095 * PS, rel=1e-5)
+    assert line.slope == pytest.approx((40 - 2 * 0.5 / 42) * PS, rel=1e-9)
+    assert line.at(3) == pytest.approx(delays[3] - line.worst_residual)
+
+
+@pytest.mark.parametrize("step", [0.0, -1.0])
+def test_delay_line_refuses_a_step_that_does_not_rise(step):
+    delays = [(800 + 40 * code) * PS for code in range(8)]
+    delays[5] = delays[4] + step * PS
+    with pytest.raises(ValueError, match="code 4 to code 5"):
+        fits.delay_line(range(8), delays)
+
+
+# The hand-made linear fit
+
+def test_linear_fit_per_code():
+    # Column 15 has 10 fF, so the zero falls 2 mV and the one 0.1 mV a picosecond
+    result = equations.evaluate(LINEAR)
+    assert [entry["code"] for entry in result["codes"]] == list(range(8))
+    for entry in result["codes"]:
+        code = entry["code"]
+        t_sae = (200 + 10 * code) * PS
+        assert entry["t_sae_fit"] == pytest.approx(t_sae, abs=1e-3 * PS)
+        assert entry["t_sae_sim"] == pytest.approx(t_sae, abs=1e-3 * PS)
+        assert entry["swing"] == pytest.approx(0.4 + 0.02 * code, abs=1e-4)
+        assert entry["d0"] == pytest.approx(0.1 + 0.02 * code, abs=1e-4)
+        assert entry["d1"] == pytest.approx(0.28 - 0.001 * code, abs=1e-4)
+        assert entry["margin"] == pytest.approx(0.052 + 0.02 * code, abs=1e-4)
+        assert entry["conservative_margin"] == pytest.approx(0.041 + 0.02 * code, abs=1e-4)
+        assert entry["least_margin"] == pytest.approx(entry["margin"])
+        assert entry["least_margin_column"] == 15
+    assert result["trim_code"] == 4
+    assert report.chosen_code(result) == 4
+
+
+def test_linear_fit_error_rates():
+    # At code 4, (-d0 - mu) / s = -(0.180 - 0.011) / 0.013 = -13, and column 0 is far safer
+    code4 = equations.evaluate(LINEAR)["codes"][4]
+    bit = math.log10(6.1172e-39 / 2)
+    assert code4["sigma"] == pytest.approx(0.013)
+    assert code4["log10_ber_critical"] == pytest.approx(bit, abs=1e-3)
+    assert code4["log10_ber_array"] == pytest.approx(bit + math.log10(15 / 16), abs=1e-3)
+    assert code4["log10_word_error"] == pytest.approx(bit + math.log10(15), abs=1e-3)
+
+
+def test_linear_fit_bits():
+    # Column 0 has 2 fF less wire than column 15, so 8 fF, and its stored 1 sets its distance
+    result = equations.evaluate(LINEAR)
+    bits = result["bits"]
+    assert result["default_code"] == 4
+    assert len(bits) == 256
+    assert {(bit["row"], bit["column"]) for bit in bits} == {(r, c) for r in range(16) for c in range(16)}
+    for bit in bits:
+        if bit["column"] == 0:
+            assert bit["d0"] == pytest.approx(0.300, abs=1e-4)
+            assert bit["d1"] == pytest.approx(0.270, abs=1e-4)
+            assert bit["distance"] == pytest.approx(0.270, abs=1e-4)
+            assert bit["log10_error"] < -100
+        else:
+            assert bit["d0"] == pytest.approx(0.180, abs=1e-4)
+            assert bit["d1"] == pytest.approx(0.276, abs=1e-4)
+
+
+def test_cell_sigma_widens_the_spread(linear):
+    linear["cell_sigma_rel"] = 0.05
+    code4 = equations.evaluate(linear)["codes"][4]
+    assert code4["sigma"] == pytest.approx(math.sqrt(0.012 ** 2 + 0.005 ** 2 + (0.05 * 0.48) ** 2), rel=1e-5)
+    assert code4["sigma_one"] == pytest.approx(0.013, rel=1e-5)
+    assert code4["margin"] == pytest.approx(0.132, abs=1e-4)
+
+
+def test_report_prints_each_table(capsys):
+    assert report.main([str(LINEAR)]) == 0
+    out = capsys.readouterr().out
+    assert "chooses code 4" in out
+    assert "rows of a column are equal" in out
+    scan = out.split("worst first")[1].strip().splitlines()[2:]
+    assert len(scan) == 256
+    assert scan[0].split()[2] != "0"
+    assert scan[-1].split()[2] == "0"
+    assert "3.1e-39" in scan[0]
+
+
+def test_report_names_a_broken_file(capsys):
+    assert report.main([str(CASES / "model_truncated.json"), str(LINEAR)]) == 1
+    captured = capsys.readouterr()
+    assert "model_truncated.json: not valid JSON" in captured.err
+    assert "chooses code 4" in captured.out
+
+
+# Garbled inputs
+
+def _without(data, *keys):
+    inner = data
+    for key in keys[:-1]:
+        inner = inner[key]
+    del inner[keys[-1]]
+
+
+def _set(data, value, *keys):
+    inner = data
+    for key in keys[:-1]:
+        inner = inner[key]
+    inner[keys[-1]] = value
+
+
+GARBLED = [
+    ("missing vref", lambda d: _without(d, "vref"), "missing key vref"),
+    ("missing sigma", lambda d: _without(d, "offset", "sigma"), "missing key offset.sigma"),
+    ("missing noise", lambda d: _without(d, "noise_rms"), "missing key noise_rms"),
+    ("NaN current", lambda d: _set(d, math.nan, "read_current", "i_zero", 2), r"read_current.i_zero\[2\] is nan"),
+    ("infinite wire", lambda d: _set(d, math.inf, "wire", 3), r"wire\[3\] is inf"),
+    ("short sae_delay", lambda d: d["sae_delay"].pop(), "sae_delay has 7 values, not 8"),
+    ("flat sae_delay", lambda d: _set(d, 230e-12, "sae_delay", 4), "does not rise from code 3 to code 4"),
+    ("falling sae_delay", lambda d: _set(d, 100e-12, "sae_delay", 7), "does not rise from code 6 to code 7"),
+    ("unsorted v", lambda d: _set(d, 1.4, "read_current", "v", 2), r"read_current.v is not strictly ascending"),
+    ("unsorted capacitance v", lambda d: _set(d, [1.8, 0.0], "capacitance", "v"), "capacitance.v"),
+    ("negative capacitance", lambda d: _set(d, [10e-15, -1e-15], "capacitance", "c"), r"capacitance.c\[1\]"),
+    ("negative current", lambda d: _set(d, -1e-9, "read_current", "i_one", 0), r"i_one\[0\].*negative"),
+    ("short current table", lambda d: _set(d, {"v": [0, 1.8], "i_zero": [1, 1], "i_one": [0, 0]},
+                                           "read_current"), "fewer than 5"),
+    ("current table short of vdd", lambda d: _set(d, 1.7, "read_current", "v", 4), "not over 0 to vdd"),
+    ("critical 16", lambda d: _set(d, 16, "critical"), "critical is 16"),
+    ("critical as text", lambda d: _set(d, "15", "critical"), "critical must be an integer"),
+    ("zero sigma", lambda d: _set(d, 0.0, "offset", "sigma"), "offset.sigma is 0.0, not positive"),
+    ("vdd as text", lambda d: _set(d, "1.8", "vdd"), "vdd must be a number"),
+    ("fifteen wires", lambda d: d["wire"].pop(), "wire has 15 values, not 16"),
+    ("codes out of order", lambda d: _set(d, [1, 0, 2, 3, 4, 5, 6, 7], "codes"), "codes must be"),
+    ("wire below the critical column's", lambda d: _set(d, 14e-15, "wire", 15), "column 0 would have"),
+]
+
+
+@pytest.mark.parametrize("name, garble, says", GARBLED, ids=[case[0] for case in GARBLED])
+def test_garbled_fit_raises(linear, name, garble, says):
+    garble(linear)
+    with pytest.raises(ValueError, match=says):
+        fits.load(linear)
+
+
+def test_garbled_file_raises_with_its_name(linear, tmp_path):
+    _set(linear, math.nan, "vref")
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(linear))
+    with pytest.raises(ValueError, match=r"fits.json: vref is nan"):
+        fits.load(path)
+
+
+def test_truncated_file_raises():
+    with pytest.raises(ValueError, match="model_truncated.json: not valid JSON"):
+        fits.load(CASES / "model_truncated.json")
+
+
+def test_load_keeps_the_data_and_defaults_only_the_cell_sigma(linear):
+    before = copy.deepcopy(linear)
+    fit = fits.load(linear)
+    assert linear == before
+    assert fit["cell_sigma_rel"] == 0.0
+    assert fit["critical"] == 15
+    assert fits.load(fit) == fit

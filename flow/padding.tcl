@@ -1,0 +1,5 @@
+# Tie cell padding before each legalisation
+
+# A conb_1 beside some cells breaks the deck's npc.2 rule, so tie cells keep
+# one free site on each side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -1,0 +1,131 @@
+// Self-checking bench of the BIST through the welkin_regfile top level
+//
+// One run is one case of tests/cases/bist_faults.txt. The bench resets the IP,
+// raises TM and waits for BIST_DONE, while a monitor on the macro's pins counts
+// what the BIST issues. tb/run_rtl.sh judges the line that begins with result.
+//
+// | Plusarg | Meaning |
+// |---|---|
+// | +drop=N | drop TM N cycles after it rises, and raise it again 10 cycles later |
+// | +functional | after the run, write and read through the functional pins |
+//
+// The model's plusargs select the fault (tb/regfile_model.sv).
+
+`timescale 1ns / 1ps
+
+module tb_welkin;
+
+  localparam realtime PERIOD = 10.0;  // 100 MHz
+  localparam int MARCH_OPS = 160;     // a port's operations over both backgrounds
+  localparam int RUN_LIMIT = 400;     // cycles, above the 320 of a whole run
+
+  logic        CLK = 1'b0;
+  logic        RST_N;
+  logic        TM = 1'b0;
+  logic        WE = 1'b0, RE = 1'b0;
+  logic [3:0]  WA = 4'd0, RA = 4'd0;
+  logic [15:0] D = 16'h0000;
+  logic [2:0]  TRIM = 3'd4;  // default code, unused by the model
+  logic        VREF = 1'b1;  // unused by the model
+  wire  [15:0] Q;
+  wire         BIST_DONE, BIST_FAIL;
+  wire  [3:0]  BIST_ADDR;
+
+  welkin_regfile top (.*);
+
+  always #(PERIOD / 2) CLK = ~CLK;
+
+  // Monitor of the macro's pins while TM is high
+  logic counting = 1'b0;
+  logic resumed = 1'b0;
+  int writes = 0, reads = 0, both = 0, late_ops = 0, unknown_checks = 0;
+
+  always @(posedge CLK)
+    if (counting) begin
+      if (top.rf_we === 1'b1) writes++;
+      if (top.rf_re === 1'b1) reads++;
+      if (top.rf_we === 1'b1 && top.rf_re === 1'b1) both++;
+      if (resumed && (top.rf_we !== 1'b0 || top.rf_re !== 1'b0)) late_ops++;
+      if (top.bist.check && !top.bist.first_edge && $isunknown(Q)) unknown_checks++;
+    end
+
+  // Functional pins
+  int functional_errors = 0;
+
+  task automatic write_word(input logic [3:0] address, input logic [15:0] data);
+    @(negedge CLK);
+    WE = 1'b1;
+    WA = address;
+    D  = data;
+    @(negedge CLK);
+    WE = 1'b0;
+  endtask
+
+  task automatic read_word(input logic [3:0] address, input logic [15:0] expected);
+    @(negedge CLK);
+    RE = 1'b1;
+    RA = address;
+    @(negedge CLK);
+    RE = 1'b0;
+    if (Q !== expected) begin
+      functional_errors++;
+      $display("functional read of row %0d gave %h, expected %h", address, Q, expected);
+    end
+  endtask
+
+  int drop = 0;
+  int protocol_errors;
+
+  initial begin
+    void'($value$plusargs("drop=%d", drop));
+
+    // Reset, falling from X so that the asynchronous reset sees an edge
+    #1 RST_N = 1'b0;
+    repeat (4) @(negedge CLK);
+    RST_N = 1'b1;
+    repeat (3) @(posedge CLK);
+
+    // TM rises between edges, as from a tester
+    #2 TM = 1'b1;
+    counting = 1'b1;
+    if (drop > 0) begin
+      repeat (drop) @(posedge CLK);
+      #2 TM = 1'b0;
+      repeat (10) @(posedge CLK);
+      #2 TM = 1'b1;
+      resumed = 1'b1;
+      repeat (RUN_LIMIT) @(posedge CLK);
+    end else begin
+      fork
+        wait (BIST_DONE === 1'b1);
+        repeat (RUN_LIMIT) @(posedge CLK);
+      join_any
+      disable fork;
+      repeat (4) @(posedge CLK);
+    end
+    #2 TM = 1'b0;
+    counting = 1'b0;
+
+    // Pass-through after the run. Row 0 holds 16'h5555 from the last element.
+    if ($test$plusargs("functional")) begin
+      repeat (4) @(posedge CLK);
+      write_word(4'd3, 16'h1234);
+      write_word(4'd9, 16'hBEEF);
+      read_word(4'd3, 16'h1234);
+      read_word(4'd9, 16'hBEEF);
+      read_word(4'd0, 16'h5555);
+    end
+
+    protocol_errors = both + late_ops + unknown_checks + functional_errors
+                    + top.array.collisions + top.array.unknown_controls;
+    if (BIST_DONE === 1'b1 && (writes != MARCH_OPS || reads != MARCH_OPS))
+      protocol_errors++;
+    $display("ops writes=%0d reads=%0d both=%0d late_ops=%0d unknown_checks=%0d collisions=%0d unknown_controls=%0d functional_errors=%0d",
+             writes, reads, both, late_ops, unknown_checks, top.array.collisions,
+             top.array.unknown_controls, functional_errors);
+    $display("result done=%b fail=%b address=%0d protocol_errors=%0d",
+             BIST_DONE, BIST_FAIL, BIST_ADDR, protocol_errors);
+    $finish;
+  end
+
+endmodule

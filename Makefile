@@ -3,17 +3,19 @@
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
-# One sign-off slot a core, and no more than the memory holds at about 5 GB
-# for a whole-circuit run
-JOBS ?= $(shell cores=$$(nproc); gigabytes=$$(awk '/MemTotal/ {print int($$2 / 5242880)}' /proc/meminfo); \
+# One sign-off slot a core, and no more than the memory holds at 4 GB a slot.
+# A whole-circuit run peaks at 3.4 GB and the read-path benches at about 1.5 GB.
+JOBS ?= $(shell cores=$$(nproc); gigabytes=$$(awk '/MemTotal/ {print int($$2 / 4194304)}' /proc/meminfo); \
 	[ $$gigabytes -lt $$cores ] && cores=$$gigabytes; [ $$cores -lt 1 ] && cores=1; echo $$cores)
 PYTHON ?= python3
 HIGH_PS ?= 4500
+TRIM ?= 3
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG = signoff/regfile.toml
 ARRAY = signoff/rf_array.toml
 GDS = build/layout/rf_array.gds
 
-.PHONY: sim power timing layout extract test pytest generated signoff pending clean
+.PHONY: sim power timing model trimscan decision layout extract bist test pytest generated signoff pending clean
 
 # Whole register file, rw_full pattern, at one set of conditions
 sim: layout
@@ -31,6 +33,38 @@ timing: layout
 	signoff sim $(CONFIG) rw_high --corner ss --at temp=-40,85 --at trim0=1 --at trim1=1 --at trim2=1 \
 		-j $(JOBS) --out build/timing/code7
 	signoff sim $(CONFIG) rw_high --corner ss --at temp=-40,85 -j $(JOBS) --out build/timing/code4
+
+# Production test mode: the BIST RTL in d_cosim runs March C- on the whole
+# register file with the extracted array, at trim code TRIM. The two data
+# backgrounds run side by side as two halves. The clock gate's model gets
+# 100 ps of delay, so that the gated registers are clocked after the ungated
+# ones as in the routed block.
+BIST_SOURCES = $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v rtl/rf_bist.sv tb/bist_cosim.sv
+bist: layout
+	mkdir -p build/bist
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s bist_cosim -o build/bist/bist_first.vvp $(BIST_SOURCES)
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s bist_cosim -Pbist_cosim.SECOND_HALF=1 \
+		-o build/bist/bist_second.vvp $(BIST_SOURCES)
+	signoff sim $(CONFIG) bist_first bist_second --corner $(CORNER) --at trim0=$$(( $(TRIM) % 2 )) \
+		--at trim1=$$(( $(TRIM) / 2 % 2 )) --at trim2=$$(( $(TRIM) / 4 % 2 )) -j 2 --out build/bist/trim$(TRIM)
+	$(PYTHON) tb/bist_result.py build/bist/trim$(TRIM)/spec
+
+# The read-margin model at the five corners: margin and bit-error rate against
+# trim code, and the 256-bit error scan
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/model
+	$(PYTHON) -m regfile.model.report build/model/spec/model/*/fits.json
+	$(PYTHON) -m regfile.model.agreement build/model/spec/model build/signoff/regfile/spec/values.csv
+
+# The trim scan at 1.62 V and CORNER: the code to program
+trimscan: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --at vdd=1.62 --out build/trimscan/$(CORNER)
+	@grep -h "trim_code =" build/trimscan/$(CORNER)/spec/model/*/command.log
+
+# The VREF shift at which each read of the critical column flips, at code 4
+decision: layout
+	signoff sim $(CONFIG) decision --corner tt,ss -j $(JOBS) --out build/decision
+	@grep -h "decision_" build/decision/spec/decision/*/command.log
 
 # The array drawn, written to build/layout
 layout:

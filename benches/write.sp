@@ -37,8 +37,10 @@ cwblb0 wblb0 0 5f
 
 .ic v(q1)=0 v(qb1)={vdd} v(q0)={vdd} v(qb0)=0
 
+.save v(wwl) v(q1) v(qb1) v(q0) v(qb0)
 .control
 tran 10p 204n
+wrdata write_sweep.txt v(wwl) v(q1) v(qb1) v(q0) v(qb0)
 meas tran wwl_flip1 find v(wwl) when v(q1)=v(qb1) cross=1
 meas tran wwl_flip0 find v(wwl) when v(q0)=v(qb0) cross=1
 let margin1 = 1000*(vsupply - wwl_flip1)

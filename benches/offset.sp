@@ -66,19 +66,19 @@ CQ q vss 10f
 + v(cell12_q)=0 v(cell12_qb)={vdd} v(cell13_q)=0 v(cell13_qb)={vdd} v(cell14_q)=0 v(cell14_qb)={vdd} v(cell15_q)=0 v(cell15_qb)={vdd}
 
 .control
-* Binary search, 14 halvings of a 500 mV window. A 200 mV window clipped
+* Binary search, 12 halvings of a 500 mV window, to 0.12 mV. A 200 mV window clipped
 * samples at its edge at ss and sf, which understated the sigma.
 setplot const
 let window = 0.25
 let lo = -window
 let hi = window
 let k = 0
-while k < 14
+while k < 12
   setplot const
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
   reset
-  tran 5p 3n
+  tran 10p 3n
   meas tran qend find v(q) at=2.9n
   let qhigh = qend / v(vdd)[0]
   set decision = $&qhigh

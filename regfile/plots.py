@@ -1,7 +1,6 @@
 """The datasheet's curves, each drawn from one named run folder."""
 
 import argparse
-import json
 import pathlib
 import re
 import sys
@@ -11,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
+
+from regfile.model import equations  # noqa: E402
 
 DOC = pathlib.Path(__file__).resolve().parents[1] / "doc"
 SIZE = (5.0, 3.4)
@@ -61,10 +62,10 @@ def margin(run, out, corners=("ss", "tt", "ff")):
     """Read margin and array bit-error rate against trim code, from the model's runs."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.0), sharex=True)
     for corner in corners:
-        path = pathlib.Path(run, "spec", "model", corner, "model.json")
+        path = pathlib.Path(run, "spec", "model", corner, "fits.json")
         if not path.exists():
-            raise ValueError(f"no model result {path}")
-        result = json.loads(path.read_text())
+            raise ValueError(f"no fit data {path}")
+        result = equations.evaluate(path)
         codes = [entry["code"] for entry in result["codes"]]
         top.plot(codes, [1000 * entry["least_margin"] for entry in result["codes"]], marker="o", label=corner)
         bottom.plot(codes, [entry["log10_ber_array"] for entry in result["codes"]], marker="o", label=corner)

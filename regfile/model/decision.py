@@ -4,13 +4,15 @@ import sys
 
 from regfile.model import simulate
 
-HALVINGS = 9
-WINDOW = 0.6
+HALVINGS = 10
+# A bitline reading 0 keeps falling while the latch integrates, so its read
+# flips only with VREF moved down by more than its distance at SAE.
+WINDOW = {"zero": 1.2, "one": 0.6}
 
 
 def search(lines, node, positive, label):
     """ngspice lines of a binary search of vref_shift for the flip of one latch's decision."""
-    low, high = (0.0, WINDOW) if positive else (-WINDOW, 0.0)
+    low, high = (0.0, WINDOW[label]) if positive else (-WINDOW[label], 0.0)
     lines += [
         f"let lo = {low}",
         f"let hi = {high}",
@@ -59,7 +61,7 @@ def main():
     if sorted(found) != ["one", "zero"]:
         raise simulate.SimulationError(f"decision search gave {sorted(found)}")
     for label, (low, high) in found.items():
-        if min(abs(low), abs(high)) < 1e-9 or max(abs(low), abs(high)) > WINDOW - 2 * (high - low):
+        if min(abs(low), abs(high)) < 1e-9 or max(abs(low), abs(high)) > WINDOW[label] - 2 * (high - low):
             raise simulate.SimulationError(f"the {label} decision did not flip inside the window")
     zero = -(found["zero"][0] + found["zero"][1]) / 2
     one = (found["one"][0] + found["one"][1]) / 2

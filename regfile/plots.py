@@ -33,9 +33,11 @@ def _conditions(folder):
     return float(temp.group(1)), float(vdd.group(1))
 
 
-def access(run, out):
-    """Read access against supply, one line for each temperature."""
-    folders = sorted(pathlib.Path(run, "spec", "rw_short").glob("*_temp_*_vdd_*"))
+def access(run, out, more=()):
+    """Read access against supply, one line for each temperature, from one run or several."""
+    folders = []
+    for each in (run, *more):
+        folders += sorted(pathlib.Path(each, "spec", "rw_short").glob("*_temp_*_vdd_*"))
     if not folders:
         raise ValueError(f"no rw_short runs under {run}")
     points = {}
@@ -51,7 +53,8 @@ def access(run, out):
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("CLK to Q (ns)")
     axis.set_ylim(0, 4.4)
-    axis.set_title(f"Read access, ss, extracted array (run {pathlib.Path(run).name})", fontsize=9)
+    names = ", ".join(pathlib.Path(each).name for each in (run, *more))
+    axis.set_title(f"Read access, ss, code 4, extracted array\n(runs {names})", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     fig.tight_layout()
@@ -151,11 +154,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("run", help="the run's folder, named after the run")
+    parser.add_argument("more", nargs="*", help="further run folders, for the access plot")
     parser.add_argument("--out", help="PNG to write, default doc/PLOT.png")
     args = parser.parse_args(argv)
     out = args.out or DOC / f"{args.plot}.png"
     try:
-        PLOTS[args.plot](args.run, out)
+        if args.more and args.plot != "access":
+            raise ValueError("only the access plot takes more than one run")
+        PLOTS[args.plot](args.run, out, *([args.more] if args.more else []))
     except (ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -54,10 +54,10 @@ XU L VSS rf_replica_unit
 
 .subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE RCLKW VDD VSS
 
-* Read wordline clock, cut when SAE fires. Every read wordline and the
-* replica's own fall about 100 ps after SAE, so a bitline reading 0 stops near
-* half the supply instead of discharging to VSS for the rest of the phase.
-* The latch has taken its decision by then and RBL only floats.
+* Read wordline clock, cut when SAE fires. The read wordlines and the
+* replica's own then fall 240 to 410 ps after SAE at code 4, so a bitline
+* reading 0 stops at 0.07 to 0.33 V at every corner but sf, where it still
+* reaches VSS. The latch has taken its decision by then and RBL only floats.
 * 16 decoder rows, the replica row and about 6 fF of wire, as RCLK carried before
 XWG RCLK SAEB RCLKWB VDD VSS rf_replica_nand2 wn=1.0 wp=1.0
 XWD RCLKWB RCLKW VDD VSS rf_replica_inv wn=2.0 wp=4.0

@@ -161,25 +161,23 @@ Second review
    * - 5
      - The least CLK high time was the write pulse plus 1 ns, which ignores a
        read at code 7 that needs longer.
-     - Still open, listed
-     - The least high time must be the larger of the write pulse plus 1 ns
-       and the time until the SR latch has switched at code 7 at the slowest
-       crossing, and its limit run must include code 7. In this design the
-       write side is the larger one so far. At ss, 1.62 V, SAE fires 1.10 ns
-       after the CLK pin at code 4 and 1.17 ns at code 7 (replica bench at
-       both temperatures, runs ``rep_ctrl`` and ``rep_x85``), and Q settles
-       2.00 ns after CLK at code 4 (rw_short at ss). The write pulse of
-       rf_ctrl alone lasts 2.19 ns at ss, 1.62 V, 85 C (a debug deck with
-       estimated decoder loads, not a bench), so the write side asks for
-       about 3.2 ns of high time against about 2.1 ns for a read at code 7.
-     - The limit run at code 7 is not built yet and is on the pending list.
+     - Fixed
+     - The least high time is the larger of the write wordline's end plus
+       1 ns and Q settled at code 7, at the slower of ss cold and ss hot.
+       The write side sets it: the selected WWL falls through 10% of VDD
+       3.42 ns after CLK at ss, 1.62 V, 85 C, so the datasheet gives 4.5 ns.
+     - ``make timing``: rw_short with CLK high for 4.5 ns of each cycle at
+       ss, 1.62 V, -40 C and 85 C, at codes 7 and 4 (runs in
+       ``build/timing/code7`` and ``build/timing/code4``).
    * - 6
      - March C- with all-0 and all-1 words passes a short between adjacent
        columns.
-     - Not built yet
-     - The BIST must repeat March C- with 0x5555 and its inverse, and its
-       RTL bench must plant an adjacent-column short and require BIST_FAIL.
-     - The BIST is not built yet. The rule is on the pending list.
+     - Fixed
+     - rf_bist repeats March C- with 0x5555 and 0xAAAA after 0x0000 and
+       0xFFFF.
+     - The RTL bench's two column-short cases (AND and wired OR of bits 6
+       and 7), which raise BIST_FAIL at address 0 in the second data
+       background only (``tb/run_rtl.sh``, row bist_bench).
 
 Review of the first landing
 ---------------------------
@@ -187,8 +185,8 @@ Review of the first landing
 The whole register file was read as first landed: its netlists, the
 waveforms of a sense run at each of ss, 1.62 V, -40 C and ff, 1.98 V, 85 C,
 an AC run of one column and a whole sign-off run. Findings 10 and 16 (the
-trim's range and the mean offset in the read margin) belong to the model and
-stay on the pending list with it.
+trim's range and the mean offset in the read margin) came with the model and
+are in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +274,101 @@ stay on the pending list with it.
      - Magic's full DRC of the array in the array's configuration, and the
        layout script's largest distance from a gate to a tap of its own
        stripe or strip, 7.17 um.
+
+Findings of the first landing closed with the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 10
+     - At ss the column reading 0 had swung 1.15 V at SAE at code 4 (0.81 V
+       on the extracted read path, run ``probe``), so the stored 1 set the
+       margin at every code and every code passed.
+     - Fixed
+     - The replica discharges with seven cells instead of four, and each
+       trim unit carries 22 read-stack drains instead of 16. At ss the
+       model's read margin now rises by about 49 mV a code, from 64.7 mV
+       at code 0 to 258.7 mV at code 4, so code 0 fails and the scan
+       programs code 2. The read wordlines are also cut when SAE fires, so
+       a bitline reading 0 stops at 0.07 to 0.33 V at every corner but sf.
+     - The model bench at every corner (rows model_swing and trim_range,
+       run ``model5``), and the sense bench, whose worst distance at code 4
+       is 185.6 mV at fs (run ``rep722_sense``).
+   * - 16
+     - The read margin took 4 sigma of latch offset but not its mean,
+       -12.2 mV at fs and 9.8 mV at sf.
+     - Fixed
+     - The model prints the distance less the mean's magnitude less
+       4 sigma beside the specification's margin, from its own offset
+       sensitivity run at each corner, and the datasheet quotes both.
+     - The model bench's margin_less_mean_mv (run ``model5``) and the
+       datasheet's read-margin table.
+
+Review of the plan for the layout, the model and the BIST
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 17
+     - March C- overlapped across the ports reads, at element turnarounds
+       and at the change of data background, the row that the same cycle
+       writes.
+     - Fixed
+     - rf_bist issues one operation a cycle, a read on the read port or a
+       write on the write port, never both, so no cycle reads the row it
+       writes. The RTL bench's model of the register file returns X for a
+       read of the row written in the same cycle.
+     - The RTL bench's clean case, which ends with BIST_DONE and no
+       BIST_FAIL and also counts cycles that read and write at once (none),
+       and ``make bist TRIM=3`` on the transistor register file.
+   * - 18
+     - With the write of row a and the read of row a + 1 in one cycle, a
+       coupling fault that the write causes lands after the read's SAE and
+       the next write hides it.
+     - Fixed
+     - Strict March order, one operation a cycle. The bench model applies a
+       write's effect on other rows after that cycle's read.
+     - The RTL bench's column and row coupling cases, idempotent and
+       inverting, each with its expected first address.
+   * - 19
+     - An ungated BIST of about 30 flip-flops would take 0.1 to 0.2 mW in
+       normal use.
+     - Fixed
+     - The BIST's state runs on the kit's clock gate after a synchronised
+       TM. Only the three synchroniser flip-flops and the gate see the free
+       clock. The flow builds no clock tree for them and leaves the ports
+       unbuffered.
+     - The routed block's power report in normal use (TM low, D toggling
+       every cycle), 0.046 mW of the block's own, and the datasheet's power
+       table, which adds it to the power row.
+   * - 21
+     - A trim scan and a model on the whole extracted register file would
+       triple CI's time.
+     - Fixed
+     - The model's bench simulates the read path alone: the controller,
+       the read decoder, the replica and two copies of the extracted
+       critical column with their sense columns and the other latches on
+       SAE.
+     - CI's recorded time in the README.
+
+The decision margin, the VREF shift at which a read of the critical column
+flips, is recorded by ``make decision`` at tt and ss on the read path with
+the extracted column at code 4, and the datasheet gives it beside the
+model's distances.
 
 The generated includes of the benches (presets, storage saves and dumps,
 stimuli and the metered top level) now stand in ``benches/generated/``, each

@@ -243,3 +243,85 @@ Halving the WCLK inverter and adding the enable gate on WCLKB made the
 wordline rise 40 ps later at ss in a debug deck of rf_ctrl. The NAND that
 drives WCLKB was weak for the extra load. At twice its width the wordline
 rises 43 ps earlier than before the change, and the bitlines 98 ps earlier.
+
+Replica timed for a swing twice the plan's
+------------------------------------------
+
+On the extracted read path at ss (run ``probe``) SAE fired at code 4 when the
+column reading 0 had swung 0.81 V, and even code 0 left 0.20 V between it and
+VREF, so every code passed and a scan had no boundary to find. Five and then
+six discharge cells in the replica brought code 4 to 0.69 and 0.61 V (runs
+``probe_n5`` and ``probe_n6``), but with six cells and the read wordline cut
+at SAE the model put code 0 at 99.8 mV, a boundary of 0.2 mV (run
+``model3``). Seven cells failed the other way: the sense bench's distance at
+fs fell to 159.6 mV, so the read margin (the worst distance less 4 sigma of
+the offset row, 19.3 mV) would have been 82 mV (run ``rep7_sense_fs``). The
+fix kept seven cells and made each trim unit 22 drains instead of 16, so four
+steps reach further: code 0 now gives 64.7 mV at ss and code 4 185.6 mV of
+distance at fs (runs ``model5`` and ``rep722_sense``).
+
+Model swing 53 % high with a step wordline
+------------------------------------------
+
+The first model integrated the bitline from the cell's DC current with RWL at
+VDD from the wordline's 50 % point, and predicted 927 mV at ss against
+607 mV in the column's transient (run ``model_ss``). The slope near SAE
+agreed, 3.4 against 3.2 mV a ps, so the error was the wordline's edge, during
+which the read stack conducts only part of its current. The model now takes
+the cell current against both RBL and RWL from nine DC sweeps, and a
+straight wordline ramp with the transient's 10 % to 90 % rise, and is within
+6 to 10 % at every corner (run ``model5``).
+
+Power over the limit once the BIST was added
+--------------------------------------------
+
+The routed BIST took 0.151 mW with its inputs toggling once in five cycles,
+and 0.255 mW with D toggling every cycle as in the power row's pattern, on
+top of 0.971 mW for the register file. The flow had buffered all 76 ports
+and built a tree of ten clkbuf_4 for the four free-running sinks. Without
+port buffers and with a clock tree on the gated clock alone, the block's own
+power in normal use is 0.046 mW. The register file then cut its read
+wordlines when SAE fires, 240 to 410 ps after it at code 4, so a bitline
+reading 0 stops at 0.07 to 0.33 V at every corner but sf, which brought the power row from 0.971 to
+0.948 mW at tt (run ``pulse_full_tt``). With the final replica the register
+file takes 0.950 mW (run ``power``), and the IP 0.996 mW with the BIST.
+The read wordlines fall later than planned, 240 to 410 ps after SAE, so the
+saving is smaller than a wordline cut right at SAE would give.
+
+Co-simulation clocked every register twice
+------------------------------------------
+
+The first ``make bist`` ran 17 minutes without a single BIST operation. An
+ADC bridge passes each crossing through the unknown state, and 0 to x is a
+rising edge in Verilog, so every register advanced twice at each clock edge
+and the synchroniser handed the state machine an unknown. The co-simulation
+wrapper now reads each bridged input as 1 only when it is a clean 1, and TM
+and RST_N change while CLK is low.
+
+BIST_DONE one cycle before the last check
+-----------------------------------------
+
+In the co-simulation with Q held at 0, BIST_DONE rose at 3245 ns and the last
+read's check came at 3255 ns, so a tester that samples BIST_FAIL with
+BIST_DONE would miss a fault seen only by the last read. BIST_DONE now waits
+until no check is pending.
+
+Offset sensitivity too slow for CI
+----------------------------------
+
+The model's offset search shifted every one of the latch's 33 devices and
+took 595 s at sf (run ``probe_off``). Eleven devices act only after the
+decision or sit off while it is taken (the output latch, the Q driver and the
+precharge), and each moved the threshold by 0.3 mV or less for a one-sigma
+shift, so they are left out, and each search uses 7 halvings of a 80 mV
+window. The offset now takes about three minutes.
+
+A planted fault that the model followed
+---------------------------------------
+
+A precharge driver left at the inverter's default size in rf_ctrl was the
+first candidate for the model's planted fault, but the model followed it
+(9.7 % at ss, run ``f1``): it delays the replica and the column alike. A
+decoder row driver at the default size slows every read wordline to a
+731 ps rise at ss, and the swing error goes to 85.6 % (run ``f2``), so that
+is the planted fault.

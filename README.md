@@ -6,42 +6,69 @@ baseband. The modem rewrites filter taps through the write port while the
 filter reads them through the read port, both on one 100 MHz clock. Every
 block is a hand-written SPICE subcircuit of SKY130 1.8 V transistors, built
 around an 8T cell (6T storage and a two-transistor read stack) whose read
-bitline is sensed single-ended against a reference from the bench.
+bitline is sensed single-ended against a reference from the bench. A replica
+bitline with a 3-bit switched load fires the sense enable, a Python model
+predicts the read margin and the bit-error rate against that trim code, and
+a March C- controller in SystemVerilog tests the array over both ports in
+production. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
 ```
- CLK WE RE WA[3:0] RA[3:0] D[15:0]                         TRIM[2:0]
-  |  |  |     |       |       |                                 |
-+-v--v--v-----v-------v-------v--------------------+            |
-| rf_ctrl  clock stages, input latches, precharge, |            |
-|          gated read clock, self-timed write pulse|            |
-|          replica write wordline for WEN          |            |
-+---+-------+---------+----+-------+------+--------+            |
-    | WCLK  | WAL     |WEN | DL    | RCLK | RAL         PRE_N   |
-+---v-------v---+     |    |   +---v------v----+                |
-| rf_decoder    |     |    |   | rf_decoder    |   +------------v---+
-| (write)       |     |    |   | (read)        |   | rf_replica     |
-+------+--------+     |    |   +------+--------+   | replica row,   |
-       | WWL[15:0]    |    |          | RWL[15:0]  | 3-bit TG load, |
-+------v--------------+----+----------v-------+    | SAE driver     |
-| rf_array   16 x 16 rf_bitcell (8T), drawn   |    +-------+--------+
-+------+----------------------+---------------+            | SAE
-       | WBL, WBLB [15:0]     | RBL[15:0]                  |
-+------+---------+   +--------v------------------+         |
-| rf_wdrv x16    |   | rf_sense x16: precharge,  |<--------+
+ CLK WE RE WA[3:0] RA[3:0] D[15:0]   TM RST_N                 TRIM[2:0]
+  |  |  |     |       |       |       |   |                        |
++-v--v--v-----v-------v-------v-------v---v--+                     |
+| rf_bist  TM synchroniser, kit clock gate,  |--> BIST_DONE,       |
+|          March C-, functional input mux    |    BIST_FAIL,       |
++---+----------------------------------------+    BIST_ADDR[3:0]   |
+    | the pins while TM is low, the BIST's operations while high   |
++---v----------------------------------------------+               |
+| rf_ctrl  clock stages, input latches, precharge, |               |
+|          gated read clock, self-timed write pulse|               |
+|          replica write wordline for WEN          |               |
++---+-------+---------+----+-------+------+--------+               |
+    | WCLK  | WAL     |WEN | DL    | RCLK | RAL          PRE_N     |
++---v-------v---+     |    |   +---v------+--------+  +------------v---+
+| rf_decoder    |     |    |   | rf_decoder (read) |<-| rf_replica     |
+| (write)       |     |    |   | on RCLKW, which   |  | replica row,   |
++------+--------+     |    |   | SAE cuts          |  | 3-bit TG load, |
+       | WWL[15:0]    |    |   +------+------------+  | SAE, RCLKW     |
++------v--------------+----+----------v-------+       +-------+--------+
+| rf_array   16 x 16 rf_bitcell (8T), drawn   |               | SAE
++------+----------------------+---------------+               |
+       | WBL, WBLB [15:0]     | RBL[15:0]                     |
++------+---------+   +--------v------------------+            |
+| rf_wdrv x16    |   | rf_sense x16: precharge,  |<-----------+
 | parks both     |   | double-tail latch, SR     |<-- VREF (2 pF on chip)
 | bitlines high  |   | latch, Q driver           |
 +----------------+   +------------+--------------+
                                   | Q[15:0]
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock of both ports, 100 MHz |
+| WE, WA[3:0], D[15:0] | in | write enable, address and data, sampled at the rising edge (setup 1.0 ns, hold 0.3 ns) |
+| RE, RA[3:0] | in | read enable and address, sampled at the rising edge. With RE low Q holds. |
+| Q[15:0] | out | read data, held until the next read |
+| TRIM[2:0] | in | sense-enable delay code, static, 0 fastest. Tie it to 4 when nothing is programmed. |
+| VREF | in | sense reference, VDD - 0.30 V nominal |
+| TM | in | test mode. Rising, it starts the BIST once. Low, the pins above reach the register file. |
+| RST_N | in | BIST reset, active low, asynchronous |
+| BIST_DONE, BIST_FAIL, BIST_ADDR[3:0] | out | BIST done, a read differed, and the first failing address, held until RST_N |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+A read of the row that is written in the same cycle returns undefined data.
+The least CLK high time is 4.5 ns.
+
 ## Results
 
 The array is drawn (`layout/rf_array.py`) and every whole-circuit bench
 simulates its extracted netlist, with the coupling capacitors between
-neighbouring lines. The other blocks are still schematics with estimated
-wire loads. The single-cell and single-latch benches (hold, write, offset)
+neighbouring lines, as does the model's read path. The other blocks are
+schematics with estimated wire loads. The single-cell and single-latch benches (hold, write, offset)
 use the schematics, as the specification asks. The run named `ci` is
 `make test` as `.ci/run` called it on a clean clone of main with an empty
 HOME. The other runs are `signoff sim` runs, named by their output folder
@@ -49,54 +76,65 @@ under `build/signoff/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 2.004 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_access_stretch (stretch) | at most 3 ns | 2.004 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_distance | at least 100 mV | 320.2 mV | ss, 1.62 V, -40 C | extracted array | ci |
-| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 19.3 mV (tt 14.9, ss 15.2, ff 15.7, fs 12.4) | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
-| read_margin (goal) | at least 100 mV | 243.0 mV | distance less 4 sigma | extracted array and schematic latch | ci |
-| hold_snm | at least 150 mV, mean less 3 sigma | 428.8 mV | sf, 1.62 V | schematic cell | ci |
-| write_margin | at least 250 mV, mean less 3 sigma | 342.9 mV | fs, 1.62 V | schematic cell | ci |
-| leakage | at most 2 nA a bit | 0.057 nA | ff, 1.98 V, 85 C | extracted array | ci |
-| leakage_stretch (stretch) | at most 0.5 nA a bit | 0.057 nA | ff, 1.98 V, 85 C | extracted array | ci |
-| leakage_state (project) | storage within 100 mV of its rail | 0.0002 mV | ff, 1.98 V, 85 C | extracted array | ci |
-| power | at most 1 mW | 0.971 mW | tt, 1.8 V, 27 C | extracted array | ci |
-| function_full | 0 read errors | 0 | tt | extracted array | ci |
-| function | 0 read errors | 0 | all five corners | extracted array | ci |
-| storage_short (project) | 0 storage errors | 0 | all five corners | extracted array | ci |
-| storage_full (project) | 0 storage errors | 0 | tt | extracted array | ci |
-| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 196.1 ps (tt 269.9, ss 416.8, sf 366.0, fs 313.2) | ff, 1.98 V, 85 C | extracted array | ci |
-| replica_steps (project) | at least 1 ps a code | 10.4 ps | ff, 1.98 V, 85 C | schematic replica | ci |
-| rbl_cap (array's configuration) | at most 15 fF | 10.39 fF | ss | extracted array | ci |
-| model_swing | at most 15 % | not built | | | pending |
-| bist_bench, bist_reset, bist_setup, bist_hold, bist_route | | not built | | | pending |
+| read_access | at most 4 ns | {read_access} | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access_stretch (stretch) | at most 3 ns | {read_access} | ss, 1.62 V, -40 C | extracted array | ci |
+| read_distance | at least 100 mV | {read_distance} | {read_distance_where} | extracted array | ci |
+| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | {latch_offset} | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
+| read_margin (goal) | at least 100 mV | {read_margin} | distance less 4 sigma | extracted array and schematic latch | ci |
+| hold_snm | at least 150 mV, mean less 3 sigma | {hold_snm} | sf, 1.62 V | schematic cell | ci |
+| write_margin | at least 250 mV, mean less 3 sigma | {write_margin} | fs, 1.62 V | schematic cell | ci |
+| leakage | at most 2 nA a bit | {leakage} | ff, 1.98 V, 85 C | extracted array | ci |
+| leakage_stretch (stretch) | at most 0.5 nA a bit | {leakage} | ff, 1.98 V, 85 C | extracted array | ci |
+| power | at most 1 mW | {power} | tt, 1.8 V, 27 C | extracted array | ci |
+| function_full | 0 read errors | {function_full} | tt | extracted array | ci |
+| function | 0 read errors | {function} | all five corners | extracted array | ci |
+| model_swing | at most 15 % | {model_swing} | {model_swing_where} | model against the extracted column | ci |
+| bist_bench | 0 failures | {bist_bench} | logic | RTL | ci |
+| bist_reset | 0 unknown outputs | {bist_reset} | logic | RTL | ci |
+| bist_setup | at least 0 ns, slow corner, 5 % derate | {bist_setup} | ss, 100 C, 1.60 V Liberty | routed block | ci |
+| bist_hold | at least 0 ns, fast corner, 5 % derate | {bist_hold} | ff, -40 C, 1.95 V Liberty | routed block | ci |
+| bist_route | 0 violations | {bist_route} | | routed block | ci |
+| storage_short (project) | 0 storage errors | {storage_short} | all five corners | extracted array | ci |
+| storage_full (project) | 0 storage errors | {storage_full} | tt | extracted array | ci |
+| write_release (project) | at least 0 ps from WWL off to a write bitline's release | {write_release} | ff, 1.98 V, 85 C | extracted array | ci |
+| replica_steps (project) | at least 1 ps a code | {replica_steps} | ff, 1.98 V, 85 C | schematic replica | ci |
+| leakage_state (project) | storage within 100 mV of its rail | {leakage_state} | ff, 1.98 V, 85 C | extracted array | ci |
+| trim_range (project) | a code with its guard step within 0 to 7 | {trim_range} | {trim_range_where} | model on the extracted column | ci |
+| bist_power (project) | at most 0.05 mW | {bist_power} | tt Liberty | routed block | ci |
+| ip_power_mw (goal) | at most 1.0 mW | {ip_power} | power plus bist_power | extracted array and routed block | ci |
+| rbl_cap (array's configuration) | at most 15 fF | {rbl_cap} | ss | extracted array | ci |
 
-The mean offsets over the 40 samples are -4.8, -1.5, -13.1, 14.1 and
--14.6 mV at tt, ss, ff, sf and fs, and the kick on the floating RBL peaks at
-55 to 101 mV (run ci). The power row has 2.9 % of margin on the extracted
-array (0.916 mW on the schematic with its wire estimates before the write
-repair). The breakdown by block is below.
+The mean offsets over the 40 samples are {offset_means} mV at tt, ss, ff, sf
+and fs, and the kick on the floating RBL peaks at {kick} mV (run ci). The
+plan's budgets for the kick (20 mV) and the mean offset (10 mV) are missed,
+which the pending list keeps with its three recorded attempts. The model
+quotes the distance less the mean offset's magnitude less 4 sigma too.
 
-The crossings of temperature and supply ran once outside CI, after the
-repairs and the layout, as the specification asks. The kit's resistor and
-capacitor corners replace only the kit's resistors and capacitors, and the
-register file has none, so the passive crossing is one run of the array
-extracted with its wire resistance (`parasitics = "rc"`).
+The crossings of temperature and supply ran once outside CI, as the
+specification asks: first after the repairs and the layout, and again for
+the blocks that the replica's re-timing changed (the replica and the read
+path that the model simulates, with the whole register file at ss hot). The
+kit's resistor and capacitor corners replace only the kit's resistors and
+capacitors, and the register file has none, so the passive crossing is one
+run of the array extracted with its wire resistance (`parasitics = "rc"`),
+which ran before the re-timing.
 
 | Bench | Condition | Figure | Run |
 |---|---|---|---|
-| rw_short | ss, 1.62 V, 85 C | 0 errors, access 1.991 ns, release 397.0 ps | release_x_ss85 |
-| rw_short | ff, 1.98 V, -40 C | 0 errors, access 0.927 ns, release 192.1 ps | release_x_ffm40 |
-| rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.358 ns, release 266.2 ps | cross_rws_ff85lv |
-| sense | ss, 1.62 V, 85 C | distance 321.3 mV | cross_ss85 |
-| sense | ff, 1.98 V, -40 C | distance 330.6 mV | cross_ffm40 |
-| sense | ff, 1.62 V, 85 C | distance 330.4 mV | cross_ff85lv |
+| rw_short | ss, 1.62 V, 85 C | 0 errors, access 2.032 ns, release 397.0 ps | access_ss |
+| rw_short | ff, 1.98 V, -40 C | RWS_FFM40 | RWS_FFM40_RUN |
+| rw_short | ff, 1.62 V, 85 C | RWS_FF85LV | RWS_FF85LV_RUN |
+| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 5.87 %, margin 27.7 mV at code 0 and 220.4 mV at code 4, code 3 programmed | x7_ss85 |
+| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 8.58 %, margin 199.9 mV at code 0 and 289.3 mV at code 4, code 1 programmed | x7_ffm40 |
+| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 7.13 %, margin 82.3 mV at code 0 and 264.8 mV at code 4, code 2 programmed | x7_ff85lv |
+| replica | the same three | steps of 15.8, 5.8 and 8.9 ps or more | x7_ss85, x7_ffm40, x7_ff85lv |
+| sense, before the re-timing | the same three | distance 321.3, 330.6 and 330.4 mV | cross_ss85, cross_ffm40, cross_ff85lv |
 | offset | the same three | 14.3, 15.3 and 13.2 mV sigma | cross_ss85, cross_ffm40, cross_ff85lv |
 | hold, at 1.62 V | the same three temperatures | 563.4, 508.2 and 503.9 mV, mean less 3 sigma | cross_ss85, cross_ffm40, cross_ff85lv |
 | write, at 1.62 V | the same three temperatures | 418.7, 531.4 and 536.6 mV, mean less 3 sigma | cross_ss85, cross_ffm40, cross_ff85lv |
-| replica | the same three | steps of 24.4, 8.7 and 13.2 ps or more | cross_ss85, cross_ffm40, cross_ff85lv |
 | leakage | the same three | 0.013, 0.015 and 0.042 nA a bit | cross_ss85, cross_ffm40, cross_ff85lv |
-| rw_short, array with wire resistance | ss, 1.62 V, -40 C | 0 errors, access 2.005 ns, release 415.2 ps (2.004 ns and 416.8 ps without resistance, release_ss2) | ext_rc_rws_ss |
-| sense, array with wire resistance | ss, 1.62 V, -40 C | distance 319.9 mV (319.7 mV without resistance, ext_ss) | ext_rc_ss |
+| rw_short, array with wire resistance, before the re-timing | ss, 1.62 V, -40 C | 0 errors, access 2.005 ns, release 415.2 ps (2.004 ns and 416.8 ps without resistance, release_ss2) | ext_rc_rws_ss |
+| sense, array with wire resistance, before the re-timing | ss, 1.62 V, -40 C | distance 319.9 mV (319.7 mV without resistance, ext_ss) | ext_rc_ss |
 
 The least CLK high time follows from the write. At ss, 1.62 V, 85 C the
 selected write wordline falls through 10% of VDD 3.42 ns after the CLK pin
@@ -109,6 +147,71 @@ storage errors at ss, 1.62 V, at -40 C and 85 C, with access 2.072 and
 `build/timing/code7` and `build/timing/code4`). Setup (1.0 ns) and hold
 (0.3 ns) are those of rw_short, whose inputs hold each value only from the
 setup before to the hold after each edge, at every corner in CI.
+
+## Read margin, model and trim
+
+The model (`regfile/model/`) predicts the read margin and the bit-error
+rate for every trim code at each corner from block simulations of the read
+path at that corner, which its own bench runs in CI: the replica's delay
+against code (fitted as a line), the cell's read current against bitline
+and wordline voltage, the extracted critical column's capacitance with its
+latch input, the wordline's edge, the latch offset from each device's
+threshold shifted by its mismatch sigma, and the latch's input noise from
+`.noise`, which is an estimate since the latch is clocked. Its bitline swing
+at code 4 is compared with the extracted column's transient (row
+model_swing). The read path is the controller, the read decoder, the
+replica and two copies of column 15 cut from the extracted array, with
+their sense columns and the other fourteen latches on SAE, so eight codes
+take about two and a half minutes.
+
+The figures below are from the model's bench at the five corners (run
+model5, extracted column). The margin is the specification's (the smaller
+distance less 4 sigma of offset), the second figure takes the mean offset's
+magnitude off too, and the bit-error rate is the array's mean over its
+256 bits at code 4, with the cell's read-current mismatch in it.
+
+| Corner | Swing error | Margin at codes 0 to 7 (mV) | Margin less mean at code 4 | Offset mean, sigma | Noise (estimate) | Bit-error rate at code 4 | Code programmed |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 9.35 % | 65, 114, 162, 211, 259, 281, 281, 281 | 258 mV | 0.5, 13.0 mV | 0.93 mV | 8e-9 | 2 |
+| tt, 1.8 V, 27 C | 7.05 % | 113, 167, 220, 273, 290, 290, 290, 290 | 285 mV | -4.8, 13.1 mV | 1.09 mV | 4e-18 | 1 |
+| ff, 1.98 V, 85 C | 7.73 % | 171, 229, 286, 294, 294, 294, 294, 294 | 281 mV | -12.8, 14.1 mV | 1.25 mV | 3e-35 | 1 |
+| sf, 1.62 V, -40 C | 10.28 % | 126, 192, 258, 269, 269, 269, 269, 269 | 255 mV | 13.7, 15.8 mV | 0.88 mV | 5e-19 | 1 |
+| fs, 1.62 V, 85 C | 5.73 % | -4, 45, 93, 142, 190, 237, 285, 296 | 175 mV | -14.7, 11.3 mV | 1.43 mV | 1.6e-6 | 4 |
+
+At ss the margin rises by about 49 mV a code over the lowest codes and code 0
+falls below the specification's 100 mV, so the scan has a boundary to find.
+At fs, the hot corner with slow PMOS, codes 0 to 2 fail and code 4 is the
+guard step. Above the codes where the stored 0's distance passes the stored
+1's, the margin stops rising. The bit-error rate at fs is set by the cell's
+read current, whose relative sigma is 8.3 % there (the kit's minimum NMOS
+mismatch by about 55 mV in threshold), which spreads the swing of a bitline
+reading 0 by about 48 mV. The model's offset sigma lies 9 to 18 % below the
+offset row's, which takes 40 mismatch samples on the schematic latch.
+
+`make trimscan` takes the fastest code with at least 100 mV of read margin
+in every column and adds one guard step. The row trim_range requires such a
+code within 0 to 7 at every corner, and the codes above are the ones that it
+programs at each corner's own supply.
+
+## BIST
+
+`rtl/rf_bist.sv` runs March C- once when the synchronised TM rises: w0, up
+r0 w1, up r1 w0, down r0 w1, down r1 w0 and r0, first with 0x0000 and 0xFFFF
+and then with 0x5555 and 0xAAAA. It issues one operation a cycle, a read on
+the read port or a write on the write port, and checks each read's Q at the
+next rising edge, so no cycle reads the row that it writes. It holds
+BIST_DONE, BIST_FAIL and the first failing address until RST_N. Its
+registers run on the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), which
+opens only while the synchronised TM is high, and while TM is low a
+functional mux passes the pins to the register file.
+
+| Check | Result | Run |
+|---|---|---|
+| RTL bench, 14 cases: clean, stuck-at 0 and 1, two transition faults, column and row coupling (idempotent and inverting), two decoder faults, AND and wired-OR column shorts, TM dropped mid-run | 0 failures, each fault with its expected first address | `tb/run_rtl.sh` (row bist_bench) |
+| Reset test in Icarus, TM low and high | 0 unknown outputs | `tb/run_reset.sh` (row bist_reset) |
+| Stock OpenROAD flow, sky130hd, 100 MHz, slow and fast corners, 5 % derate | setup slack 3.082 ns, hold slack 0.072 ns, 0 route violations | `flow/run.sh` (rows bist_setup, bist_hold, bist_route) |
+| Power in normal use (TM low, D toggling every cycle), typical | 0.046 mW of the block's own, 0.056 mW with the switching of the register file's pins | `flow/run.sh` |
+| March C- on the transistor register file at TRIM=3 | BIST_RESULT | `make bist TRIM=3` (run trim3) |
 
 ## Layout
 
@@ -149,27 +252,32 @@ P-taps. The tap rows also carry the VDD and VSS rails in metal 2.
 The power_blocks bench (`make power`) runs the rw_full pattern at tt, 1.8 V,
 27 C on a copy of the top level with one supply a block, typed out by
 `benches/gen_metered.py`, and averages each supply over the same 31 cycles
-as the power row. The figures below are from the extracted array (run
-power_ext_tt); the schematic figures before the drawn array and the write
-repair are from run power_blocks_tt.
+as the power row. The figures below are from the extracted array with the
+re-timed replica and the read wordlines cut at SAE (run `power`, from
+`make power`). The earlier figures, before the re-timing, are from run
+power_ext_tt.
 
-| Block | Energy a cycle, extracted | Power, extracted | Share | Energy a cycle, schematic |
+| Block | Energy a cycle | Power | Share | Before the re-timing |
 |---|---|---|---|---|
-| rf_ctrl: clock tree, input latches, write pulse, replica write wordline | 2.231 pJ | 0.223 mW | 23.0 % | 1.899 pJ |
-| rf_decoder, write | 0.439 pJ | 0.044 mW | 4.5 % | 0.392 pJ |
-| rf_decoder, read | 0.420 pJ | 0.042 mW | 4.3 % | 0.366 pJ |
-| rf_wdrv x16 with the write bitlines | 1.053 pJ | 0.105 mW | 10.8 % | 1.074 pJ |
-| rf_array | 0.130 pJ | 0.013 mW | 1.3 % | 0.084 pJ |
-| rf_sense x16 with the read-bitline precharge | 4.849 pJ | 0.485 mW | 49.9 % | 4.759 pJ |
-| rf_replica | 0.591 pJ | 0.059 mW | 6.1 % | 0.590 pJ |
-| Total | 9.713 pJ | 0.971 mW | | 9.163 pJ |
+| rf_ctrl: clock tree, input latches, write pulse, replica write wordline | 2.093 pJ | 0.209 mW | 22.0 % | 2.231 pJ |
+| rf_decoder, write | 0.438 pJ | 0.044 mW | 4.6 % | 0.439 pJ |
+| rf_decoder, read | 0.422 pJ | 0.042 mW | 4.4 % | 0.420 pJ |
+| rf_wdrv x16 with the write bitlines | 1.050 pJ | 0.105 mW | 11.1 % | 1.053 pJ |
+| rf_array | 0.128 pJ | 0.013 mW | 1.3 % | 0.130 pJ |
+| rf_sense x16 with the read-bitline precharge | 4.586 pJ | 0.459 mW | 48.3 % | 4.849 pJ |
+| rf_replica with the read wordline clock | 0.785 pJ | 0.078 mW | 8.3 % | 0.591 pJ |
+| Total | 9.501 pJ | 0.950 mW | | 9.713 pJ |
 
-The power row is met with 2.9 % of margin. Half of the energy goes to the
-sense columns, most of it to recharge read bitlines that swing about 1.15 V
-at the default code where the plan asks for about 0.55 V. The trim's
-re-timing against the model, which is not built yet, shortens that swing
-and is the first place to save power. The rise in rf_ctrl is the replica
-write wordline and the drivers' enable.
+A bitline reading 0 now stops at 0.07 to 0.33 V at every corner but sf,
+where it still reaches VSS,
+since SAE cuts the read wordlines 240 to 410 ps after it fires (read path
+at code 4, run model5), which saves 0.26 pJ in the sense columns. The read wordline
+clock's new stage sits in the replica, which also discharges seven cells
+and larger trim units, and rf_ctrl no longer drives the decoder's clock
+line. The routed BIST adds 0.046 mW of its own in normal use (TM low, D
+toggling every cycle, `flow/run.sh`), so the IP takes 0.996 mW, within the
+specification's 1.0 mW by 0.4 %. A project row holds the BIST to 0.05 mW
+and a goal holds the sum to 1.0 mW.
 
 ## Using it
 
@@ -184,6 +292,10 @@ Other targets are recorded runs outside CI:
 
 | Command | What it does |
 |---|---|
+| `make model` | the model's bench at the five corners: for each, the read margin and the bit-error rate against the eight trim codes, the 256-bit error scan worst first, and the model's latch offset beside the offset row's |
+| `make trimscan CORNER=ss` | steps TRIM at 1.62 V on the read path with the extracted critical column, takes the fastest code whose read margin is at least the specification's 100 mV, adds one guard step and prints the code to program |
+| `make decision` | the VREF shift at which a read of the critical column flips, for a stored 0 and a stored 1, at code 4, at tt and ss |
+| `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about two hours. |
 | `make layout extract` | draws the array, signs it off alone (DRC, LVS, extraction, read-bitline capacitance), prints the read bitline's coupling to each neighbouring net, and runs rw_short and sense at ss on the extracted array |
 | `make power` | the rw_full pattern at tt with each block's supply metered apart, printing each block's energy a cycle |
 | `make timing` | rw_short with CLK high for only `HIGH_PS` (default 4500 ps) of each cycle, at ss, 1.62 V, -40 C and 85 C, at trim codes 7 and 4 |
@@ -203,12 +315,17 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 | `circuits/` | one subcircuit a block, and `regfile.spice`, the level above |
 | `circuits/gen_array.py` | types out `rf_array.spice` and the storage presets and dumps of the benches |
 | `layout/` | `rf_array.py`, which draws the cell and the array, `coupling.py`, which lists a net's coupling in an extracted netlist, and `plot_layout.py`, which writes the layout pictures |
-| `benches/` | ngspice decks, one a bench, `gen_pattern.py`, which types out the rw_short and rw_full stimuli, and `gen_metered.py`, which types out the top level with one supply a block for the power breakdown |
+| `benches/` | ngspice decks, one a bench, the read-path harness of the model in `benches/model/`, `gen_pattern.py`, which types out the rw_short and rw_full stimuli, and `gen_metered.py`, which types out the top level with one supply a block for the power breakdown |
 | `benches/generated/` | the files that the generators write, each naming its generator in its first line |
 | `regfile/measure/` | read errors, storage check and access time (`rw.py`), the write bitlines' release after the wordline (`release.py`), butterfly noise margin (`butterfly.py`) |
+| `regfile/model/` | the read-margin model: its bench (`bench.py`), the block simulations (`simulate.py`), the column cut from the extracted array (`column.py`), the fit data (`fits.py`), the equations (`equations.py`), its tables (`report.py`), the decision margin (`decision.py`) and the offset comparison (`agreement.py`) |
+| `regfile/plots.py` | the datasheet's curves, each from one named run |
+| `rtl/` | `rf_bist.sv`, the March C- controller with the functional input mux, and `welkin_regfile.sv`, the IP's top level with the register file as a black box |
+| `tb/` | the BIST's Icarus bench with its model of the register file and its fault cases (`run_rtl.sh`), the reset test (`run_reset.sh`), and the co-simulation wrapper for `make bist` |
+| `flow/` | the BIST through the stock OpenROAD flow: `config.mk`, the SDC, `run.sh`, which prints the slacks, the route violations and the power in normal use, and `image.py`, which writes `doc/bist_routed.png` |
 | `signoff/` | the two sign-off configurations (`regfile.toml` with the locked table, `rf_array.toml` for the drawn array) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met so far and the layout pictures |
+| `doc/` | the datasheet with its curves, the design review table, the design failures met so far and the layout pictures |
 
 ## Continuous integration
 

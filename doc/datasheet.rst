@@ -154,7 +154,7 @@ Timing
      - the write wordline falls through 10% of VDD 3.42 ns after CLK at ss,
        1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``)
    * - Read access, CLK to Q, code 4
-     - ACCESS_WORST ns at ss, 1.62 V, -40 C
+     - {read_access} at ss, 1.62 V, -40 C
      - row read_access, extracted array (run ``ci``)
 
 .. image:: access.png
@@ -167,7 +167,116 @@ is 2.04 ns at 1.62 V and -40 C.
 Specification
 -------------
 
-SPEC_TABLE
+.. list-table:: Rows of the specification (run ``ci``)
+   :header-rows: 1
+   :widths: 30 15 15 20 20
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+   * - read_access: Read access, CLK to Q, code 4
+     - at most 4.0 ns
+     - {read_access}
+     - ss, 1.62 V, -40 C
+     - extracted array
+   * - read_access_stretch: Read access, stretch
+     - at most 3.0 ns at ss
+     - {read_access}
+     - ss, 1.62 V, -40 C
+     - extracted array
+   * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
+     - at least 100 mV
+     - {read_distance}
+     - {read_distance_where}
+     - extracted array
+   * - latch_offset: Latch offset, one sigma of 40 samples (design target)
+     - at most 20 mV
+     - {latch_offset}
+     - sf, 1.62 V, -40 C
+     - schematic latch on the drawn column's load
+   * - read_margin: Read margin, distance less 4 sigma (goal)
+     - at least 100 mV
+     - {read_margin}
+     - worst distance and worst sigma
+     - extracted array and schematic latch
+   * - hold_snm: Hold noise margin, mean less 3 sigma, 1.62 V
+     - at least 150 mV
+     - {hold_snm}
+     - sf, 1.62 V, -40 C
+     - schematic cell
+   * - write_margin: Write margin, mean less 3 sigma, 1.62 V
+     - at least 250 mV
+     - {write_margin}
+     - fs, 1.62 V, 85 C
+     - schematic cell
+   * - leakage: Array leakage a bit
+     - at most 2 nA
+     - {leakage}
+     - ff, 1.98 V, 85 C
+     - extracted array
+   * - leakage_stretch: Array leakage a bit, stretch
+     - at most 0.5 nA
+     - {leakage}
+     - ff, 1.98 V, 85 C
+     - extracted array
+   * - power: Power, a write and a read every cycle
+     - at most 1.0 mW
+     - {power}
+     - tt, 1.8 V, 27 C
+     - extracted array
+   * - function_full: Read errors, whole pattern
+     - 0
+     - {function_full}
+     - tt
+     - extracted array
+   * - function: Read errors, short pattern
+     - 0
+     - {function}
+     - every corner
+     - extracted array
+   * - model_swing: Model's RBL swing against the column's
+     - at most 15 %
+     - {model_swing}
+     - {model_swing_where}
+     - model against the extracted column
+   * - bist_bench: BIST RTL bench, failures
+     - 0
+     - {bist_bench}
+     - logic
+     - RTL
+   * - bist_reset: BIST reset test, unknown outputs
+     - 0
+     - {bist_reset}
+     - logic
+     - RTL
+   * - bist_setup: BIST setup slack, 100 MHz, 5 % derate
+     - at least 0 ns
+     - {bist_setup}
+     - slow Liberty
+     - routed block
+   * - bist_hold: BIST hold slack, 5 % derate
+     - at least 0 ns
+     - {bist_hold}
+     - fast Liberty
+     - routed block
+   * - bist_route: BIST route violations
+     - 0
+     - {bist_route}
+     - 
+     - routed block
+
+The project adds rows of its own: no storage node may differ from the
+expected words after any cycle ({storage_short} in rw_short, {storage_full}
+in rw_full), the write bitlines are released after the wordline
+({write_release} at the least), every trim code is slower than the one
+below ({replica_steps} a code at the least), no storage node leaves its
+rail in the leakage run ({leakage_state} at the most), the trim scan finds
+a code with its guard step within 0 to 7 at every corner ({trim_range} at
+the most), and the BIST takes at most 0.05 mW in normal use
+({bist_power}). The drawn array's own configuration holds its read-bitline
+capacitance to 15 fF ({rbl_cap}).
 
 Read margin and trim
 --------------------
@@ -181,7 +290,7 @@ against bitline and wordline voltage, the extracted column's capacitance,
 the wordline's edge, the latch offset from each device's threshold shifted
 by its mismatch sigma, and the noise at the latch input from ``.noise``,
 which is an estimate. Its bitline swing at code 4 agrees with the extracted
-column's transient within MODEL_SWING_WORST (row model_swing, run ``ci``).
+column's transient within {model_swing} (row model_swing, run ``ci``).
 
 .. list-table:: Model at code 4 (run ``model5``, extracted column)
    :header-rows: 1
@@ -362,14 +471,14 @@ Power and leakage
      - 0.950 mW
      - the same
    * - Register file, row power
-     - POWER_ROW
+     - {power}
      - rw_full, extracted array (run ``ci``)
    * - BIST in normal use, its own (TM low, D toggling every cycle)
      - 0.046 mW
      - routed block's power report, typical corner (``flow/run.sh``, row
        bist_power)
    * - IP in normal use
-     - IP_POWER
+     - {ip_power}
      - goal ip_power_mw (run ``ci``)
 
 The BIST's figure leaves out the charging of the register file's input
@@ -384,7 +493,7 @@ too. With it the routed block takes 0.056 mW.
      - Value
      - Source
    * - Array leakage a bit, worst stored data, write bitlines parked high
-     - LEAKAGE
+     - {leakage}
      - row leakage, extracted array (run ``ci``)
 
 Area

@@ -292,7 +292,7 @@ by its mismatch sigma, and the noise at the latch input from ``.noise``,
 which is an estimate. Its bitline swing at code 4 agrees with the extracted
 column's transient within {model_swing} (row model_swing, run ``ci``).
 
-.. list-table:: Model at code 4 (run ``model5``, extracted column)
+.. list-table:: Model at code 4 (run ``model6``, extracted column)
    :header-rows: 1
    :widths: 16 12 12 12 14 14 10 10
 
@@ -305,51 +305,51 @@ column's transient within {model_swing} (row model_swing, run ``ci``).
      - Offset mean, sigma
      - Bit-error rate
    * - ss, 1.62 V, -40 C
-     - 643.5 against 588.5 mV (9.4 %)
-     - 310.8 mV
+     - 630.5 against 589.1 mV (7.0 %)
+     - 297.9 mV
      - 332.8 mV
-     - 258.7 mV
-     - 258.1 mV
+     - 245.7 mV
+     - 245.2 mV
      - 0.5, 13.0 mV
-     - 8e-9
+     - 1.8e-8
    * - tt, 1.8 V, 27 C
-     - 715.5 against 668.4 mV (7.0 %)
-     - 378.7 mV
-     - 342.6 mV
-     - 290.1 mV
-     - 285.2 mV
+     - 707.4 against 669.8 mV (5.6 %)
+     - 371.5 mV
+     - 342.4 mV
+     - 289.9 mV
+     - 285.1 mV
      - -4.8, 13.1 mV
-     - 4e-18
+     - 7e-18
    * - ff, 1.98 V, 85 C
-     - 782.0 against 725.8 mV (7.7 %)
-     - 454.9 mV
-     - 350.0 mV
-     - 293.7 mV
+     - 778.9 against 729.4 mV (6.8 %)
+     - 452.3 mV
+     - 349.9 mV
+     - 293.6 mV
      - 280.9 mV
      - -12.8, 14.1 mV
      - 3e-35
    * - sf, 1.62 V, -40 C
-     - 773.8 against 701.7 mV (10.3 %)
-     - 451.0 mV
-     - 332.1 mV
+     - 759.7 against 702.6 mV (8.1 %)
+     - 437.4 mV
+     - 332.0 mV
      - 268.7 mV
      - 255.0 mV
      - 13.7, 15.8 mV
-     - 5e-19
+     - 1.2e-18
    * - fs, 1.62 V, 85 C
-     - 575.8 against 544.6 mV (5.7 %)
-     - 234.8 mV
-     - 341.4 mV
-     - 189.7 mV
-     - 175.0 mV
+     - 567.7 against 545.2 mV (4.1 %)
+     - 227.0 mV
+     - 341.3 mV
+     - 181.9 mV
+     - 167.2 mV
      - -14.7, 11.3 mV
-     - 1.6e-6
+     - 2.7e-6
 
 The bit-error rate is the mean over the 256 bits of one read, with the
 latch offset, the noise estimate (0.9 to 1.4 mV) and the cell's read-current
 mismatch (4.2 to 8.5 % relative sigma) in it. At fs the cell's mismatch sets
 it: a relative sigma of 8.3 % spreads the swing of a bitline reading 0 by
-about 48 mV. The 16 rows of a column are equal in the model, and the
+about 47 mV. The 16 rows of a column are equal in the model, and the
 columns differ only by their extracted wire, so the 256-bit scan that
 ``make model`` prints puts the two edge columns, 0 and 15, first.
 
@@ -370,13 +370,13 @@ critical column flips at code 4, checks the model's distances directly
    * - ss, 1.62 V, -40 C
      - 499.8 mV
      - 323.7 mV
-     - 311.3 and 332.3 mV
+     - 298.5 and 332.3 mV (run ``model6``)
    * - tt, 1.8 V, 27 C
      - 852.5 mV
      - 330.8 mV
-     - 373.9 and 347.4 mV
+     - 366.7 and 347.2 mV (run ``model6``)
 
-The stored 1 flips 9 and 17 mV short of the model's point. The model stops
+The stored 1 flips 9 and 16 mV short of the model's point. The model stops
 at SAE, while the latch's kick and the read wordline's fall still reach the
 floating bitline during the decision. No run has separated the two. A bitline reading 0 keeps falling while the latch integrates its
 input, so its read flips only with VREF much further down than its distance
@@ -386,14 +386,14 @@ The searches resolve 0.6 mV.
 .. image:: margin.png
 
 Read margin and array bit-error rate against trim code at ss, tt and ff,
-from the model (run ``model5``).
+from the model (run ``model6``).
 
 ``make trimscan CORNER=ss`` steps the code at 1.62 V on the read path with
 the extracted critical column, takes the fastest code whose read margin is
 at least 100 mV, adds one guard step and prints the code to program. The
 row trim_range requires such a code within 0 to 7 at every corner:
 
-.. list-table:: Read margin against code and the code the scan programs (run ``model5``)
+.. list-table:: Read margin against code and the code the scan programs (run ``model6``)
    :header-rows: 1
    :widths: 20 60 20
 
@@ -401,25 +401,25 @@ row trim_range requires such a code within 0 to 7 at every corner:
      - Read margin at codes 0 to 7
      - Code programmed
    * - ss, 1.62 V, -40 C
-     - 65, 114, 162, 211, 259, 281, 281, 281 mV
+     - 52, 101, 149, 198, 246, 281, 281, 281 mV
      - 2
    * - tt, 1.8 V, 27 C
-     - 113, 167, 220, 273, 290, 290, 290, 290 mV
+     - 106, 160, 213, 266, 290, 290, 290, 290 mV
      - 1
    * - ff, 1.98 V, 85 C
-     - 171, 229, 286, 294, 294, 294, 294, 294 mV
+     - 169, 227, 283, 294, 294, 294, 294, 294 mV
      - 1
    * - sf, 1.62 V, -40 C
-     - 126, 192, 258, 269, 269, 269, 269, 269 mV
+     - 113, 179, 244, 269, 269, 269, 269, 269 mV
      - 1
    * - fs, 1.62 V, 85 C
-     - -4, 45, 93, 142, 190, 237, 285, 296 mV
+     - -12, 37, 86, 134, 182, 230, 277, 296 mV
      - 4
 
 The model's line through the replica's delays, from the read wordline to
 SAE, rises by 7.7 ps a code at ff, 10.2 at tt, 11.8 at sf, 14.6 at ss and
 17.0 at fs, from 101, 137, 156, 212 and 186 ps at code 0, and lies within
-2.2 ps of every simulated code (run ``model5``). The margin stops rising
+2.2 ps of every simulated code (run ``model6``). The margin stops rising
 once the stored 0's distance has passed the stored 1's.
 
 Cell stability

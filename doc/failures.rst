@@ -325,3 +325,15 @@ first candidate for the model's planted fault, but the model followed it
 decoder row driver at the default size slows every read wordline to a
 731 ps rise at ss, and the swing error goes to 85.6 % (run ``f2``), so that
 is the planted fault.
+
+The model bench broke on its own planted fault
+----------------------------------------------
+
+Once SAE cut the read wordlines, the planted decoder fault's slow wordline
+was cut before it reached 90 % of VDD, and the model bench stopped with a
+measure out of interval instead of printing its swing error (run ``ci``,
+which failed on that fault). The bench now times the wordline's edge
+between 10 % and 90 % of its own peak. On the clean circuit the peak is
+close to VDD, and the swing error moved from 5.7 to 10.3 % before to 4.1 to
+8.1 % (run ``model6``). With the fault it is 39.4 % at tt (run
+``fault_tt``), so the fault fails row model_swing again.

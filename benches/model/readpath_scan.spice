@@ -9,8 +9,11 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran t_clk when v(clk)=$&half rise=1
   meas tran t_rclk when v(rclk)=$&half rise=1
   meas tran t_rwl when v(rwl5)=$&half rise=1
-  let low = 0.1*v(vdd)[0]
-  let high = 0.9*v(vdd)[0]
+  * A slow wordline that SAE cuts may never reach 90 % of VDD, so its edge
+  * is timed between 10 % and 90 % of its own peak.
+  meas tran rwl_peak max v(rwl5)
+  let low = 0.1*rwl_peak
+  let high = 0.9*rwl_peak
   meas tran t_rwl_low when v(rwl5)=$&low rise=1
   meas tran t_rwl_high when v(rwl5)=$&high rise=1
   meas tran t_sae when v(sae)=$&half rise=1

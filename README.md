@@ -165,27 +165,27 @@ their sense columns and the other fourteen latches on SAE, so eight codes
 take about two and a half minutes.
 
 The figures below are from the model's bench at the five corners (run
-model5, extracted column). The margin is the specification's (the smaller
+model6, extracted column). The margin is the specification's (the smaller
 distance less 4 sigma of offset), the second figure takes the mean offset's
 magnitude off too, and the bit-error rate is the array's mean over its
 256 bits at code 4, with the cell's read-current mismatch in it.
 
 | Corner | Swing error | Margin at codes 0 to 7 (mV) | Margin less mean at code 4 | Offset mean, sigma | Noise (estimate) | Bit-error rate at code 4 | Code programmed |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 9.35 % | 65, 114, 162, 211, 259, 281, 281, 281 | 258 mV | 0.5, 13.0 mV | 0.93 mV | 8e-9 | 2 |
-| tt, 1.8 V, 27 C | 7.05 % | 113, 167, 220, 273, 290, 290, 290, 290 | 285 mV | -4.8, 13.1 mV | 1.09 mV | 4e-18 | 1 |
-| ff, 1.98 V, 85 C | 7.73 % | 171, 229, 286, 294, 294, 294, 294, 294 | 281 mV | -12.8, 14.1 mV | 1.25 mV | 3e-35 | 1 |
-| sf, 1.62 V, -40 C | 10.28 % | 126, 192, 258, 269, 269, 269, 269, 269 | 255 mV | 13.7, 15.8 mV | 0.88 mV | 5e-19 | 1 |
-| fs, 1.62 V, 85 C | 5.73 % | -4, 45, 93, 142, 190, 237, 285, 296 | 175 mV | -14.7, 11.3 mV | 1.43 mV | 1.6e-6 | 4 |
+| ss, 1.62 V, -40 C | 7.03 % | 52, 101, 149, 198, 246, 281, 281, 281 | 245 mV | 0.5, 13.0 mV | 0.93 mV | 1.8e-8 | 2 |
+| tt, 1.8 V, 27 C | 5.63 % | 106, 160, 213, 266, 290, 290, 290, 290 | 285 mV | -4.8, 13.1 mV | 1.09 mV | 7e-18 | 1 |
+| ff, 1.98 V, 85 C | 6.78 % | 169, 227, 283, 294, 294, 294, 294, 294 | 281 mV | -12.8, 14.1 mV | 1.25 mV | 3e-35 | 1 |
+| sf, 1.62 V, -40 C | 8.13 % | 113, 179, 244, 269, 269, 269, 269, 269 | 255 mV | 13.7, 15.8 mV | 0.88 mV | 1.2e-18 | 1 |
+| fs, 1.62 V, 85 C | 4.13 % | -12, 37, 86, 134, 182, 230, 277, 296 | 167 mV | -14.7, 11.3 mV | 1.43 mV | 2.7e-6 | 4 |
 
-At ss the margin rises by about 49 mV a code over the lowest codes and code 0
+At ss the margin rises by about 48 mV a code over the lowest codes and code 0
 falls below the specification's 100 mV, so the scan has a boundary to find.
 At fs, the hot corner with slow PMOS, codes 0 to 2 fail and code 4 is the
 guard step. Above the codes where the stored 0's distance passes the stored
 1's, the margin stops rising. The bit-error rate at fs is set by the cell's
 read current, whose relative sigma is 8.3 % there (the kit's minimum NMOS
 mismatch by about 55 mV in threshold), which spreads the swing of a bitline
-reading 0 by about 48 mV. The model's offset sigma lies 9 to 18 % below the
+reading 0 by about 47 mV. The model's offset sigma lies 9 to 18 % below the
 offset row's, which takes 40 mismatch samples on the schematic latch.
 
 `make trimscan` takes the fastest code with at least 100 mV of read margin
@@ -271,7 +271,7 @@ power_ext_tt.
 A bitline reading 0 now stops at 0.07 to 0.33 V at every corner but sf,
 where it still reaches VSS,
 since SAE cuts the read wordlines 240 to 410 ps after it fires (read path
-at code 4, run model5), which saves 0.26 pJ in the sense columns. The read wordline
+at code 4, run model6), which saves 0.26 pJ in the sense columns. The read wordline
 clock's new stage sits in the replica, which also discharges seven cells
 and larger trim units, and rf_ctrl no longer drives the decoder's clock
 line. The routed BIST adds 0.046 mW of its own in normal use (TM low, D

@@ -29,6 +29,7 @@ power: layout
 # rw_short with CLK high for HIGH_PS of each cycle, at the slow corner cold
 # and hot, at trim codes 7 and 4
 timing: layout
+	mkdir -p build/timing
 	$(PYTHON) benches/gen_pattern.py --clock-high-ps $(HIGH_PS) --dir build/timing
 	signoff sim $(CONFIG) rw_high --corner ss --at temp=-40,85 --at trim0=1 --at trim1=1 --at trim2=1 \
 		-j $(JOBS) --out build/timing/code7

@@ -416,6 +416,11 @@ row trim_range requires such a code within 0 to 7 at every corner:
      - -12, 37, 86, 134, 182, 230, 277, 296 mV
      - 4
 
+The codes above are programmed at each corner's own supply. At 1.62 V,
+where the scan steps the code, it programs code 2 at ss, tt and ff, code 1
+at sf and code 4 at fs (runs ``model6``, ``make trimscan CORNER=tt`` and
+``x8_ff85lv``).
+
 The model's line through the replica's delays, from the read wordline to
 SAE, rises by 7.7 ps a code at ff, 10.2 at tt, 11.8 at sf, 14.6 at ss and
 17.0 at fs, from 101, 137, 156, 212 and 186 ps at code 0, and lies within

@@ -114,6 +114,8 @@ The crossings of temperature and supply ran once outside CI, as the
 specification asks: first after the repairs and the layout, and again for
 the blocks that the replica's re-timing changed (the replica and the read
 path that the model simulates, with the whole register file at ss hot). The
+model's three ran a third time after its bench began to time the wordline's
+edge against its own peak (runs x8). The
 kit's resistor and capacitor corners replace only the kit's resistors and
 capacitors, and the register file has none, so the passive crossing is one
 run of the array extracted with its wire resistance (`parasitics = "rc"`),
@@ -122,11 +124,11 @@ which ran before the re-timing.
 | Bench | Condition | Figure | Run |
 |---|---|---|---|
 | rw_short | ss, 1.62 V, 85 C | 0 errors, access 2.032 ns, release 397.0 ps | access_ss |
-| rw_short | ff, 1.98 V, -40 C | RWS_FFM40 | RWS_FFM40_RUN |
-| rw_short | ff, 1.62 V, 85 C | RWS_FF85LV | RWS_FF85LV_RUN |
-| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 5.87 %, margin 27.7 mV at code 0 and 220.4 mV at code 4, code 3 programmed | x7_ss85 |
-| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 8.58 %, margin 199.9 mV at code 0 and 289.3 mV at code 4, code 1 programmed | x7_ffm40 |
-| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 7.13 %, margin 82.3 mV at code 0 and 264.8 mV at code 4, code 2 programmed | x7_ff85lv |
+| rw_short | ff, 1.98 V, -40 C | 0 errors, access 0.957 ns, release 192.1 ps | x7_rws_ffm40 |
+| rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.402 ns, release 266.3 ps | x7_rws_ff85lv |
+| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 4.36 %, margin 18.8 mV at code 0 and 211.7 mV at code 4, code 3 programmed | x8_ss85 |
+| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 7.32 %, margin 190.2 mV at code 0 and 289.3 mV at code 4, code 1 programmed | x8_ffm40 |
+| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 5.66 %, margin 73.2 mV at code 0 and 255.9 mV at code 4, code 2 programmed | x8_ff85lv |
 | replica | the same three | steps of 15.8, 5.8 and 8.9 ps or more | x7_ss85, x7_ffm40, x7_ff85lv |
 | sense, before the re-timing | the same three | distance 321.3, 330.6 and 330.4 mV | cross_ss85, cross_ffm40, cross_ff85lv |
 | offset | the same three | 14.3, 15.3 and 13.2 mV sigma | cross_ss85, cross_ffm40, cross_ff85lv |
@@ -139,11 +141,11 @@ which ran before the re-timing.
 The least CLK high time follows from the write. At ss, 1.62 V, 85 C the
 selected write wordline falls through 10% of VDD 3.42 ns after the CLK pin
 rises (run release_x_ss85), and it must be off 1 ns before the falling edge,
-when the input latches reopen. A read at code 7 has settled Q by 2.07 ns.
+when the input latches reopen. A read at code 7 has settled Q by 2.09 ns.
 The datasheet's least high time is therefore 4.5 ns. rw_short with CLK high
 for only 4.5 ns of each cycle (`make timing`) gave 0 read errors and 0
-storage errors at ss, 1.62 V, at -40 C and 85 C, with access 2.072 and
-2.070 ns at code 7 and 2.004 and 1.991 ns at code 4 (runs in
+storage errors at ss, 1.62 V, at -40 C and 85 C, with access 2.085 and
+2.085 ns at code 7 and 2.041 and 2.032 ns at code 4 (runs in
 `build/timing/code7` and `build/timing/code4`). Setup (1.0 ns) and hold
 (0.3 ns) are those of rw_short, whose inputs hold each value only from the
 setup before to the hold after each edge, at every corner in CI.
@@ -191,7 +193,11 @@ offset row's, which takes 40 mismatch samples on the schematic latch.
 `make trimscan` takes the fastest code with at least 100 mV of read margin
 in every column and adds one guard step. The row trim_range requires such a
 code within 0 to 7 at every corner, and the codes above are the ones that it
-programs at each corner's own supply.
+programs at each corner's own supply. At 1.62 V, where the scan steps the
+code, it programs code 2 at ss, tt and ff, code 1 at sf and code 4 at fs
+(runs model6 for ss, sf and fs, whose corners sit at 1.62 V already,
+`make trimscan CORNER=tt` in `build/trimscan/tt` for tt at 27 C, and
+x8_ff85lv for ff at 85 C).
 
 ## BIST
 

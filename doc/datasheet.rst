@@ -557,7 +557,8 @@ kit's clock gate, which opens only while the synchronised TM is high.
        ``ci``)
    * - March C- on the transistor register file with the extracted array,
        TRIM = 3, tt
-     - BIST_COSIM
+     - BIST_DONE high, BIST_FAIL low, no failing address, 160 operations
+       in each data background, 63 min 15 s
      - ``make bist TRIM=3`` (run ``trim3``)
 
 .. image:: bist_routed.png

@@ -336,4 +336,13 @@ which failed on that fault). The bench now times the wordline's edge
 between 10 % and 90 % of its own peak. On the clean circuit the peak is
 close to VDD, and the swing error moved from 5.7 to 10.3 % before to 4.1 to
 8.1 % (run ``model6``). With the fault it is 39.4 % at tt (run
-``fault_tt``), so the fault fails row model_swing again.
+``fault_tt``).
+
+The next clean-clone run failed on the same fault at sf, where SAE fired
+61 ps before the slow wordline's midpoint. The fit data refused a negative
+SAE delay, and the column's precharge, read at the wordline's midpoint, lay
+below its level at SAE. The model now holds the bitline at its precharge
+until the wordline's ramp starts, accepts an SAE before the midpoint, and
+the bench reads the precharge at the wordline's 10 % point, before any cell
+conducts. The clean swing errors are 4.5 to 8.0 % (run ``model7``), and the
+fault gives 25.3 % at sf and 21.3 % at fs (run ``fault2``).

@@ -17,8 +17,10 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran t_rwl_low when v(rwl5)=$&low rise=1
   meas tran t_rwl_high when v(rwl5)=$&high rise=1
   meas tran t_sae when v(sae)=$&half rise=1
-  meas tran v_pre find v(rbla) at=$&t_rwl
-  meas tran v_pre_one find v(rblb) at=$&t_rwl
+  * Precharge at RWL's 10 % point, before any cell conducts. SAE may fire
+  * before RWL's midpoint when the wordline is slow.
+  meas tran v_pre find v(rbla) at=$&t_rwl_low
+  meas tran v_pre_one find v(rblb) at=$&t_rwl_low
   meas tran v_zero find v(rbla) at=$&t_sae
   meas tran v_one find v(rblb) at=$&t_sae
   meas tran v_ref find v(vref) at=$&t_sae

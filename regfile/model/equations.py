@@ -50,12 +50,11 @@ def bitline_voltage(t, precharge, current, capacitance, added_capacitance=0.0, w
     outside the tables. added_capacitance is added to every C(V). wordline is
     (vdd, rise) for a ramped RWL through VDD/2 at t = 0, or None for a
     wordline that steps to VDD at t = 0. t is one time or a sequence of times
-    in seconds, and the answer has the same shape.
+    in seconds, and the answer has the same shape. Before the wordline starts
+    to rise the bitline holds its precharge.
     """
     cap_v, cap_c = (numpy.asarray(a, dtype=float) for a in capacitance)
     times = numpy.atleast_1d(numpy.asarray(t, dtype=float))
-    if numpy.any(times < 0):
-        raise ValueError("bitline_voltage: a time is before the wordline rises")
     if numpy.any(cap_c + added_capacitance <= 0):
         raise ValueError("bitline_voltage: the capacitance is not positive")
     if wordline is None:
@@ -72,10 +71,10 @@ def bitline_voltage(t, precharge, current, capacitance, added_capacitance=0.0, w
         return [-PICOSECOND * read_current_at(v[0], rwl, current)
                 / (numpy.interp(v[0], cap_v, cap_c) + added_capacitance)]
 
-    order = numpy.argsort(times)
-    end = float(times[order[-1]])
     voltages = numpy.full(times.shape, float(precharge))
-    if end > start:
+    order = [i for i in numpy.argsort(times) if times[i] > start]
+    if order:
+        end = float(times[order[-1]])
         solution = solve_ivp(volts_per_ps, (start / PICOSECOND, end / PICOSECOND), [float(precharge)],
                              method="RK45", t_eval=times[order] / PICOSECOND,
                              rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_TOLERANCE, max_step=5.0)
@@ -224,9 +223,8 @@ def evaluate(source):
     """
     fit = fitdata.load(source)
     line = fitdata.delay_line(fit["codes"], fit["sae_delay"])
+    # t_sae is counted from RWL's midpoint, so it is negative when SAE fires first
     times = numpy.array([line.at(code) for code in fit["codes"]])
-    if numpy.any(times <= 0):
-        raise ValueError(f"the fitted t_sae is not positive at code {int(numpy.argmax(times <= 0))}")
 
     # Each column at every code
     columns = []

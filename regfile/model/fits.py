@@ -145,9 +145,8 @@ def _check(data):
             or codes != CODES):
         raise ValueError(f"codes must be the integers {CODES}")
     fit["codes"] = list(codes)
+    # A delay is counted from RWL's midpoint, and SAE may fire before it
     delays = _numbers(_require(data, "sae_delay"), "sae_delay", length=len(CODES))
-    if delays[0] <= 0:
-        raise ValueError(f"sae_delay[0] is {delays[0]}, not positive")
     for code in range(1, len(delays)):
         if delays[code] <= delays[code - 1]:
             raise ValueError(f"sae_delay does not rise from code {code - 1} to code {code} "

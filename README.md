@@ -217,7 +217,7 @@ functional mux passes the pins to the register file.
 | Reset test in Icarus, TM low and high | 0 unknown outputs | `tb/run_reset.sh` (row bist_reset) |
 | Stock OpenROAD flow, sky130hd, 100 MHz, slow and fast corners, 5 % derate | setup slack 3.082 ns, hold slack 0.072 ns, 0 route violations | `flow/run.sh` (rows bist_setup, bist_hold, bist_route) |
 | Power in normal use (TM low, D toggling every cycle), typical | 0.046 mW of the block's own, 0.056 mW with the switching of the register file's pins | `flow/run.sh` |
-| March C- on the transistor register file at TRIM=3 | BIST_RESULT | `make bist TRIM=3` (run trim3) |
+| March C- on the transistor register file with the extracted array at TRIM=3, tt | BIST_DONE high, BIST_FAIL low, no failing address, 160 operations in each half, 63 min 15 s with the two halves side by side | `make bist TRIM=3` (run trim3) |
 
 ## Layout
 
@@ -301,7 +301,7 @@ Other targets are recorded runs outside CI:
 | `make model` | the model's bench at the five corners: for each, the read margin and the bit-error rate against the eight trim codes, the 256-bit error scan worst first, and the model's latch offset beside the offset row's |
 | `make trimscan CORNER=ss` | steps TRIM at 1.62 V on the read path with the extracted critical column, takes the fastest code whose read margin is at least the specification's 100 mV, adds one guard step and prints the code to program |
 | `make decision` | the VREF shift at which a read of the critical column flips, for a stored 0 and a stored 1, at code 4, at tt and ss |
-| `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about two hours. |
+| `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about an hour (63 min in run trim3). |
 | `make layout extract` | draws the array, signs it off alone (DRC, LVS, extraction, read-bitline capacitance), prints the read bitline's coupling to each neighbouring net, and runs rw_short and sense at ss on the extracted array |
 | `make power` | the rw_full pattern at tt with each block's supply metered apart, printing each block's energy a cycle |
 | `make timing` | rw_short with CLK high for only `HIGH_PS` (default 4500 ps) of each cycle, at ss, 1.62 V, -40 C and 85 C, at trim codes 7 and 4 |

@@ -154,7 +154,7 @@ Timing
      - the write wordline falls through 10% of VDD 3.42 ns after CLK at ss,
        1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``)
    * - Read access, CLK to Q, code 4
-     - {read_access} at ss, 1.62 V, -40 C
+     - 2.041 ns at ss, 1.62 V, -40 C
      - row read_access, extracted array (run ``ci``)
 
 .. image:: access.png
@@ -178,105 +178,105 @@ Specification
      - Source
    * - read_access: Read access, CLK to Q, code 4
      - at most 4.0 ns
-     - {read_access}
+     - 2.041 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_access_stretch: Read access, stretch
      - at most 3.0 ns at ss
-     - {read_access}
+     - 2.041 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
      - at least 100 mV
-     - {read_distance}
-     - {read_distance_where}
+     - 185.6 mV
+     - fs, 1.62 V, 85 C
      - extracted array
    * - latch_offset: Latch offset, one sigma of 40 samples (design target)
      - at most 20 mV
-     - {latch_offset}
+     - 19.35 mV
      - sf, 1.62 V, -40 C
      - schematic latch on the drawn column's load
    * - read_margin: Read margin, distance less 4 sigma (goal)
      - at least 100 mV
-     - {read_margin}
+     - 108.2 mV
      - worst distance and worst sigma
      - extracted array and schematic latch
    * - hold_snm: Hold noise margin, mean less 3 sigma, 1.62 V
      - at least 150 mV
-     - {hold_snm}
+     - 428.8 mV
      - sf, 1.62 V, -40 C
      - schematic cell
    * - write_margin: Write margin, mean less 3 sigma, 1.62 V
      - at least 250 mV
-     - {write_margin}
+     - 342.9 mV
      - fs, 1.62 V, 85 C
      - schematic cell
    * - leakage: Array leakage a bit
      - at most 2 nA
-     - {leakage}
+     - 0.057 nA a bit
      - ff, 1.98 V, 85 C
      - extracted array
    * - leakage_stretch: Array leakage a bit, stretch
      - at most 0.5 nA
-     - {leakage}
+     - 0.057 nA a bit
      - ff, 1.98 V, 85 C
      - extracted array
    * - power: Power, a write and a read every cycle
      - at most 1.0 mW
-     - {power}
+     - 0.950 mW
      - tt, 1.8 V, 27 C
      - extracted array
    * - function_full: Read errors, whole pattern
      - 0
-     - {function_full}
+     - 0 errors
      - tt
      - extracted array
    * - function: Read errors, short pattern
      - 0
-     - {function}
+     - 0 errors
      - every corner
      - extracted array
    * - model_swing: Model's RBL swing against the column's
      - at most 15 %
-     - {model_swing}
-     - {model_swing_where}
+     - 7.97 %
+     - ss, 1.62 V, -40 C
      - model against the extracted column
    * - bist_bench: BIST RTL bench, failures
      - 0
-     - {bist_bench}
+     - 0 failures
      - logic
      - RTL
    * - bist_reset: BIST reset test, unknown outputs
      - 0
-     - {bist_reset}
+     - 0 unknown outputs
      - logic
      - RTL
    * - bist_setup: BIST setup slack, 100 MHz, 5 % derate
      - at least 0 ns
-     - {bist_setup}
+     - 3.082 ns
      - slow Liberty
      - routed block
    * - bist_hold: BIST hold slack, 5 % derate
      - at least 0 ns
-     - {bist_hold}
+     - 0.072 ns
      - fast Liberty
      - routed block
    * - bist_route: BIST route violations
      - 0
-     - {bist_route}
+     - 0 violations
      - 
      - routed block
 
 The project adds rows of its own: no storage node may differ from the
-expected words after any cycle ({storage_short} in rw_short, {storage_full}
+expected words after any cycle (0 errors in rw_short, 0 errors
 in rw_full), the write bitlines are released after the wordline
-({write_release} at the least), every trim code is slower than the one
-below ({replica_steps} a code at the least), no storage node leaves its
-rail in the leakage run ({leakage_state} at the most), the trim scan finds
-a code with its guard step within 0 to 7 at every corner ({trim_range} at
+(196.1 ps at the least), every trim code is slower than the one
+below (6.9 ps a code at the least), no storage node leaves its
+rail in the leakage run (0.00025 mV at the most), the trim scan finds
+a code with its guard step within 0 to 7 at every corner (code 4 at
 the most), and the BIST takes at most 0.05 mW in normal use
-({bist_power}). The drawn array's own configuration holds its read-bitline
-capacitance to 15 fF ({rbl_cap}).
+(0.046 mW). The drawn array's own configuration holds its read-bitline
+capacitance to 15 fF (10.39 fF).
 
 Read margin and trim
 --------------------
@@ -290,9 +290,9 @@ against bitline and wordline voltage, the extracted column's capacitance,
 the wordline's edge, the latch offset from each device's threshold shifted
 by its mismatch sigma, and the noise at the latch input from ``.noise``,
 which is an estimate. Its bitline swing at code 4 agrees with the extracted
-column's transient within {model_swing} (row model_swing, run ``ci``).
+column's transient within 7.97 % (row model_swing, run ``ci``).
 
-.. list-table:: Model at code 4 (run ``model6``, extracted column)
+.. list-table:: Model at code 4 (run ``model7``, extracted column)
    :header-rows: 1
    :widths: 16 12 12 12 14 14 10 10
 
@@ -305,45 +305,45 @@ column's transient within {model_swing} (row model_swing, run ``ci``).
      - Offset mean, sigma
      - Bit-error rate
    * - ss, 1.62 V, -40 C
-     - 630.5 against 589.1 mV (7.0 %)
-     - 297.9 mV
-     - 332.8 mV
-     - 245.7 mV
-     - 245.2 mV
+     - 630.0 against 583.5 mV (8.0 %)
+     - 303.0 mV
+     - 327.0 mV
+     - 250.9 mV
+     - 250.3 mV
      - 0.5, 13.0 mV
-     - 1.8e-8
+     - 1e-8
    * - tt, 1.8 V, 27 C
-     - 707.4 against 669.8 mV (5.6 %)
-     - 371.5 mV
-     - 342.4 mV
-     - 289.9 mV
-     - 285.1 mV
+     - 707.5 against 670.1 mV (5.6 %)
+     - 371.2 mV
+     - 336.3 mV
+     - 283.8 mV
+     - 278.9 mV
      - -4.8, 13.1 mV
-     - 7e-18
+     - 7.5e-18
    * - ff, 1.98 V, 85 C
-     - 778.9 against 729.4 mV (6.8 %)
-     - 452.3 mV
-     - 349.9 mV
-     - 293.6 mV
-     - 280.9 mV
+     - 780.4 against 746.5 mV (4.5 %)
+     - 436.6 mV
+     - 343.7 mV
+     - 287.4 mV
+     - 274.6 mV
      - -12.8, 14.1 mV
-     - 3e-35
+     - 8.5e-33
    * - sf, 1.62 V, -40 C
-     - 759.7 against 702.6 mV (8.1 %)
-     - 437.4 mV
-     - 332.0 mV
-     - 268.7 mV
-     - 255.0 mV
+     - 760.1 against 706.7 mV (7.5 %)
+     - 433.6 mV
+     - 326.5 mV
+     - 263.2 mV
+     - 249.4 mV
      - 13.7, 15.8 mV
-     - 1.2e-18
+     - 2.4e-18
    * - fs, 1.62 V, 85 C
-     - 567.7 against 545.2 mV (4.1 %)
-     - 227.0 mV
-     - 341.3 mV
-     - 181.9 mV
-     - 167.2 mV
+     - 567.4 against 539.7 mV (5.1 %)
+     - 232.1 mV
+     - 335.3 mV
+     - 187.0 mV
+     - 172.3 mV
      - -14.7, 11.3 mV
-     - 2.7e-6
+     - 1.6e-6
 
 The bit-error rate is the mean over the 256 bits of one read, with the
 latch offset, the noise estimate (0.9 to 1.4 mV) and the cell's read-current
@@ -370,13 +370,13 @@ critical column flips at code 4, checks the model's distances directly
    * - ss, 1.62 V, -40 C
      - 499.8 mV
      - 323.7 mV
-     - 298.5 and 332.3 mV (run ``model6``)
+     - 303.6 and 326.5 mV (run ``model7``)
    * - tt, 1.8 V, 27 C
      - 852.5 mV
      - 330.8 mV
-     - 366.7 and 347.2 mV (run ``model6``)
+     - 366.3 and 341.1 mV (run ``model7``)
 
-The stored 1 flips 9 and 16 mV short of the model's point. The model stops
+The stored 1 flips 3 and 10 mV short of the model's point. The model stops
 at SAE, while the latch's kick and the read wordline's fall still reach the
 floating bitline during the decision. No run has separated the two. A bitline reading 0 keeps falling while the latch integrates its
 input, so its read flips only with VREF much further down than its distance
@@ -386,14 +386,14 @@ The searches resolve 0.6 mV.
 .. image:: margin.png
 
 Read margin and array bit-error rate against trim code at ss, tt and ff,
-from the model (run ``model6``).
+from the model (run ``model7``).
 
 ``make trimscan CORNER=ss`` steps the code at 1.62 V on the read path with
 the extracted critical column, takes the fastest code whose read margin is
 at least 100 mV, adds one guard step and prints the code to program. The
 row trim_range requires such a code within 0 to 7 at every corner:
 
-.. list-table:: Read margin against code and the code the scan programs (run ``model6``)
+.. list-table:: Read margin against code and the code the scan programs (run ``model7``)
    :header-rows: 1
    :widths: 20 60 20
 
@@ -401,30 +401,30 @@ row trim_range requires such a code within 0 to 7 at every corner:
      - Read margin at codes 0 to 7
      - Code programmed
    * - ss, 1.62 V, -40 C
-     - 52, 101, 149, 198, 246, 281, 281, 281 mV
+     - 57, 106, 154, 203, 251, 275, 275, 275 mV
      - 2
    * - tt, 1.8 V, 27 C
-     - 106, 160, 213, 266, 290, 290, 290, 290 mV
+     - 106, 160, 213, 266, 284, 284, 284, 284 mV
      - 1
    * - ff, 1.98 V, 85 C
-     - 169, 227, 283, 294, 294, 294, 294, 294 mV
+     - 153, 211, 268, 287, 287, 287, 287, 287 mV
      - 1
    * - sf, 1.62 V, -40 C
-     - 113, 179, 244, 269, 269, 269, 269, 269 mV
+     - 109, 175, 241, 263, 263, 263, 263, 263 mV
      - 1
    * - fs, 1.62 V, 85 C
-     - -12, 37, 86, 134, 182, 230, 277, 296 mV
+     - -7, 42, 91, 139, 187, 235, 282, 290 mV
      - 4
 
 The codes above are programmed at each corner's own supply. At 1.62 V,
 where the scan steps the code, it programs code 2 at ss, tt and ff, code 1
-at sf and code 4 at fs (runs ``model6``, ``make trimscan CORNER=tt`` and
-``x8_ff85lv``).
+at sf and code 4 at fs (runs ``model7``, ``make trimscan CORNER=tt`` and
+``x9_ff85lv``).
 
 The model's line through the replica's delays, from the read wordline to
 SAE, rises by 7.7 ps a code at ff, 10.2 at tt, 11.8 at sf, 14.6 at ss and
 17.0 at fs, from 101, 137, 156, 212 and 186 ps at code 0, and lies within
-2.2 ps of every simulated code (run ``model6``). The margin stops rising
+2.2 ps of every simulated code (run ``model7``). The margin stops rising
 once the stored 0's distance has passed the stored 1's.
 
 Cell stability
@@ -476,14 +476,14 @@ Power and leakage
      - 0.950 mW
      - the same
    * - Register file, row power
-     - {power}
+     - 0.950 mW
      - rw_full, extracted array (run ``ci``)
    * - BIST in normal use, its own (TM low, D toggling every cycle)
      - 0.046 mW
      - routed block's power report, typical corner (``flow/run.sh``, row
        bist_power)
    * - IP in normal use
-     - {ip_power}
+     - 0.996 mW
      - goal ip_power_mw (run ``ci``)
 
 The BIST's figure leaves out the charging of the register file's input
@@ -498,7 +498,7 @@ too. With it the routed block takes 0.056 mW.
      - Value
      - Source
    * - Array leakage a bit, worst stored data, write bitlines parked high
-     - {leakage}
+     - 0.057 nA a bit
      - row leakage, extracted array (run ``ci``)
 
 Area

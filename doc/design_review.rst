@@ -297,12 +297,12 @@ Findings of the first landing closed with the model
      - Fixed
      - The replica discharges with seven cells instead of four, and each
        trim unit carries 22 read-stack drains instead of 16. At ss the
-       model's read margin now rises by about 48 mV a code, from 51.7 mV
-       at code 0 to 245.7 mV at code 4, so code 0 fails and the scan
+       model's read margin now rises by about 48 mV a code, from 56.9 mV
+       at code 0 to 250.9 mV at code 4, so code 0 fails and the scan
        programs code 2. The read wordlines are also cut when SAE fires, so
        a bitline reading 0 stops at 0.07 to 0.33 V at every corner but sf.
      - The model bench at every corner (rows model_swing and trim_range,
-       run ``model6``), and the sense bench, whose worst distance at code 4
+       run ``model7``), and the sense bench, whose worst distance at code 4
        is 185.6 mV at fs (run ``rep722_sense``).
    * - 16
      - The read margin took 4 sigma of latch offset but not its mean,
@@ -311,7 +311,7 @@ Findings of the first landing closed with the model
      - The model prints the distance less the mean's magnitude less
        4 sigma beside the specification's margin, from its own offset
        sensitivity run at each corner, and the datasheet quotes both.
-     - The model bench's margin_less_mean_mv (run ``model6``) and the
+     - The model bench's margin_less_mean_mv (run ``model7``) and the
        datasheet's read-margin table.
 
 Review of the plan for the layout, the model and the BIST

@@ -345,4 +345,7 @@ below its level at SAE. The model now holds the bitline at its precharge
 until the wordline's ramp starts, accepts an SAE before the midpoint, and
 the bench reads the precharge at the wordline's 10 % point, before any cell
 conducts. The clean swing errors are 4.5 to 8.0 % (run ``model7``), and the
-fault gives 25.3 % at sf and 21.3 % at fs (run ``fault2``).
+fault gives 19.9 % at tt, 488 % at ss, 25.3 % at sf and 21.3 % at fs
+(runs ``fault2`` and ``fault3``). At ff it gives 5.2 %, within the row's
+limit. There the wordline's edge from 10 % to 90 % of its peak takes 259 ps
+against 146 ps on the clean circuit, and the model's ramp is fitted to it.

@@ -76,36 +76,36 @@ under `build/signoff/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | {read_access} | ss, 1.62 V, -40 C | extracted array | ci |
-| read_access_stretch (stretch) | at most 3 ns | {read_access} | ss, 1.62 V, -40 C | extracted array | ci |
-| read_distance | at least 100 mV | {read_distance} | {read_distance_where} | extracted array | ci |
-| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | {latch_offset} | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
-| read_margin (goal) | at least 100 mV | {read_margin} | distance less 4 sigma | extracted array and schematic latch | ci |
-| hold_snm | at least 150 mV, mean less 3 sigma | {hold_snm} | sf, 1.62 V | schematic cell | ci |
-| write_margin | at least 250 mV, mean less 3 sigma | {write_margin} | fs, 1.62 V | schematic cell | ci |
-| leakage | at most 2 nA a bit | {leakage} | ff, 1.98 V, 85 C | extracted array | ci |
-| leakage_stretch (stretch) | at most 0.5 nA a bit | {leakage} | ff, 1.98 V, 85 C | extracted array | ci |
-| power | at most 1 mW | {power} | tt, 1.8 V, 27 C | extracted array | ci |
-| function_full | 0 read errors | {function_full} | tt | extracted array | ci |
-| function | 0 read errors | {function} | all five corners | extracted array | ci |
-| model_swing | at most 15 % | {model_swing} | {model_swing_where} | model against the extracted column | ci |
-| bist_bench | 0 failures | {bist_bench} | logic | RTL | ci |
-| bist_reset | 0 unknown outputs | {bist_reset} | logic | RTL | ci |
-| bist_setup | at least 0 ns, slow corner, 5 % derate | {bist_setup} | ss, 100 C, 1.60 V Liberty | routed block | ci |
-| bist_hold | at least 0 ns, fast corner, 5 % derate | {bist_hold} | ff, -40 C, 1.95 V Liberty | routed block | ci |
-| bist_route | 0 violations | {bist_route} | | routed block | ci |
-| storage_short (project) | 0 storage errors | {storage_short} | all five corners | extracted array | ci |
-| storage_full (project) | 0 storage errors | {storage_full} | tt | extracted array | ci |
-| write_release (project) | at least 0 ps from WWL off to a write bitline's release | {write_release} | ff, 1.98 V, 85 C | extracted array | ci |
-| replica_steps (project) | at least 1 ps a code | {replica_steps} | ff, 1.98 V, 85 C | schematic replica | ci |
-| leakage_state (project) | storage within 100 mV of its rail | {leakage_state} | ff, 1.98 V, 85 C | extracted array | ci |
-| trim_range (project) | a code with its guard step within 0 to 7 | {trim_range} | {trim_range_where} | model on the extracted column | ci |
-| bist_power (project) | at most 0.05 mW | {bist_power} | tt Liberty | routed block | ci |
-| ip_power_mw (goal) | at most 1.0 mW | {ip_power} | power plus bist_power | extracted array and routed block | ci |
-| rbl_cap (array's configuration) | at most 15 fF | {rbl_cap} | ss | extracted array | ci |
+| read_access | at most 4 ns | 2.041 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access_stretch (stretch) | at most 3 ns | 2.041 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_distance | at least 100 mV | 185.6 mV | fs, 1.62 V, 85 C | extracted array | ci |
+| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 19.35 mV | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
+| read_margin (goal) | at least 100 mV | 108.2 mV | the worst distance (fs) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
+| hold_snm | at least 150 mV, mean less 3 sigma | 428.8 mV | sf, 1.62 V | schematic cell | ci |
+| write_margin | at least 250 mV, mean less 3 sigma | 342.9 mV | fs, 1.62 V | schematic cell | ci |
+| leakage | at most 2 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
+| leakage_stretch (stretch) | at most 0.5 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
+| power | at most 1 mW | 0.950 mW | tt, 1.8 V, 27 C | extracted array | ci |
+| function_full | 0 read errors | 0 errors | tt | extracted array | ci |
+| function | 0 read errors | 0 errors | all five corners | extracted array | ci |
+| model_swing | at most 15 % | 7.97 % | ss, 1.62 V, -40 C | model against the extracted column | ci |
+| bist_bench | 0 failures | 0 failures | logic | RTL | ci |
+| bist_reset | 0 unknown outputs | 0 unknown outputs | logic | RTL | ci |
+| bist_setup | at least 0 ns, slow corner, 5 % derate | 3.082 ns | ss, 100 C, 1.60 V Liberty | routed block | ci |
+| bist_hold | at least 0 ns, fast corner, 5 % derate | 0.072 ns | ff, -40 C, 1.95 V Liberty | routed block | ci |
+| bist_route | 0 violations | 0 violations | | routed block | ci |
+| storage_short (project) | 0 storage errors | 0 errors | all five corners | extracted array | ci |
+| storage_full (project) | 0 storage errors | 0 errors | tt | extracted array | ci |
+| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 196.1 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| replica_steps (project) | at least 1 ps a code | 6.9 ps | ff, 1.98 V, 85 C | schematic replica | ci |
+| leakage_state (project) | storage within 100 mV of its rail | 0.00025 mV | ff, 1.98 V, 85 C | extracted array | ci |
+| trim_range (project) | a code with its guard step within 0 to 7 | code 4 | fs, 1.62 V, 85 C | model on the extracted column | ci |
+| bist_power (project) | at most 0.05 mW | 0.046 mW | tt Liberty | routed block | ci |
+| ip_power_mw (goal) | at most 1.0 mW | 0.996 mW | power plus bist_power | extracted array and routed block | ci |
+| rbl_cap (array's configuration) | at most 15 fF | 10.39 fF | ss | extracted array | ci |
 
-The mean offsets over the 40 samples are {offset_means} mV at tt, ss, ff, sf
-and fs, and the kick on the floating RBL peaks at {kick} mV (run ci). The
+The mean offsets over the 40 samples are -4.9, -1.6, -13.3, 14.1, -14.7 mV at tt, ss, ff, sf
+and fs, and the kick on the floating RBL peaks at 55 to 101 mV (run ci). The
 plan's budgets for the kick (20 mV) and the mean offset (10 mV) are missed,
 which the pending list keeps with its three recorded attempts. The model
 quotes the distance less the mean offset's magnitude less 4 sigma too.
@@ -115,7 +115,8 @@ specification asks: first after the repairs and the layout, and again for
 the blocks that the replica's re-timing changed (the replica and the read
 path that the model simulates, with the whole register file at ss hot). The
 model's three ran a third time after its bench began to time the wordline's
-edge against its own peak (runs x8). The
+edge against its own peak and to read the precharge at the wordline's 10 %
+point (runs x9). The
 kit's resistor and capacitor corners replace only the kit's resistors and
 capacitors, and the register file has none, so the passive crossing is one
 run of the array extracted with its wire resistance (`parasitics = "rc"`),
@@ -126,9 +127,9 @@ which ran before the re-timing.
 | rw_short | ss, 1.62 V, 85 C | 0 errors, access 2.032 ns, release 397.0 ps | access_ss |
 | rw_short | ff, 1.98 V, -40 C | 0 errors, access 0.957 ns, release 192.1 ps | x7_rws_ffm40 |
 | rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.402 ns, release 266.3 ps | x7_rws_ff85lv |
-| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 4.36 %, margin 18.8 mV at code 0 and 211.7 mV at code 4, code 3 programmed | x8_ss85 |
-| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 7.32 %, margin 190.2 mV at code 0 and 289.3 mV at code 4, code 1 programmed | x8_ffm40 |
-| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 5.66 %, margin 73.2 mV at code 0 and 255.9 mV at code 4, code 2 programmed | x8_ff85lv |
+| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 5.14 %, margin 23.2 mV at code 0 and 215.9 mV at code 4, code 3 programmed | x9_ss85 |
+| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 5.56 %, margin 177.5 mV at code 0 and 283.6 mV at code 4, code 1 programmed | x9_ffm40 |
+| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 5.23 %, margin 70.7 mV at code 0 and 253.5 mV at code 4, code 2 programmed | x9_ff85lv |
 | replica | the same three | steps of 15.8, 5.8 and 8.9 ps or more | x7_ss85, x7_ffm40, x7_ff85lv |
 | sense, before the re-timing | the same three | distance 321.3, 330.6 and 330.4 mV | cross_ss85, cross_ffm40, cross_ff85lv |
 | offset | the same three | 14.3, 15.3 and 13.2 mV sigma | cross_ss85, cross_ffm40, cross_ff85lv |
@@ -167,18 +168,18 @@ their sense columns and the other fourteen latches on SAE, so eight codes
 take about two and a half minutes.
 
 The figures below are from the model's bench at the five corners (run
-model6, extracted column). The margin is the specification's (the smaller
+model7, extracted column). The margin is the specification's (the smaller
 distance less 4 sigma of offset), the second figure takes the mean offset's
 magnitude off too, and the bit-error rate is the array's mean over its
 256 bits at code 4, with the cell's read-current mismatch in it.
 
 | Corner | Swing error | Margin at codes 0 to 7 (mV) | Margin less mean at code 4 | Offset mean, sigma | Noise (estimate) | Bit-error rate at code 4 | Code programmed |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 7.03 % | 52, 101, 149, 198, 246, 281, 281, 281 | 245 mV | 0.5, 13.0 mV | 0.93 mV | 1.8e-8 | 2 |
-| tt, 1.8 V, 27 C | 5.63 % | 106, 160, 213, 266, 290, 290, 290, 290 | 285 mV | -4.8, 13.1 mV | 1.09 mV | 7e-18 | 1 |
-| ff, 1.98 V, 85 C | 6.78 % | 169, 227, 283, 294, 294, 294, 294, 294 | 281 mV | -12.8, 14.1 mV | 1.25 mV | 3e-35 | 1 |
-| sf, 1.62 V, -40 C | 8.13 % | 113, 179, 244, 269, 269, 269, 269, 269 | 255 mV | 13.7, 15.8 mV | 0.88 mV | 1.2e-18 | 1 |
-| fs, 1.62 V, 85 C | 4.13 % | -12, 37, 86, 134, 182, 230, 277, 296 | 167 mV | -14.7, 11.3 mV | 1.43 mV | 2.7e-6 | 4 |
+| ss, 1.62 V, -40 C | 7.97 % | 57, 106, 154, 203, 251, 275, 275, 275 | 250 mV | 0.5, 13.0 mV | 0.93 mV | 1e-8 | 2 |
+| tt, 1.8 V, 27 C | 5.57 % | 106, 160, 213, 266, 284, 284, 284, 284 | 279 mV | -4.8, 13.1 mV | 1.09 mV | 7.5e-18 | 1 |
+| ff, 1.98 V, 85 C | 4.54 % | 153, 211, 268, 287, 287, 287, 287, 287 | 275 mV | -12.8, 14.1 mV | 1.25 mV | 8.5e-33 | 1 |
+| sf, 1.62 V, -40 C | 7.55 % | 109, 175, 241, 263, 263, 263, 263, 263 | 249 mV | 13.7, 15.8 mV | 0.88 mV | 2.4e-18 | 1 |
+| fs, 1.62 V, 85 C | 5.13 % | -7, 42, 91, 139, 187, 235, 282, 290 | 172 mV | -14.7, 11.3 mV | 1.43 mV | 1.6e-6 | 4 |
 
 At ss the margin rises by about 48 mV a code over the lowest codes and code 0
 falls below the specification's 100 mV, so the scan has a boundary to find.
@@ -195,9 +196,9 @@ in every column and adds one guard step. The row trim_range requires such a
 code within 0 to 7 at every corner, and the codes above are the ones that it
 programs at each corner's own supply. At 1.62 V, where the scan steps the
 code, it programs code 2 at ss, tt and ff, code 1 at sf and code 4 at fs
-(runs model6 for ss, sf and fs, whose corners sit at 1.62 V already,
+(runs model7 for ss, sf and fs, whose corners sit at 1.62 V already,
 `make trimscan CORNER=tt` in `build/trimscan/tt` for tt at 27 C, and
-x8_ff85lv for ff at 85 C).
+x9_ff85lv for ff at 85 C).
 
 ## BIST
 
@@ -277,7 +278,7 @@ power_ext_tt.
 A bitline reading 0 now stops at 0.07 to 0.33 V at every corner but sf,
 where it still reaches VSS,
 since SAE cuts the read wordlines 240 to 410 ps after it fires (read path
-at code 4, run model6), which saves 0.26 pJ in the sense columns. The read wordline
+at code 4, run model7), which saves 0.26 pJ in the sense columns. The read wordline
 clock's new stage sits in the replica, which also discharges seven cells
 and larger trim units, and rf_ctrl no longer drives the decoder's clock
 line. The routed BIST adds 0.046 mW of its own in normal use (TM low, D
@@ -335,23 +336,23 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 
 ## Continuous integration
 
-`.ci/run` builds the venv and calls `make test`. On a clean clone of
-commit ff0ea2b with an empty HOME it took 47 min 10 s in all, 2,810 s after
-the install, with 152 CPU-minutes. The array's configuration took about a
-minute (its planted layout fault 4 s), the register file's rows 2,532 s and
-its planted fault 228 s. The largest ngspice process held 3.38 GB, and four
-ran at a time, the job count that the Makefile takes from the cores and the
-memory. The verdicts were SIGNOFF PASS for the array and SIGNOFF OPEN for the
-register file, where every row that is built passed and the rows of the
-parts not built yet are on the pending list. A second clean-clone run at commit 6d03371, which changed only
-comments, tests and the layout script's unused options, took 53 min 18 s
-(3,176 s after the install, 173 CPU-minutes) and gave the same figures and
-verdicts. On a machine with two cores the
-Makefile gives two slots, and the 152 CPU-minutes then come to roughly
-80 minutes, an estimate that no run has checked.
+`.ci/run` builds the venv and calls `make test`. On a clean clone of commit
+72ee8d6 with an empty HOME it took 49 min 44 s in all, 2,969 s after the
+install, with 165 CPU-minutes (user and system time of all its processes).
+The array's configuration took about a minute, the register file's 21 rows
+1,726 s and its three planted faults 1,196 s. The largest process, a
+whole-circuit ngspice run, held 3.42 GB, and five ran at a time, the job
+count that the Makefile takes from the cores and the memory (8 cores and
+23.5 GB here). The verdicts were SIGNOFF PASS for the array and for the
+register file, and the pending list holds the one row, kickback, that three
+recorded attempts showed out of reach. Two earlier clean-clone runs of this
+commit's parents failed on the planted model fault, as Design failures
+(The model bench broke on its own planted fault) records. On a machine with two cores the Makefile gives two slots, and the
+165 CPU-minutes then come to roughly 85 to 95 minutes, an estimate that no
+run has checked.
 
-The whole register file has 3,881 transistors: the array 2,048, the
-controller 366, the replica 369, two decoders of 200, sixteen sense columns
+The whole register file has 3,905 transistors: the array 2,048, the
+controller 366, the replica 393, two decoders of 200, sixteen sense columns
 of 33, sixteen write drivers of 10 and 10 decoupling devices on VREF. One
 whole-circuit run of the rw_full pattern on the extracted array took
 13 min 38 s on one thread (run power_ext_tt), and rw_short at ss took about

@@ -31,6 +31,22 @@ def test_constant_current_falls_on_a_line():
                                      ([0.0, 1.8], [10 * FF, 10 * FF])) == pytest.approx(1.3, abs=1e-5)
 
 
+def test_bitline_holds_until_the_ramp_starts():
+    # A 100 ps ramp through VDD/2 at t = 0 leaves 0 V at -62.5 ps, so any earlier time is still precharged
+    table = ([0.0, 1.8], [20e-6, 20e-6]), ([0.0, 1.8], [10 * FF, 10 * FF])
+    volts = equations.bitline_voltage([-200 * PS, -63 * PS, -30 * PS], 1.8, *table, wordline=(1.8, 100 * PS))
+    assert volts[:2] == pytest.approx([1.8, 1.8], abs=1e-9)
+    assert volts[2] < 1.8
+
+
+def test_sae_before_the_midpoint_is_a_valid_fit(linear):
+    # A slow wordline lets SAE fire before RWL's midpoint, within its ramp
+    linear.update(wordline_rise=400e-12, sae_delay=[-60e-12 + 10e-12 * code for code in range(8)])
+    result = equations.evaluate(linear)
+    assert result["codes"][0]["t_sae_fit"] == pytest.approx(-60e-12, abs=1e-15)
+    assert result["codes"][0]["swing"] < result["codes"][7]["swing"]
+
+
 def test_added_capacitance_slows_the_fall():
     # 10 fF more on 10 fF halves the slope
     volts = equations.bitline_voltage(250 * PS, 1.8, ([0.0, 1.8], [20e-6, 20e-6]),
@@ -261,6 +277,9 @@ GARBLED = [
     ("short sae_delay", lambda d: d["sae_delay"].pop(), "sae_delay has 7 values, not 8"),
     ("flat sae_delay", lambda d: _set(d, 230e-12, "sae_delay", 4), "does not rise from code 3 to code 4"),
     ("falling sae_delay", lambda d: _set(d, 100e-12, "sae_delay", 7), "does not rise from code 6 to code 7"),
+    ("sae_delay at a stepped wordline", lambda d: _set(d, 0.0, "sae_delay", 0), "not after the wordline starts"),
+    ("sae_delay before a ramp starts", lambda d: d.update(wordline_rise=100e-12, sae_delay=[
+        -70e-12 + 10e-12 * code for code in range(8)]), "not after the wordline starts"),
     ("unsorted v", lambda d: _set(d, 1.4, "read_current", "v", 2), r"read_current.v is not strictly ascending"),
     ("unsorted capacitance v", lambda d: _set(d, [1.8, 0.0], "capacitance", "v"), "capacitance.v"),
     ("negative capacitance", lambda d: _set(d, [10e-15, -1e-15], "capacitance", "c"), r"capacitance.c\[1\]"),

@@ -45,7 +45,8 @@ def main():
     # Model against the column's own transient at the default code
     simulated = codes[DEFAULT_CODE]["v_pre"] - codes[DEFAULT_CODE]["v_zero"]
     entry = result["codes"][DEFAULT_CODE]
-    error = 100 * abs(entry["swing"] - simulated) / simulated
+    # A column that rose instead of falling must fail the row, not pass it with a negative error
+    error = 100 * abs(entry["swing"] - simulated) / abs(simulated)
     print(f"model_swing_mv = {1000 * entry['swing']:.2f}")
     print(f"column_swing_mv = {1000 * simulated:.2f}")
     print(f"swing_error_pct = {error:.2f}")

@@ -62,7 +62,7 @@ def bitline_voltage(t, precharge, current, capacitance, added_capacitance=0.0, w
         level = None
     else:
         vdd, rise = wordline
-        start = -0.625 * rise
+        start = fitdata.wordline_start(rise)
         level = vdd
 
     # Integrate in picoseconds so that the step control sees numbers near 1
@@ -223,8 +223,12 @@ def evaluate(source):
     """
     fit = fitdata.load(source)
     line = fitdata.delay_line(fit["codes"], fit["sae_delay"])
-    # t_sae is counted from RWL's midpoint, so it is negative when SAE fires first
+    # t_sae counts from RWL's midpoint, so it is negative when SAE fires first
     times = numpy.array([line.at(code) for code in fit["codes"]])
+    start = fitdata.wordline_start(fit["wordline_rise"])
+    if numpy.any(times <= start):
+        raise ValueError(f"the fitted t_sae at code {int(numpy.argmax(times <= start))} is not after "
+                         f"the wordline starts to rise")
 
     # Each column at every code
     columns = []

@@ -15,6 +15,11 @@ ROWS = 16
 COVER_TOLERANCE = 1e-6
 
 
+def wordline_start(rise):
+    """Time at which a straight ramp through VDD/2 at t = 0, 10 % to 90 % in rise, leaves 0 V."""
+    return -0.625 * rise
+
+
 class DelayLine(NamedTuple):
     """t_sae(code) = intercept + slope * code, least squares over the eight codes."""
 
@@ -145,7 +150,6 @@ def _check(data):
             or codes != CODES):
         raise ValueError(f"codes must be the integers {CODES}")
     fit["codes"] = list(codes)
-    # A delay is counted from RWL's midpoint, and SAE may fire before it
     delays = _numbers(_require(data, "sae_delay"), "sae_delay", length=len(CODES))
     for code in range(1, len(delays)):
         if delays[code] <= delays[code - 1]:
@@ -188,6 +192,11 @@ def _check(data):
         fit["wordline_rise"] = _number(data["wordline_rise"], "wordline_rise")
         if fit["wordline_rise"] < 0:
             raise ValueError(f"wordline_rise is {fit['wordline_rise']}, negative")
+    # The delays count from RWL's midpoint. A slow wordline lets SAE fire
+    # before it, but never before the wordline starts to rise.
+    start = wordline_start(fit["wordline_rise"])
+    if fit["sae_delay"][0] <= start:
+        raise ValueError(f"sae_delay[0] is {fit['sae_delay'][0]}, not after the wordline starts to rise at {start}")
     fit["precharge_one"] = fit["precharge"]
     if "precharge_one" in data:
         fit["precharge_one"] = _number(data["precharge_one"], "precharge_one")

@@ -331,21 +331,24 @@ The model bench broke on its own planted fault
 
 Once SAE cut the read wordlines, the planted decoder fault's slow wordline
 was cut before it reached 90 % of VDD, and the model bench stopped with a
-measure out of interval instead of printing its swing error (run ``ci``,
-which failed on that fault). The bench now times the wordline's edge
-between 10 % and 90 % of its own peak. On the clean circuit the peak is
-close to VDD, and the swing error moved from 5.7 to 10.3 % before to 4.1 to
-8.1 % (run ``model6``). With the fault it is 39.4 % at tt (run
-``fault_tt``).
+measure out of interval instead of printing its swing error, so the first
+clean-clone CI run of the model failed on that fault. The bench now times
+the wordline's edge between 10 % and 90 % of its own peak. On the clean
+circuit the peak is close to VDD, and the swing error moved from 5.7 to
+10.3 % before to 4.1 to 8.1 % (run ``model6``). With the fault it is 39.4 %
+at tt (run ``fault_tt``).
 
-The next clean-clone run failed on the same fault at sf, where SAE fired
-61 ps before the slow wordline's midpoint. The fit data refused a negative
-SAE delay, and the column's precharge, read at the wordline's midpoint, lay
+The next clean-clone run failed on the same fault at sf, where SAE fired 61
+ps before the slow wordline's midpoint. The fit data refused a negative SAE
+delay, and the column's precharge, read at the wordline's midpoint, lay
 below its level at SAE. The model now holds the bitline at its precharge
-until the wordline's ramp starts, accepts an SAE before the midpoint, and
-the bench reads the precharge at the wordline's 10 % point, before any cell
-conducts. The clean swing errors are 4.5 to 8.0 % (run ``model7``), and the
-fault gives 19.9 % at tt, 488 % at ss, 25.3 % at sf and 21.3 % at fs
-(runs ``fault2`` and ``fault3``). At ff it gives 5.2 %, within the row's
-limit. There the wordline's edge from 10 % to 90 % of its peak takes 259 ps
-against 146 ps on the clean circuit, and the model's ramp is fitted to it.
+until the wordline's ramp starts and accepts an SAE before the midpoint,
+though still not one before the ramp starts, and the bench reads the
+precharge at the wordline's 10 % point, before any cell conducts. The clean
+swing errors are 4.5 to 8.0 % (run ``model7``), and the fault gives 19.9 %
+at tt, 488 % at ss, 25.3 % at sf and 21.3 % at fs (runs ``fault2`` and
+``fault3``). A column swing that comes out negative now fails the row too,
+since the error divides by its magnitude. At ff the fault gives 5.2 %,
+within the row's limit. There the wordline's edge from 10 % to 90 % of its
+peak takes 259 ps against 146 ps on the clean circuit, and the model's ramp
+is fitted to it.

@@ -337,19 +337,29 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone of commit
-72ee8d6 with an empty HOME it took 49 min 44 s in all, 2,969 s after the
-install, with 165 CPU-minutes (user and system time of all its processes).
+2a928da with an empty HOME it took 57 min 17 s in all, 3,419 s after the
+install, with 192 CPU-minutes (user and system time of all its processes).
 The array's configuration took about a minute, the register file's 21 rows
-1,726 s and its three planted faults 1,196 s. The largest process, a
-whole-circuit ngspice run, held 3.42 GB, and five ran at a time, the job
-count that the Makefile takes from the cores and the memory (8 cores and
+1,995 s and its three planted faults 1,368 s. The largest process, a
+whole-circuit ngspice run, held 3,423,512 kB, and five ran at a time, the
+job count that the Makefile takes from the cores and the memory (8 cores and
 23.5 GB here). The verdicts were SIGNOFF PASS for the array and for the
 register file, and the pending list holds the one row, kickback, that three
-recorded attempts showed out of reach. Two earlier clean-clone runs of this
-commit's parents failed on the planted model fault, as Design failures
-(The model bench broke on its own planted fault) records. On a machine with two cores the Makefile gives two slots, and the
-165 CPU-minutes then come to roughly 85 to 95 minutes, an estimate that no
-run has checked.
+recorded attempts showed out of reach. The same figures and verdicts came
+from the clean-clone run of 72ee8d6, before the model's bound on an early
+SAE, which took 49 min 44 s and 165 CPU-minutes on an earlier machine with
+the same cores and memory. Two earlier clean-clone runs of that commit's
+parents failed on the planted model fault, as Design failures (The model
+bench broke on its own planted fault) records.
+
+The times of the run folders show that the sign-off ran each planted
+fault's benches one after another. The five corners of the model under the
+wordline-driver fault took about 22 minutes in a row, and the write bench's
+200 samples under the wide pull-up about 18 minutes beside them. The rows'
+runs add up to about 146 minutes of simulation. On a machine with two cores
+the Makefile gives two slots, so the rows would take about 75 minutes and
+the faults about 25, and CI would come to roughly 100 minutes. That is an
+estimate from this run's folders, and no run on two cores has checked it.
 
 The whole register file has 3,905 transistors: the array 2,048, the
 controller 366, the replica 393, two decoders of 200, sixteen sense columns

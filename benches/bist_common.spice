@@ -15,6 +15,9 @@ Vtm tm_src 0 pwl(0 0 22n 0 22.1n {vdd})
 .model to_pin dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Vectors map most significant bit first: CLK RST_N TM Q[15:0]
+* A Q bit between in_low and in_high reaches Icarus as X, and bist_cosim
+* counts it as a mismatch at the read's capture, never as a 0. The test of
+* tests/test_bist_result.py runs these two bridge models on a mid-rail Q.
 aclk [clk rst_src tm_src] [d_clk d_rst d_tm] to_logic
 aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] to_logic
 * RF_WE RF_RE RF_WA[3:0] RF_RA[3:0] RF_D[15:0] BIST_DONE BIST_FAIL BIST_ADDR[3:0]

@@ -3,10 +3,21 @@
 // with 16'h5555 and 16'hAAAA, one read or one write a cycle, and checks each
 // read's Q at the next rising edge. Its registers run on a clock gated by the
 // synchronised TM, and while TM is low the RF_* pins pass the functional pins
-// straight through. If TM falls before the run ends, the pins return to the
-// functional path at once and the run is abandoned. When TM rises again the
-// BIST stays idle with BIST_DONE low, holding any failure already found, until
-// RST_N goes low.
+// straight through.
+//
+// TM passes a two-stage synchroniser, so tm_sync stays high for the rising
+// edge where the first stage samples TM low and for the edge after it. At both
+// edges the gated clock ticks and the register file takes a BIST operation,
+// first the one on its pins when TM fell and then the next in March C- order,
+// each a read or a write at the element's address with its data. A read taken
+// at the first of them is still checked at the second, and one taken at the
+// second goes unchecked. From the third edge the RF_* pins carry the
+// functional pins and the gated clock stays off. A TM that falls early in a
+// cycle is sampled at the next rising edge, so the host leaves WE and RE low
+// for the first two rising edges after TM falls, and a fall that the first
+// stage misses at an edge moves both one cycle later. The run is abandoned,
+// and when TM rises again the BIST stays idle with BIST_DONE low, holding any
+// failure already found, until RST_N goes low.
 
 module rf_bist (
   input  logic        CLK, RST_N, TM,

@@ -2,11 +2,15 @@
 //
 // One run is one case of tests/cases/bist_faults.txt. The bench resets the IP,
 // raises TM and waits for BIST_DONE, while a monitor on the macro's pins counts
-// what the BIST issues. tb/run_rtl.sh judges the line that begins with result.
+// what the BIST issues. After TM drops mid-run the BIST may still reach the
+// register file at TM_FALL_IDLE rising edges, the idle cycles that the
+// datasheet asks of the host. From the next edge until TM rises again the
+// macro's pins must carry the functional pins, and each edge where they do not
+// is a protocol error. tb/run_rtl.sh judges the line that begins with result.
 //
 // | Plusarg | Meaning |
 // |---|---|
-// | +drop=N | drop TM N cycles after it rises, and raise it again 10 cycles later |
+// | +drop=N | drop TM N cycles after it rises, write and read a row through the functional pins once the idle cycles have passed, and raise TM again 10 cycles after the drop |
 // | +functional | after the run, write and read through the functional pins |
 //
 // The model's plusargs select the fault (tb/regfile_model.sv).
@@ -18,6 +22,7 @@ module tb_welkin;
   localparam realtime PERIOD = 10.0;  // 100 MHz
   localparam int MARCH_OPS = 160;     // a port's operations over both backgrounds
   localparam int RUN_LIMIT = 400;     // cycles, above the 320 of a whole run
+  localparam int TM_FALL_IDLE = 2;    // the synchroniser's two edges, rtl/rf_bist.sv
 
   logic        CLK = 1'b0;
   logic        RST_N;
@@ -35,17 +40,35 @@ module tb_welkin;
 
   always #(PERIOD / 2) CLK = ~CLK;
 
-  // Monitor of the macro's pins while TM is high
+  // Monitor of the macro's pins from TM's rise
   logic counting = 1'b0;
   logic resumed = 1'b0;
+  logic dropped = 1'b0;
   int writes = 0, reads = 0, both = 0, late_ops = 0, unknown_checks = 0;
+  int edges_after_fall = 0, ops_after_fall = 0, bist_after_idle = 0;
+
+  function automatic logic functional_through();
+    functional_through = top.rf_we === WE && top.rf_re === RE
+                      && (WE !== 1'b1 || (top.rf_wa === WA && top.rf_d === D))
+                      && (RE !== 1'b1 || top.rf_ra === RA);
+  endfunction
 
   always @(posedge CLK)
     if (counting) begin
-      if (top.rf_we === 1'b1) writes++;
-      if (top.rf_re === 1'b1) reads++;
-      if (top.rf_we === 1'b1 && top.rf_re === 1'b1) both++;
-      if (resumed && (top.rf_we !== 1'b0 || top.rf_re !== 1'b0)) late_ops++;
+      if (dropped)
+        edges_after_fall++;
+      if (dropped && edges_after_fall > TM_FALL_IDLE) begin
+        if (!functional_through()) begin
+          bist_after_idle++;
+          $display("edge %0d after TM fell: the macro's pins do not carry the functional pins", edges_after_fall);
+        end
+      end else begin
+        if (top.rf_we === 1'b1) writes++;
+        if (top.rf_re === 1'b1) reads++;
+        if (top.rf_we === 1'b1 && top.rf_re === 1'b1) both++;
+        if (dropped && (top.rf_we !== 1'b0 || top.rf_re !== 1'b0)) ops_after_fall++;
+        if (resumed && (top.rf_we !== 1'b0 || top.rf_re !== 1'b0)) late_ops++;
+      end
       if (top.bist.check && !top.bist.first_edge && $isunknown(Q)) unknown_checks++;
     end
 
@@ -91,8 +114,14 @@ module tb_welkin;
     if (drop > 0) begin
       repeat (drop) @(posedge CLK);
       #2 TM = 1'b0;
-      repeat (10) @(posedge CLK);
+      dropped = 1'b1;
+      // A host write and read right after the idle cycles
+      repeat (TM_FALL_IDLE) @(posedge CLK);
+      write_word(4'd3, 16'h1234);
+      read_word(4'd3, 16'h1234);
+      wait (edges_after_fall == 10);
       #2 TM = 1'b1;
+      dropped = 1'b0;
       resumed = 1'b1;
       repeat (RUN_LIMIT) @(posedge CLK);
     end else begin
@@ -116,13 +145,16 @@ module tb_welkin;
       read_word(4'd0, 16'h5555);
     end
 
-    protocol_errors = both + late_ops + unknown_checks + functional_errors
+    protocol_errors = both + late_ops + unknown_checks + functional_errors + bist_after_idle
                     + top.array.collisions + top.array.unknown_controls;
     if (BIST_DONE === 1'b1 && (writes != MARCH_OPS || reads != MARCH_OPS))
       protocol_errors++;
     $display("ops writes=%0d reads=%0d both=%0d late_ops=%0d unknown_checks=%0d collisions=%0d unknown_controls=%0d functional_errors=%0d",
              writes, reads, both, late_ops, unknown_checks, top.array.collisions,
              top.array.unknown_controls, functional_errors);
+    if (drop > 0)
+      $display("drop ops_after_fall=%0d idle_edges=%0d bist_after_idle=%0d",
+               ops_after_fall, TM_FALL_IDLE, bist_after_idle);
     $display("result done=%b fail=%b address=%0d protocol_errors=%0d",
              BIST_DONE, BIST_FAIL, BIST_ADDR, protocol_errors);
     $finish;

@@ -9,13 +9,14 @@ XPUQ Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 
 XPUQB QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * pull-downs
-* width shared with the pass gate on one straight strip, minimum length leaks 15 pA at ff, 85 C
+* 0.42 um as every strip of the cell, minimum length leaks 15 pA at ff, 85 C
 XPDQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * as the other pull-down
 XPDQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * pass gates
-* same strip as the pull-down, so the same width, and minimum length for write strength
+* own strip, 0.47 um from the pull-down's and joined to it at Q by the strap in local interconnect
+* 0.42 um as every strip of the cell, and minimum length for write strength
 XPGQ WBL WWL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * as the other pass gate
 XPGQB WBLB WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

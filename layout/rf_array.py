@@ -47,6 +47,10 @@ NWELL = (2.65, 4.53)
 PU_LENGTH = 0.35
 N_LENGTH = 0.15
 
+# licon.9: no poly contact inside psdm or within this distance of it. Neither
+# sign-off deck checks it, so main() does.
+LICON9_SPACE = 0.11
+
 # Tap row: a tap of each kind 0.27 from the diffusion that the rows push 0.145 into it
 TAP_HEIGHT = 1.24
 
@@ -103,8 +107,10 @@ def draw_bitcell(paint):
 
     # Wells and implants
     paint.box("nwell", NWELL[0], -0.27, NWELL[1], HEIGHT + 0.27)
-    paint.box("psdm", PU_Q - 0.125, -0.27, PU_QB + STRIP + 0.125, HEIGHT)
-    paint.box("psdm", PU_Q - 0.125, HEIGHT, PU_Q + STRIP + 0.125, HEIGHT + 0.27)
+    # psdm is drawn as one box per pull-up strip, 0.125 around it, so that the
+    # Q and QB gate contacts in the 0.39 gap between keep 0.11 from it (licon.9).
+    paint.box("psdm", PU_Q - 0.125, -0.27, PU_Q + STRIP + 0.125, HEIGHT + 0.27)
+    paint.box("psdm", PU_QB - 0.125, -0.27, PU_QB + STRIP + 0.125, HEIGHT)
     paint.box("hvtp", NWELL[0], 0, NWELL[1], HEIGHT)
     paint.box("nsdm", -0.3, -0.27, NWELL[0], HEIGHT + 0.27)
     paint.box("nsdm", NWELL[1], -0.27, WIDTH + 0.3, HEIGHT + 0.27)
@@ -287,16 +293,35 @@ def largest_tap_distance(layout, top):
     return worst
 
 
+def merged_region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def poly_contacts(layout, cell):
+    """Contacts on poly outside diffusion and taps, merged, so that contacts shared by mirrored neighbours count once."""
+    contacts = merged_region(layout, cell, "licon") & merged_region(layout, cell, "poly")
+    return (contacts - merged_region(layout, cell, "diff") - merged_region(layout, cell, "tap")).merged()
+
+
+def licon9_violations(layout, cell):
+    """Poly contacts inside psdm or nearer to it than LICON9_SPACE (licon.9), as a region of the offending contacts."""
+    contacts = poly_contacts(layout, cell)
+    psdm = merged_region(layout, cell, "psdm")
+    inside = contacts.interacting(psdm)
+    near = contacts.not_interacting(psdm).separation_check(psdm, round(LICON9_SPACE / layout.dbu), metrics=db.Metrics.Euclidian)
+    return (inside + contacts.interacting(near.first_edges())).merged()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "layout" / "rf_array.gds")
     args = parser.parse_args()
     layout, top = build()
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.out))
+    args.out.unlink(missing_ok=True)
 
     box = top.dbbox()
     distance = largest_tap_distance(layout, top)
+    licon9 = licon9_violations(layout, top).count()
     print(f"cell_width_um = {WIDTH:.3f}")
     print(f"cell_height_um = {HEIGHT:.3f}")
     print(f"cell_area_um2 = {WIDTH * HEIGHT:.3f}")
@@ -305,8 +330,14 @@ def main():
     print(f"array_area_mm2 = {COLUMNS * WIDTH * (ROWS * HEIGHT + 3 * TAP_HEIGHT) * 1e-6:.5f}")
     print(f"drawn_extent_um = {box.width():.3f} x {box.height():.3f}")
     print(f"largest_tap_distance_um = {distance:.2f}")
+    print(f"poly_contacts = {poly_contacts(layout, top).count()}")
+    print(f"licon9_violations = {licon9}")
+    if licon9:
+        raise SystemExit(f"{licon9} poly contacts inside psdm or within {LICON9_SPACE} um of it (licon.9), no GDS written")
     if not math.isfinite(distance):
-        raise SystemExit("a well or substrate strip with devices has no tap")
+        raise SystemExit("a well or substrate strip with devices has no tap, no GDS written")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.out))
 
 
 if __name__ == "__main__":

@@ -54,10 +54,10 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
-# The port budgets count from the registers' mean clock arrival, which exists
-# only once the tree is built. The stock repair after the tree is replaced by
-# post_cts.tcl, which reads the SDC again first. SDC_FILE is unset by then, so
-# the path also goes under a name of its own.
+# The stock repair after the tree is replaced by post_cts.tcl, which reads the
+# SDC again with clock_tree_built set, so that the repair times the built,
+# propagated tree against the port budgets at the CLK pin. SDC_FILE is unset
+# by then, so the path also goes under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export BIST_SDC_FILE = $(SDC_FILE)

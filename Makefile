@@ -50,17 +50,19 @@ bist: layout
 		--at trim1=$$(( $(TRIM) / 2 % 2 )) --at trim2=$$(( $(TRIM) / 4 % 2 )) -j 2 --out build/bist/trim$(TRIM)
 	$(PYTHON) tb/bist_result.py build/bist/trim$(TRIM)/spec
 
-# The read-margin model at the five corners: margin and bit-error rate against
-# trim code, and the 256-bit error scan
+# The read-margin model at the five corners: the swing against the column's
+# transient, margins and read errors against trim code, the 256-bit scan, and
+# the offset beside the offset row's
 model: layout
-	signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/model
-	$(PYTHON) -m regfile.model.report build/model/spec/model/*/fits.json
-	$(PYTHON) -m regfile.model.agreement build/model/spec/model build/signoff/regfile/spec/values.csv
+	signoff sim $(CONFIG) model margin --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/model
+	$(PYTHON) -m regfile.model.report build/model/spec/margin/*/fits.json
+	$(PYTHON) -m regfile.model.agreement build/model/spec/margin build/signoff/regfile/spec/values.csv
 
-# The trim scan at 1.62 V and CORNER: the code to program
+# The trim scan at 1.62 V and CORNER: the model's tables and the code to program
 trimscan: layout
-	signoff sim $(CONFIG) model --corner $(CORNER) --at vdd=1.62 --out build/trimscan/$(CORNER)
-	@grep -h "trim_code =" build/trimscan/$(CORNER)/spec/model/*/command.log
+	signoff sim $(CONFIG) margin --corner $(CORNER) --at vdd=1.62 --out build/trimscan/$(CORNER)
+	$(PYTHON) -m regfile.model.report build/trimscan/$(CORNER)/spec/margin/*/fits.json
+	@grep -h "trim_code =" build/trimscan/$(CORNER)/spec/margin/*/command.log
 
 # The VREF shift at which each read of the critical column flips, at code 4
 decision: layout

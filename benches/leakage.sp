@@ -10,8 +10,8 @@ Vref vref_src 0 {vdd-0.3}
 Rref vref_src vref 1k
 
 * Standby: clock low, so wordlines low, precharge on, write bitlines parked high
-XWDEC 0 0 0 0 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddd 0 rf_decoder
-XRDEC 0 0 0 0 0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddd 0 rf_decoder
+XWDEC 0 0 0 0 0 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddd 0 rf_decoder
+XRDEC 0 0 0 0 0 0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddd 0 rf_decoder
 XARRAY wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + awbl0 awbl1 awbl2 awbl3 awbl4 awbl5 awbl6 awbl7 awbl8 awbl9 awbl10 awbl11 awbl12 awbl13 awbl14 awbl15
 + awblb0 awblb1 awblb2 awblb3 awblb4 awblb5 awblb6 awblb7 awblb8 awblb9 awblb10 awblb11 awblb12 awblb13 awblb14 awblb15

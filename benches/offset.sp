@@ -1,4 +1,4 @@
-rf_sense input offset and kickback
+rf_latch input offset and kickback
 
 * Read-bitline metal. The drawn column measures 10.4 fF at ss (row rbl_cap of
 * the array's configuration), and these 16 schematic cells 4.9 fF of it, so
@@ -42,23 +42,26 @@ XCELL14 vss vss vdd vdd rbl cell14_q cell14_qb vdd vss rf_bitcell
 XCELL15 vss vss vdd vdd rbl cell15_q cell15_qb vdd vss rf_bitcell
 CRBLWIRE rbl vss {rbl_wire_cap}
 
-* controls through kit buffers
+* SAE through a kit buffer
 VSAEIN sae_in 0 PWL(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
+VPREIN pre_n 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0)
 XBSAE sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
-VPREIN pre_in 0 PWL(0 {vdd} 4.5n {vdd} 4.6n 0)
-XBPRE pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
+
+* the column's precharge device, off, as RBL's junction load
+XPRE rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * device under test
-XDUT rbl vref sae pre_n q vdd vss rf_sense
+XDUT rbl vref sae pre_n outp outn vdd vss rf_latch
 
-* Q load, flop D input and wire estimate
-VCLKFF clk_ff 0 0
-XFF clk_ff q vss vss vdd vdd q_ff sky130_fd_sc_hd__dfxtp_1
-CQ q vss 10f
+* next stage, the output latch's input gates as in rf_sense
+XLOADPN vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLOADPP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
+XLOADNN vss outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLOADNP vdd outn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.0882 ps=2.26 pd=0.21
 
 * RBL start against VREF, set by .ic with the precharge off
 .param dv=0
-.ic v(rbl)={vdd-0.3+dv} v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+.ic v(rbl)={vdd-0.3+dv}
 * column cells store 0 (QB high), the state in which each read stack draws most from RBL
 .ic v(cell0_q)=0 v(cell0_qb)={vdd} v(cell1_q)=0 v(cell1_qb)={vdd} v(cell2_q)=0 v(cell2_qb)={vdd} v(cell3_q)=0 v(cell3_qb)={vdd}
 + v(cell4_q)=0 v(cell4_qb)={vdd} v(cell5_q)=0 v(cell5_qb)={vdd} v(cell6_q)=0 v(cell6_qb)={vdd} v(cell7_q)=0 v(cell7_qb)={vdd}
@@ -79,8 +82,8 @@ while k < 12
   alterparam dv = $&mid
   reset
   tran 10p 3n
-  meas tran qend find v(q) at=2.9n
-  let qhigh = qend / v(vdd)[0]
+  meas tran outp_end find v(outp) at=2.9n
+  let qhigh = outp_end / v(vdd)[0]
   set decision = $&qhigh
   setplot const
   if $decision > 0.5

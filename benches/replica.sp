@@ -31,10 +31,10 @@ XCTRL clk we re 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wclk wen rclk pre_n vdd 0 rf_ctrl
 
 * Read decoder on RCLK, row 0 selected. Its wordlines only load their own drivers here.
-XRDEC ral0 ral1 ral2 ral3 rclkw rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
+XRDEC ral0 ral1 ral2 ral3 rclkw cut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
 
 * Device under test
-XREP rclk pre_n trim0 trim1 trim2 sae rclkw vdd 0 rf_replica
+XREP rclk pre_n trim0 trim1 trim2 sae cut rclkw vdd 0 rf_replica
 
 * SAE load: 16 sense latches. Their bitlines sit at a stored 0 and a stored 1 in
 * turn, and VREF comes through 1 kOhm, so both input pairs are biased as in a read.

@@ -39,7 +39,7 @@ cwblb0 wblb0 0 5f
 
 .save v(wwl) v(q1) v(qb1) v(q0) v(qb0)
 .control
-tran 10p 204n
+tran 100p 204n
 wrdata write_sweep.txt v(wwl) v(q1) v(qb1) v(q0) v(qb0)
 meas tran wwl_flip1 find v(wwl) when v(q1)=v(qb1) cross=1
 meas tran wwl_flip0 find v(wwl) when v(q0)=v(qb0) cross=1

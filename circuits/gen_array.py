@@ -58,6 +58,17 @@ def sense_latches_resolved(prefix="xsense"):
     return "\n".join(f".ic v({prefix}{c}.hold)=0 v({prefix}{c}.hold_b)={{vdd}}" for c in range(COLUMNS))
 
 
+def sense_latches_opposite(words, prefix="xrf.xsense"):
+    """.ic lines: each output latch holds the opposite of what the sense row reads, at flip = 0 and flip = 1."""
+    lines = []
+    for c in range(COLUMNS):
+        stored = (words >> c) & 1
+        high, low = ("{vdd*(1-flip)}", "{vdd*flip}") if stored else ("{vdd*flip}", "{vdd*(1-flip)}")
+        # Q follows hold, so hold starts at the opposite of the stored bit
+        lines.append(f".ic v({prefix}{c}.hold)={low} v({prefix}{c}.hold_b)={high}")
+    return "\n".join(lines)
+
+
 def drift_check(prefix="xarray"):
     """Saves and control lines that find the largest distance of any storage node from its rail, for an all-zero array."""
     lines = [f".save v({prefix}.q_{r}_{c}) v({prefix}.qb_{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
@@ -88,7 +99,9 @@ def outputs():
         HERE / "rf_array.spice": array_netlist(),
         BENCHES / "preset_zero.spice": "\n".join([STAMP, "* Every row stores 0x0000", preset(zero), ""]),
         BENCHES / "preset_sense.spice": "\n".join([STAMP, f"* Row {SENSE_ROW} stores 0x5555 and every other row 0xAAAA; flip = 1 inverts all",
-                                                  preset_flipped([0x5555 if r == SENSE_ROW else 0xAAAA for r in range(ROWS)]), ""]),
+                                                  preset_flipped([0x5555 if r == SENSE_ROW else 0xAAAA for r in range(ROWS)]),
+                                                  "* Each output latch starts at the opposite of its read, so every Q moves",
+                                                  sense_latches_opposite(0x5555), ""]),
         BENCHES / "leakage_drift.spice": "\n".join([STAMP, drift_check(), ""]),
         BENCHES / "storage_save.spice": "\n".join([STAMP, storage_save(), ""]),
         BENCHES / "storage_dump.spice": "\n".join([STAMP, storage_dump(), ""]),

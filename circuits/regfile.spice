@@ -9,8 +9,8 @@
 XCTRL CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WCLK WEN RCLK PRE_N VDD VSS rf_ctrl
-XWDEC WAL0 WAL1 WAL2 WAL3 WCLK WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS rf_decoder
-XRDEC RAL0 RAL1 RAL2 RAL3 RCLKW RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS rf_decoder
+XWDEC WAL0 WAL1 WAL2 WAL3 WCLK VSS WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS rf_decoder
+XRDEC RAL0 RAL1 RAL2 RAL3 RCLKW CUT RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS rf_decoder
 
 * Array
 XARRAY WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -55,7 +55,7 @@ XSENSE14 RBL14 VREF SAE PRE_N Q14 VDD VSS rf_sense
 XSENSE15 RBL15 VREF SAE PRE_N Q15 VDD VSS rf_sense
 
 * Replica timing
-XREPLICA RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE RCLKW VDD VSS rf_replica
+XREPLICA RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE CUT RCLKW VDD VSS rf_replica
 
 * VREF decoupling, about 2 pF of gate: ten 5 x 5 um NMOS in inversion.
 * The line must move under 10 mV when 16 latches fire together.

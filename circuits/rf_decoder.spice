@@ -21,15 +21,18 @@ XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.21} ad={wp*0.29}
 .ends
 
 * One row: select from the NOR, clock at the last NAND, then the driver.
-* The wordline carries 16 cells' gates and about 15 fF of wire, so the
-* driver is sized for a 0.1 ns edge at tt.
-.subckt rf_decoder_row PL QH CLK WL VDD VSS
+* A drawn wordline carries 16 cells' gates and 27.2 fF of wire, and this
+* driver gives it a rising edge of about 200 ps from 10 % to 90 % at ss.
+.subckt rf_decoder_row PL QH CLK CUT WL VDD VSS
 XSEL PL QH SEL VDD VSS rf_decoder_nor2
 XGATE SEL CLK WLB VDD VSS rf_decoder_nand2 wn=1.0 wp=0.84
 XDRV WLB WL VDD VSS rf_decoder_inv wn=1.26 wp=2.52
+* wordline cut, three times the driver's PMOS so that the row falls below the
+* read stack's threshold while the driver still holds it up
+XCUT WL CUT VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 .ends
 
-.subckt rf_decoder A0 A1 A2 A3 CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt rf_decoder A0 A1 A2 A3 CLK CUT WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * Address complements
 XI0 A0 A0B VDD VSS rf_decoder_inv
@@ -48,22 +51,22 @@ XQH2 A3 A2B QH2 VDD VSS rf_decoder_nand2
 XQH3 A3 A2 QH3 VDD VSS rf_decoder_nand2
 
 * Rows
-XR0 PL0 QH0 CLK WL0 VDD VSS rf_decoder_row
-XR1 PL1 QH0 CLK WL1 VDD VSS rf_decoder_row
-XR2 PL2 QH0 CLK WL2 VDD VSS rf_decoder_row
-XR3 PL3 QH0 CLK WL3 VDD VSS rf_decoder_row
-XR4 PL0 QH1 CLK WL4 VDD VSS rf_decoder_row
-XR5 PL1 QH1 CLK WL5 VDD VSS rf_decoder_row
-XR6 PL2 QH1 CLK WL6 VDD VSS rf_decoder_row
-XR7 PL3 QH1 CLK WL7 VDD VSS rf_decoder_row
-XR8 PL0 QH2 CLK WL8 VDD VSS rf_decoder_row
-XR9 PL1 QH2 CLK WL9 VDD VSS rf_decoder_row
-XR10 PL2 QH2 CLK WL10 VDD VSS rf_decoder_row
-XR11 PL3 QH2 CLK WL11 VDD VSS rf_decoder_row
-XR12 PL0 QH3 CLK WL12 VDD VSS rf_decoder_row
-XR13 PL1 QH3 CLK WL13 VDD VSS rf_decoder_row
-XR14 PL2 QH3 CLK WL14 VDD VSS rf_decoder_row
-XR15 PL3 QH3 CLK WL15 VDD VSS rf_decoder_row
+XR0 PL0 QH0 CLK CUT WL0 VDD VSS rf_decoder_row
+XR1 PL1 QH0 CLK CUT WL1 VDD VSS rf_decoder_row
+XR2 PL2 QH0 CLK CUT WL2 VDD VSS rf_decoder_row
+XR3 PL3 QH0 CLK CUT WL3 VDD VSS rf_decoder_row
+XR4 PL0 QH1 CLK CUT WL4 VDD VSS rf_decoder_row
+XR5 PL1 QH1 CLK CUT WL5 VDD VSS rf_decoder_row
+XR6 PL2 QH1 CLK CUT WL6 VDD VSS rf_decoder_row
+XR7 PL3 QH1 CLK CUT WL7 VDD VSS rf_decoder_row
+XR8 PL0 QH2 CLK CUT WL8 VDD VSS rf_decoder_row
+XR9 PL1 QH2 CLK CUT WL9 VDD VSS rf_decoder_row
+XR10 PL2 QH2 CLK CUT WL10 VDD VSS rf_decoder_row
+XR11 PL3 QH2 CLK CUT WL11 VDD VSS rf_decoder_row
+XR12 PL0 QH3 CLK CUT WL12 VDD VSS rf_decoder_row
+XR13 PL1 QH3 CLK CUT WL13 VDD VSS rf_decoder_row
+XR14 PL2 QH3 CLK CUT WL14 VDD VSS rf_decoder_row
+XR15 PL3 QH3 CLK CUT WL15 VDD VSS rf_decoder_row
 
 * Wire estimates until drawn: predecode lines run 16 rows (about 30 um of metal 2)
 CW_PL0 PL0 VSS 4f

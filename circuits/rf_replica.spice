@@ -12,6 +12,13 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29}
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
 .ends
 
+.subckt rf_replica_nor2 A B Y VDD VSS wn=0.42 wp=1.26
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
+XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.21} ps={2*wp+0.58} pd={2*wp+0.42}
+XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.21} ad={wp*0.29} ps={2*wp+0.42} pd={2*wp+0.58}
+.ends
+
 * One load unit: 22 read-stack drains, so that the load tracks the cells'
 * junctions over corners. The gates sit at VSS like an unselected row.
 * 22 rather than 16, so that four steps below code 4 reach the failing
@@ -52,19 +59,22 @@ XP RBL ENB L VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.
 XU L VSS rf_replica_unit
 .ends
 
-.subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE RCLKW VDD VSS
+.subckt rf_replica RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE DETB RCLKW VDD VSS
 
-* Read wordline clock, cut when SAE fires. The read wordlines and the
-* replica's own then fall 240 to 410 ps after SAE at code 4, so a bitline
-* reading 0 stops at 0.07 to 0.33 V at every corner but sf, where it still
-* reaches VSS. The latch has taken its decision by then and RBL only floats.
-* 16 decoder rows, the replica row and about 6 fF of wire, as RCLK carried before
-XWG RCLK SAEB RCLKWB VDD VSS rf_replica_nand2 wn=1.0 wp=1.0
-XWD RCLKWB RCLKW VDD VSS rf_replica_inv wn=2.0 wp=4.0
+* Read wordline clock, stopped by the detector
+* RCLKW falls one stage after DETB rises and turns off the selected row's
+* driver, against which the row's cut device has pulled since DETB rose.
+* drives both NORs' series PMOS and NMOS, 17 um of gate
+XWI RCLK RCLKB VDD VSS rf_replica_inv wn=1.5 wp=3.0
+* 16 decoder rows and about 6 fF of wire
+XWD RCLKB DETB RCLKW VDD VSS rf_replica_nor2 wn=2.0 wp=8.0
 
-* Replica wordline, the same gates as a decoder row after its select
-XGATE VDD RCLKW RWLRB VDD VSS rf_replica_nand2 wn=1.0 wp=0.84
-XDRV RWLRB RWLR VDD VSS rf_replica_inv wn=1.26 wp=2.52
+* Replica wordline
+* Its own NOR on the same inputs as RCLKW drives it, one stage ahead of a
+* decoder row, because the detector and the SAE driver take three stages
+* after the replica bitline trips while the latch must sample the bitline
+* early in its fall.
+XRWD RCLKB DETB RWLR VDD VSS rf_replica_nor2 wn=1.0 wp=6.0
 
 * Discharge cells: read stack held on through QB.
 * Seven cells, so that at ss the lowest code fires SAE before a column reading
@@ -101,9 +111,10 @@ XC6 VSS RWLR VDD VDD VDD QC6 VSS VDD VSS rf_bitcell
 XC7 VSS RWLR VDD VDD VDD QC7 VSS VDD VSS rf_bitcell
 XC8 VSS RWLR VDD VDD VDD QC8 VSS VDD VSS rf_bitcell
 
-* Wire estimates, equal to a real read bitline and wordline until drawn
-CW_RBLR RBLR VSS 4f
-CW_RWLR RWLR VSS 11f
+* Wire of the drawn array's read bitline (RBL7, 6.73 fF) and read wordline
+* (RWL5, 27.2 fF), from its extraction, until the replica is drawn
+CW_RBLR RBLR VSS 6.7f
+CW_RWLR RWLR VSS 27.2f
 
 * Precharge, the same device as a column's
 XPRE RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -115,6 +126,14 @@ XPRE RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=
 XT0 TRIM0 TRIM0B VDD VSS rf_replica_inv
 XT1 TRIM1 TRIM1B VDD VSS rf_replica_inv
 XT2 TRIM2 TRIM2B VDD VSS rf_replica_inv
+* Four steps always on, so that code 0 behaves as code 4 would without them.
+* The wordline cut stops a bitline reading 0 where the latch compares it,
+* and without them the stored 0 had not yet passed VREF at code 3 at ss and
+* fs.
+XF0 RBLR VDD VSS VDD VSS rf_replica_step
+XF1 RBLR VDD VSS VDD VSS rf_replica_step
+XF2 RBLR VDD VSS VDD VSS rf_replica_step
+XF3 RBLR VDD VSS VDD VSS rf_replica_step
 XL0_0 RBLR TRIM0 TRIM0B VDD VSS rf_replica_step
 XL1_0 RBLR TRIM1 TRIM1B VDD VSS rf_replica_step
 XL1_1 RBLR TRIM1 TRIM1B VDD VSS rf_replica_step
@@ -124,11 +143,20 @@ XL2_2 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
 XL2_3 RBLR TRIM2 TRIM2B VDD VSS rf_replica_step
 
 * Detector and SAE driver, three stages into 16 latches, skewed for the rising SAE edge
-* strong PMOS, so that the detector trips early and DETB rises fast
-XDET RBLR DETB VDD VSS rf_replica_inv wn=0.42 wp=2.52
-* NMOS as strong as the PMOS for the falling SAEB
-XSA1 DETB SAEB VDD VSS rf_replica_inv wn=1.5 wp=1.5
-* about 70 fF of latch inputs and wire, rising edge near 60 ps at tt
-XSA2 SAEB SAE VDD VSS rf_replica_inv wn=2.0 wp=9.0
+* Strong PMOS, so that the detector trips early and DETB rises fast. DETB
+* also drives the 16 wordline cuts, two stages ahead of SAE, so that a
+* bitline reading 0 has stopped by the time the latches' tails conduct.
+XDET RBLR DETB VDD VSS rf_replica_inv wn=0.84 wp=10.0
+* strong NMOS for the falling SAEB into the 22 um SAE driver
+XSA1 DETB SAEB VDD VSS rf_replica_inv wn=3.0 wp=2.0
+* About 90 fF of the latches' local inverters, reset gates and wire. A sharp
+* edge, because each reset counts as off only at SAE's 90 % point, which must
+* come before the tail's clock.
+XSA2 SAEB SAE VDD VSS rf_replica_inv wn=4.0 wp=18.0
 CW_SAE SAE VSS 12f
+
+* Read wordline cut
+* DETB pulls the selected read wordline down at its decoder row while the
+* decoder's own clock follows one stage later through RCLKW.
+CW_CUT DETB VSS 12f
 .ends

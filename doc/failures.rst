@@ -352,3 +352,64 @@ since the error divides by its magnitude. At ff the fault gives 5.2 %,
 within the row's limit. There the wordline's edge from 10 % to 90 % of its
 peak takes 259 ps against 146 ps on the clean circuit, and the model's ramp
 is fitted to it.
+
+Sampling switches at the latch inputs
+-------------------------------------
+
+The first attempt to make the latch decide on the bitline at SAE put a
+transmission gate in front of each input of the pair, opened by SAE, so that
+the pair would compare two frozen nodes however long it integrated. In the
+offset bench it looked good, with 9.1 and 9.6 mV of sigma and means of 1.9
+and -8.8 mV at sf and fs (run ``off_mc``, schematic). On the read path at
+ss it failed. At 1.62 V, -40 C neither half of the gate conducts well in
+the middle of the rail, so the sampled node lagged the falling bitline by
+over 100 mV, and once the tail turned on it pulled both floating gates down
+to about 0.85 V through their gate-source capacitance. The pair then
+starved, and the latch had not resolved 1.2 ns after SAE, so a stored 0 at
+codes 4 to 7 read as the last value of Q (run ``p_ss6``). The switches were
+dropped for a wordline cut, described below.
+
+A fast tail on SAE on the floating bitline
+------------------------------------------
+
+The second attempt gated a strong tail (1.0 um, minimum length) directly by
+SAE, so that the first stage would integrate within about 40 ps of SAE's
+midpoint. The pair then kicked the floating bitline down by 204 to 234 mV,
+and the offset came out at 36.6 mV sigma at sf with means of 56 to 75 mV
+(run ``off_b``). On the read path at ss the stored 0 still read correctly
+with the bitline 157 mV above VREF at SAE, because the bitline kept falling
+while the first stage integrated (run ``s4``). The weak tail on the local
+delayed clock stayed, and the bitline is now stopped instead.
+
+The read wordline cut, and the mean offset without the late compensation
+------------------------------------------------------------------------
+
+The bitline is now stopped where the latch compares it. The replica's
+detector output DETB drives a 3 um pull-down on every read wordline two
+stages before SAE rises, and the decoder's clock follows one stage after
+DETB. At ss, code 6, the read wordline falls through its midpoint 30 ps
+before SAE and the stored-0 bitline stays within a few millivolts from there
+to the tail's turn-on, so a stored 0 flipped at code 3, where its bitline sat
+21 mV above VREF at SAE, and read as 1 below it (runs ``p_ss6`` and ``s6``).
+
+Dropping the compensation pair on the late clock sae_d (finding 25 of the
+review) and gating the first-stage reset by PRE_N moved the mean offset to
+38 to 61 mV at the five corners, with 10.7 to 16.6 mV of sigma (run
+``off_c``). Widening the compensation devices on sae_f from 0.63 to 1.0 um
+brought the mean at sf back to 4.7 mV with 15.9 mV of sigma (run
+``off_d``).
+
+The replica with the drawn loads
+--------------------------------
+
+With the extracted wordline and bitline wire on the replica (27.2 and
+6.7 fF in place of 11 and 4 fF) and a sense column whose input no longer
+carries the late compensation pair, SAE fired so late that the stored-0
+bitline had fallen 1.16 V below VREF at ss, code 4 (run ``s1``). Doubling
+the discharge cells to 14 gained only 28 ps, because the detector and the
+SAE driver took 245 ps after the replica bitline passed 0.8 V (run ``s2``).
+The replica wordline now has its own NOR on RCLKB and DETB, one stage ahead
+of a decoder row, the detector's PMOS is 10 um, and four trim steps are
+always on. At code 4 the stored-0 distance at SAE is then 436 to 562 mV
+and the stored-1 distance, which binds, 310 to 328 mV, and code 0 gives
+86 to 143 mV at the five corners (run ``s7``).

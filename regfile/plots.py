@@ -62,22 +62,22 @@ def access(run, out, more=()):
 
 
 def margin(run, out, corners=("ss", "tt", "ff")):
-    """Read margin and array bit-error rate against trim code, from the model's runs."""
+    """Weakest bit's read margin and the error probability of one read against trim code, from the margin runs."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.0), sharex=True)
     for corner in corners:
-        path = pathlib.Path(run, "spec", "model", corner, "fits.json")
+        path = pathlib.Path(run, "spec", "margin", corner, "fits.json")
         if not path.exists():
             raise ValueError(f"no fit data {path}")
         result = equations.evaluate(path)
         codes = [entry["code"] for entry in result["codes"]]
         top.plot(codes, [1000 * entry["least_margin"] for entry in result["codes"]], marker="o", label=corner)
-        bottom.plot(codes, [entry["log10_ber_array"] for entry in result["codes"]], marker="o", label=corner)
+        bottom.plot(codes, [entry["log10_read_error"] for entry in result["codes"]], marker="o", label=corner)
     top.axhline(100, color="grey", linestyle="--", linewidth=1, label="limit")
-    top.set_ylabel("read margin (mV)")
+    top.set_ylabel("weakest bit's margin (mV)")
     top.set_title(f"Model on the extracted column (run {pathlib.Path(run).name})", fontsize=9)
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    bottom.set_ylabel("log10 bit-error rate")
+    bottom.set_ylabel("log10 error of one read")
     bottom.set_xlabel("trim code")
     bottom.grid(alpha=0.3)
     fig.tight_layout()

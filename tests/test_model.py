@@ -3,6 +3,7 @@
 import copy
 import json
 import math
+import statistics
 from pathlib import Path
 
 import pytest
@@ -45,6 +46,22 @@ def test_sae_before_the_midpoint_is_a_valid_fit(linear):
     result = equations.evaluate(linear)
     assert result["codes"][0]["t_sae_fit"] == pytest.approx(-60e-12, abs=1e-15)
     assert result["codes"][0]["swing"] < result["codes"][7]["swing"]
+
+
+def test_cut_wordline_stops_the_bitline(linear):
+    # A cut falling through VDD/2 at 150 + 10 code ps over a 40 ps ramp takes as much charge as a step
+    # there, so each code's stored 0 falls 2 mV a picosecond for 150 + 10 code ps and then holds
+    linear["read_current"].update(rwl=[0.0, 1.8], i_zero=[[0.0] * 5, [20e-6] * 5], i_one=[[0.0] * 5, [1e-6] * 5])
+    linear.update(wordline_fall=[(150 + 10 * code) * PS for code in range(8)], wordline_fall_time=40 * PS)
+    result = equations.evaluate(linear)
+    path = equations.read_path(linear)
+    for code in range(8):
+        assert result["codes"][code]["swing"] == pytest.approx(0.3 + 0.02 * code, abs=1e-4)
+        assert result["codes"][code]["d1"] == pytest.approx(0.285 - 0.001 * code, abs=1e-4)
+        assert path["codes"][code]["swing"] == pytest.approx(result["codes"][code]["swing"], abs=1e-6)
+    assert equations.wordline_voltage(175 * PS, 1.8, 0.0, 150 * PS, 40 * PS) == pytest.approx(0.0)
+    assert equations.wordline_voltage(150 * PS, 1.8, 0.0, 150 * PS, 40 * PS) == pytest.approx(0.9)
+    assert equations.wordline_voltage(100 * PS, 1.8, 0.0, 150 * PS, 40 * PS) == pytest.approx(1.8)
 
 
 def test_added_capacitance_slows_the_fall():
@@ -116,11 +133,6 @@ def test_array_and_word():
     assert equations.log10_any_error([-320.0] * 16) == pytest.approx(-320 + math.log10(16), abs=1e-9)
 
 
-def test_total_sigma():
-    assert equations.total_sigma(0.012, 0.005, 0.0, 0.5) == pytest.approx(0.013)
-    assert equations.total_sigma(0.012, 0.005, 0.05, 0.48) == pytest.approx(math.sqrt(0.000745))
-
-
 # Distances and margins
 
 @pytest.mark.parametrize("v_zero, v_one, d0, d1", [(1.38, 1.76, 0.12, 0.26), (1.24, 1.62, 0.26, 0.12)])
@@ -190,9 +202,13 @@ def test_linear_fit_per_code():
         assert entry["d0"] == pytest.approx(0.1 + 0.02 * code, abs=1e-4)
         assert entry["d1"] == pytest.approx(0.28 - 0.001 * code, abs=1e-4)
         assert entry["margin"] == pytest.approx(0.052 + 0.02 * code, abs=1e-4)
-        assert entry["conservative_margin"] == pytest.approx(0.041 + 0.02 * code, abs=1e-4)
-        assert entry["least_margin"] == pytest.approx(entry["margin"])
-        assert entry["least_margin_column"] == 15
+        # Without cell mismatch the weakest bits are the nominal cells of columns 1 to 15
+        assert entry["least_margin"] == pytest.approx(entry["margin"], abs=1e-9)
+        assert entry["least_margin_less_mean"] == pytest.approx(0.041 + 0.02 * code, abs=1e-4)
+        assert entry["least_margin_column"] in range(1, 16)
+        assert entry["least_margin_factor"] == 1.0
+        assert entry["failing_bits"] == (240 if code < 3 else 0)
+        assert entry["fail_fraction"] == entry["failing_bits"] / 256
     assert result["trim_code"] == 4
     assert report.chosen_code(result) == 4
 
@@ -202,8 +218,7 @@ def test_linear_fit_error_rates():
     code4 = equations.evaluate(LINEAR)["codes"][4]
     bit = math.log10(6.1172e-39 / 2)
     assert code4["sigma"] == pytest.approx(0.013)
-    assert code4["log10_ber_critical"] == pytest.approx(bit, abs=1e-3)
-    assert code4["log10_ber_array"] == pytest.approx(bit + math.log10(15 / 16), abs=1e-3)
+    assert code4["log10_read_error"] == pytest.approx(bit + math.log10(15 / 16), abs=1e-3)
     assert code4["log10_word_error"] == pytest.approx(bit + math.log10(15), abs=1e-3)
 
 
@@ -214,7 +229,10 @@ def test_linear_fit_bits():
     assert result["default_code"] == 4
     assert len(bits) == 256
     assert {(bit["row"], bit["column"]) for bit in bits} == {(r, c) for r in range(16) for c in range(16)}
+    assert [bit["margin"] for bit in bits] == sorted(bit["margin"] for bit in bits)
     for bit in bits:
+        assert bit["factor"] == 1.0
+        assert bit["margin"] == pytest.approx(bit["distance"] - 0.048, abs=1e-9)
         if bit["column"] == 0:
             assert bit["d0"] == pytest.approx(0.300, abs=1e-4)
             assert bit["d1"] == pytest.approx(0.270, abs=1e-4)
@@ -223,22 +241,69 @@ def test_linear_fit_bits():
         else:
             assert bit["d0"] == pytest.approx(0.180, abs=1e-4)
             assert bit["d1"] == pytest.approx(0.276, abs=1e-4)
+    assert {bit["column"] for bit in bits[-16:]} == {0}
 
 
-def test_cell_sigma_widens_the_spread(linear):
+def test_cell_sigma_draws_each_bit(linear):
+    # 256 seeded draws of 5 %: a stored 0 at code 4 falls 480 mV times its factor
     linear["cell_sigma_rel"] = 0.05
-    code4 = equations.evaluate(linear)["codes"][4]
-    assert code4["sigma"] == pytest.approx(math.sqrt(0.012 ** 2 + 0.005 ** 2 + (0.05 * 0.48) ** 2), rel=1e-5)
-    assert code4["sigma_one"] == pytest.approx(0.013, rel=1e-5)
-    assert code4["margin"] == pytest.approx(0.132, abs=1e-4)
+    result = equations.evaluate(linear)
+    factors = [factor for row in result["bit_factors"] for factor in row]
+    assert result["cell_draw_seed"] == equations.CELL_DRAW_SEED
+    assert result["bit_factors"] == equations.draw_bit_factors(0.05).tolist()
+    assert statistics.fmean(factors) == pytest.approx(1.0, abs=0.01)
+    assert statistics.stdev(factors) == pytest.approx(0.05, rel=0.15)
+    assert len(set(factors)) == 256
+    # Column 0's 8 fF fall 2.5 mV a picosecond, the others' 10 fF 2 mV
+    for bit in result["bits"]:
+        swing = (0.6 if bit["column"] == 0 else 0.48) * bit["factor"]
+        assert bit["d0"] == pytest.approx(swing - 0.3, abs=1e-4)
+    # The cells' spread is in the draw, so it no longer widens the read's Gaussian
+    code4 = result["codes"][4]
+    assert code4["sigma"] == pytest.approx(0.013)
+    assert code4["least_margin"] < code4["margin"]
+    assert equations.evaluate(linear)["bits"] == result["bits"]
+
+
+def test_weak_bit_heads_the_scan(linear, capsys, tmp_path):
+    # A bit at 0.6 of the read current falls 288 mV by code 4's SAE, 12 mV short of VREF
+    factors = [[1.0] * 16 for _ in range(16)]
+    factors[9][6] = 0.6
+    factors[3][11] = 0.9
+    linear["bit_factors"] = factors
+    result = equations.evaluate(linear)
+    weakest = result["bits"][0]
+    assert (weakest["row"], weakest["column"], weakest["factor"]) == (9, 6, 0.6)
+    assert weakest["d0"] == pytest.approx(-0.012, abs=1e-4)
+    assert weakest["margin"] == pytest.approx(-0.060, abs=1e-4)
+    assert (result["bits"][1]["row"], result["bits"][1]["column"]) == (3, 11)
+    assert result["bits"][1]["d0"] == pytest.approx(0.132, abs=1e-4)
+    code4 = result["codes"][4]
+    assert (code4["least_margin_row"], code4["least_margin_column"]) == (9, 6)
+    assert code4["least_margin"] == pytest.approx(-0.060, abs=1e-4)
+    assert code4["failing_bits"] == 2
+    assert code4["fail_fraction"] == 2 / 256
+    assert result["cell_draw_seed"] is None
+    # A stored 0 in the weak bit reads wrong unless the offset and noise exceed (0.012 + 0.011) / 0.013
+    # sigma, and the other 255 bits add nothing to the mean over the bits
+    wrong = statistics.NormalDist().cdf(0.023 / 0.013)
+    assert code4["log10_read_error"] == pytest.approx(math.log10(wrong / 2 / 256), abs=1e-4)
+
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(linear))
+    assert report.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    scan = out.split("weakest first")[1].strip().splitlines()[2:]
+    assert scan[0].split()[:4] == ["1", "9", "6", "0.600"]
+    assert scan[1].split()[:4] == ["2", "3", "11", "0.900"]
 
 
 def test_report_prints_each_table(capsys):
     assert report.main([str(LINEAR)]) == 0
     out = capsys.readouterr().out
     assert "chooses code 4" in out
-    assert "rows of a column are equal" in out
-    scan = out.split("worst first")[1].strip().splitlines()[2:]
+    assert "own read-current factor, drawn with seed 1" in out
+    scan = out.split("weakest first")[1].strip().splitlines()[2:]
     assert len(scan) == 256
     assert scan[0].split()[2] != "0"
     assert scan[-1].split()[2] == "0"
@@ -294,6 +359,22 @@ GARBLED = [
     ("fifteen wires", lambda d: d["wire"].pop(), "wire has 15 values, not 16"),
     ("codes out of order", lambda d: _set(d, [1, 0, 2, 3, 4, 5, 6, 7], "codes"), "codes must be"),
     ("wire below the critical column's", lambda d: _set(d, 14e-15, "wire", 15), "column 0 would have"),
+    ("cut without its fall time", lambda d: d.update(wordline_fall=[100e-12] * 8), "come together"),
+    ("cut before the rise", lambda d: d.update(wordline_fall=[100e-12] * 7 + [0.0], wordline_fall_time=40e-12),
+     r"wordline_fall\[7\] is 0.0"),
+    ("negative fall time", lambda d: d.update(wordline_fall=[100e-12] * 8, wordline_fall_time=-1e-12),
+     "wordline_fall_time is -1e-12, negative"),
+    ("negative bit factor", lambda d: d.update(bit_factors=[[1.0] * 16 for _ in range(16)])
+     or _set(d, -0.1, "bit_factors", 2, 3), r"bit_factors\[2\]\[3\] is -0.1, not positive"),
+    ("fifteen rows of factors", lambda d: d.update(bit_factors=[[1.0] * 16 for _ in range(15)]),
+     "bit_factors must be 16 rows"),
+    ("one offset sample", lambda d: _set(d, {"samples_mv": [1.2]}, "offset"), "fewer than 2"),
+    ("NaN offset sample", lambda d: _set(d, {"samples_mv": [1.2, 3.4, math.nan]}, "offset"),
+     r"offset.samples_mv\[2\] is nan"),
+    ("mean beside other samples", lambda d: _set(d, [10.0, 14.0], "offset", "samples_mv"),
+     "offset.mean is -0.011, not the 0.012 of its samples"),
+    ("sigma beside other samples", lambda d: _set(d, {"samples_mv": [-13.0, -9.0], "mean": -0.011, "sigma": 0.012},
+                                                  "offset"), "offset.sigma is 0.012, not the"),
 ]
 
 
@@ -323,4 +404,24 @@ def test_load_keeps_the_data_and_defaults_only_the_cell_sigma(linear):
     assert linear == before
     assert fit["cell_sigma_rel"] == 0.0
     assert fit["critical"] == 15
+    assert fits.load(fit) == fit
+
+
+def test_read_path_alone_needs_no_latch(linear):
+    # The model bench's fits have no offset, noise or cell sigma
+    for key in ("offset", "noise_rms"):
+        del linear[key]
+    path = equations.read_path(linear)
+    assert path["codes"][4]["swing"] == pytest.approx(0.48, abs=1e-4)
+    assert path["codes"][4]["d0"] == pytest.approx(0.18, abs=1e-4)
+    with pytest.raises(ValueError, match="missing key offset"):
+        equations.evaluate(linear)
+
+
+def test_offset_from_samples(linear):
+    # Two samples at 10 and 14 mV: mean 12 mV, sample sigma 2.828 mV
+    linear["offset"] = {"samples_mv": [10.0, 14.0]}
+    fit = fits.load(linear)
+    assert fit["offset"]["mean"] == pytest.approx(0.012, abs=1e-12)
+    assert fit["offset"]["sigma"] == pytest.approx(0.002 * math.sqrt(2), abs=1e-12)
     assert fits.load(fit) == fit

@@ -60,10 +60,10 @@ XCTRL clk we re 0 0 0 0 ra0 ra1 ra2 ra3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wclk wen rclk pre_n vdd 0 rf_ctrl
 
 * Read decoder
-XRDEC ral0 ral1 ral2 ral3 rclkw rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
+XRDEC ral0 ral1 ral2 ral3 rclkw cut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
 
 * Replica
-XREP rclk pre_n trim0 trim1 trim2 sae rclkw vdd 0 rf_replica
+XREP rclk pre_n trim0 trim1 trim2 sae cut rclkw vdd 0 rf_replica
 
 * Two copies of the extracted column. Column a holds 0 in the selected row and
 * 1 elsewhere, column b the opposite, so that each read has the worst data in

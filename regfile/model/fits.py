@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import statistics
 from typing import NamedTuple
 
 import numpy
@@ -13,6 +14,18 @@ ROWS = 16
 
 # Allow a microvolt at the table ends, which a SPICE sweep may round off the supply
 COVER_TOLERANCE = 1e-6
+
+
+def offset_statistics(samples_mv):
+    """Mean and sigma of the latch offset samples in mV, as the offset row takes them.
+
+    The row's statistic "sigma" is the sample standard deviation (n - 1) of
+    the values that the samples printed, so this takes the same.
+    """
+    values = [float(value) for value in samples_mv]
+    if len(values) < 2:
+        raise ValueError(f"offset needs at least two samples, not {len(values)}")
+    return statistics.fmean(values), statistics.stdev(values)
 
 
 def wordline_start(rise):
@@ -114,19 +127,23 @@ def _read(source):
         raise ValueError(f"{path}: not valid JSON ({error})") from None
 
 
-def load(source):
+def load(source, latch=True):
     """Read and check the fit data of one corner, from a JSON file or a dict.
 
     Returns a new dict with every number a float, the lists as lists and
     cell_sigma_rel set to 0 when it is absent. Any other missing, malformed or
     non-physical entry raises ValueError naming the key. Keys outside the
-    format are ignored.
+    format are ignored. With latch false only the read path's fits are read
+    (the model bench's, which has no offset, noise or cell mismatch).
     """
     data, name = _read(source)
     if not isinstance(data, dict):
         raise ValueError(f"{name}: the fit data must be a JSON object")
     try:
-        return _check(data)
+        fit = _check(data)
+        if latch:
+            fit.update(_check_latch(data))
+        return fit
     except ValueError as error:
         raise ValueError(f"{name}: {error}") from None
 
@@ -197,6 +214,18 @@ def _check(data):
     start = wordline_start(fit["wordline_rise"])
     if fit["sae_delay"][0] <= start:
         raise ValueError(f"sae_delay[0] is {fit['sae_delay'][0]}, not after the wordline starts to rise at {start}")
+    # Optional wordline cut: the falling midpoint of each code from the rising one, and the fall time
+    if ("wordline_fall" in data) != ("wordline_fall_time" in data):
+        raise ValueError("wordline_fall and wordline_fall_time come together")
+    if "wordline_fall" in data:
+        falls = _numbers(data["wordline_fall"], "wordline_fall", length=len(CODES))
+        for code, fall in enumerate(falls):
+            if fall <= 0:
+                raise ValueError(f"wordline_fall[{code}] is {fall}, not after the wordline's rising midpoint")
+        fit["wordline_fall"] = falls
+        fit["wordline_fall_time"] = _number(data["wordline_fall_time"], "wordline_fall_time")
+        if fit["wordline_fall_time"] < 0:
+            raise ValueError(f"wordline_fall_time is {fit['wordline_fall_time']}, negative")
     fit["precharge_one"] = fit["precharge"]
     if "precharge_one" in data:
         fit["precharge_one"] = _number(data["precharge_one"], "precharge_one")
@@ -228,11 +257,30 @@ def _check(data):
                          f"its wire being {wire[critical] - min(wire)} F below the critical column's")
     fit["wire"] = wire
     fit["critical"] = critical
+    return fit
 
-    # Latch
-    offset = _table(data, "offset", ("mean", "sigma"))
-    fit["offset"] = {"mean": _number(offset["mean"], "offset.mean"),
-                     "sigma": _number(offset["sigma"], "offset.sigma")}
+
+def _check_latch(data):
+    fit = {}
+
+    # Latch offset, from the samples when they are given
+    if "offset" not in data:
+        raise ValueError("missing key offset")
+    offset = data["offset"]
+    if not isinstance(offset, dict):
+        raise ValueError("offset must be an object with keys samples_mv, or mean and sigma")
+    if "samples_mv" in offset:
+        samples = _numbers(offset["samples_mv"], "offset.samples_mv", least=2)
+        mean_mv, sigma_mv = offset_statistics(samples)
+        fit["offset"] = {"samples_mv": samples, "mean": mean_mv / 1000, "sigma": sigma_mv / 1000}
+        for key in ("mean", "sigma"):
+            if key in offset and not math.isclose(_number(offset[key], f"offset.{key}"), fit["offset"][key],
+                                                  rel_tol=1e-9, abs_tol=1e-12):
+                raise ValueError(f"offset.{key} is {offset[key]}, not the {fit['offset'][key]} of its samples")
+    else:
+        offset = _table(data, "offset", ("mean", "sigma"))
+        fit["offset"] = {"mean": _number(offset["mean"], "offset.mean"),
+                         "sigma": _number(offset["sigma"], "offset.sigma")}
     if fit["offset"]["sigma"] <= 0:
         raise ValueError(f"offset.sigma is {fit['offset']['sigma']}, not positive")
     fit["noise_rms"] = _number(_require(data, "noise_rms"), "noise_rms")
@@ -241,4 +289,16 @@ def _check(data):
     fit["cell_sigma_rel"] = _number(data.get("cell_sigma_rel", 0.0), "cell_sigma_rel")
     if fit["cell_sigma_rel"] < 0:
         raise ValueError(f"cell_sigma_rel is {fit['cell_sigma_rel']}, negative")
+
+    # Optional read-current factor of every bit, rows then columns
+    if "bit_factors" in data:
+        rows = data["bit_factors"]
+        if not isinstance(rows, list) or len(rows) != ROWS:
+            raise ValueError(f"bit_factors must be {ROWS} rows of {COLUMNS} factors")
+        factors = [_numbers(row, f"bit_factors[{r}]", length=COLUMNS) for r, row in enumerate(rows)]
+        for r, row in enumerate(factors):
+            for c, value in enumerate(row):
+                if value <= 0:
+                    raise ValueError(f"bit_factors[{r}][{c}] is {value}, not positive")
+        fit["bit_factors"] = factors
     return fit

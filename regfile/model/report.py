@@ -1,4 +1,4 @@
-"""Text tables of the read-margin model: margin and bit-error rate against trim code, and the 256-bit scan."""
+"""Text tables of the read-margin model: margins and read errors against trim code, and the 256-bit scan."""
 
 import argparse
 import math
@@ -44,6 +44,11 @@ def chosen_code(result):
 
 def heading(result):
     line = result["delay_line"]
+    if result["cell_draw_seed"] is None:
+        draw = "as the fit data gives them"
+    else:
+        draw = f"drawn with seed {result['cell_draw_seed']}"
+    samples = f" of {result['offset_samples']} samples" if result["offset_samples"] else ""
     text = [
         f"Corner {result['corner']}, {result['vdd']:g} V, {result['temp']:g} C",
         "",
@@ -53,10 +58,10 @@ def heading(result):
         f"{_picoseconds(line['slope'])} ps a code, with its worst residual "
         f"{line['worst_residual'] * 1e12:+.2f} ps at code {line['worst_code']}. "
         "SAE fires at the fitted time.",
-        f"The latch offset has a mean of {_millivolts(result['offset_mean'])} mV and a sigma of "
-        f"{_millivolts(result['offset_sigma'])} mV, the noise is {_millivolts(result['noise_rms'])} mV rms "
-        f"and a cell's read current has a relative sigma of {result['cell_sigma_rel'] * 100:.1f} %.",
-        "The 16 rows of a column are equal in this model, so a column's bits share one error rate.",
+        f"The latch offset{samples} has a mean of {_millivolts(result['offset_mean'])} mV and a sigma of "
+        f"{_millivolts(result['offset_sigma'])} mV, and the noise is {_millivolts(result['noise_rms'])} mV rms.",
+        f"Each bit has its own read-current factor, {draw} from the cell's relative sigma of "
+        f"{result['cell_sigma_rel'] * 100:.1f} %.",
     ]
     if result["precharge"] > result["current_top"]:
         text.append(f"The read current above {result['current_top']:.4f} V, the top of its table, "
@@ -65,10 +70,10 @@ def heading(result):
 
 
 def margin_table(result):
-    """Margin and bit-error rate against the eight trim codes."""
+    """Margins, failing bits and read errors against the eight trim codes."""
     headers = ["Code", "t_sae fit ps", "t_sae sim ps", "Swing mV", "d0 mV", "d1 mV", "Margin mV",
-               "Conservative mV", "Least margin mV", "Column", "Bit error", "Array bit error",
-               "Word error"]
+               "Weakest bit mV", "Less mean mV", "Row", "Column", "Factor", "Failing bits",
+               "Read error", "Word error"]
     rows = []
     for entry in result["codes"]:
         rows.append([
@@ -79,28 +84,33 @@ def margin_table(result):
             _millivolts(entry["d0"]),
             _millivolts(entry["d1"]),
             _millivolts(entry["margin"]),
-            _millivolts(entry["conservative_margin"]),
             _millivolts(entry["least_margin"]),
+            _millivolts(entry["least_margin_less_mean"]),
+            entry["least_margin_row"],
             entry["least_margin_column"],
-            format_rate(entry["log10_ber_critical"]),
-            format_rate(entry["log10_ber_array"]),
+            f"{entry['least_margin_factor']:.3f}",
+            entry["failing_bits"],
+            format_rate(entry["log10_read_error"]),
             format_rate(entry["log10_word_error"]),
         ])
-    notes = (f"Swing, distances, margins and the bit error are those of column {result['critical']}. "
-             "The least margin is the smallest over the 16 columns, with its column. "
-             "The word error is the chance that a 16-bit read has any wrong bit.")
+    limit = _millivolts(equations.MARGIN_LIMIT)
+    notes = (f"Swing, distances and the margin are those of a nominal cell in column {result['critical']}. "
+             "The weakest bit's margin is the smallest over the 256 bits, then less the mean offset's "
+             f"magnitude, with its row, column and read-current factor. Failing bits have less than {limit} mV "
+             "of margin, for this one draw of the cells. The read error is the chance that one read errs, "
+             "over the latch's offset and noise, averaged over the 256 bits, and the word error the same for "
+             "a 16-bit word averaged over the 16 rows.")
     return _table(headers, rows) + "\n\n" + notes
 
 
 def bit_scan(result):
-    """The 256 bits at the default code, worst first."""
-    bits = sorted(result["bits"], key=lambda bit: (-bit["log10_error"], bit["distance"],
-                                                   bit["row"], bit["column"]))
-    headers = ["Rank", "Row", "Column", "d0 mV", "d1 mV", "Distance mV", "Bit error"]
-    rows = [[rank, bit["row"], bit["column"], _millivolts(bit["d0"]), _millivolts(bit["d1"]),
-             _millivolts(bit["distance"]), format_rate(bit["log10_error"])]
-            for rank, bit in enumerate(bits, start=1)]
-    return (f"The 256 bits at code {result['default_code']}, worst first\n\n"
+    """The 256 bits at the default code, weakest first."""
+    headers = ["Rank", "Row", "Column", "Factor", "d0 mV", "d1 mV", "Distance mV", "Margin mV", "Read error"]
+    rows = [[rank, bit["row"], bit["column"], f"{bit['factor']:.3f}", _millivolts(bit["d0"]),
+             _millivolts(bit["d1"]), _millivolts(bit["distance"]), _millivolts(bit["margin"]),
+             format_rate(bit["log10_error"])]
+            for rank, bit in enumerate(result["bits"], start=1)]
+    return (f"The 256 bits at code {result['default_code']}, weakest first\n\n"
             + _table(headers, rows))
 
 
@@ -108,10 +118,10 @@ def trim_line(result):
     code = chosen_code(result)
     limit = _millivolts(equations.MARGIN_LIMIT)
     if code is None:
-        return (f"The trim scan finds no code. No code has {limit} mV of read margin in every column "
+        return (f"The trim scan finds no code. No code has {limit} mV of read margin in every bit "
                 f"with {equations.GUARD_STEPS} guard step left.")
     return (f"The trim scan chooses code {code}, the fastest code with {limit} mV of read margin "
-            f"in every column plus {equations.GUARD_STEPS} guard step.")
+            f"in every bit plus {equations.GUARD_STEPS} guard step.")
 
 
 def corner_report(result):

@@ -1,13 +1,18 @@
 """Block simulations for the model: each writes a deck into the run folder and runs ngspice."""
 
+import math
 import os
 import pathlib
+import re
 import subprocess
 
 from regfile.model import column
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "model"
+# The offset row's deck and its sample count, which the margin bench reruns
+OFFSET_DECK = ROOT / "benches" / "offset.sp"
+OFFSET_SAMPLES = 40
 ROW = 5
 COLUMN = 15
 SPICEINIT = """set num_threads=1
@@ -102,169 +107,157 @@ def readpath(run):
     return codes
 
 
-def _subckt(text, name):
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            for j in range(i + 1, len(lines)):
-                if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
-                    return lines[i:j + 1]
-    raise SimulationError(f"no subckt {name} in {name} netlist")
-
-
-def latch_devices(run):
-    """Every transistor of rf_sense: name, model, width and length."""
-    devices = []
-    for line in _subckt(run.netlist.read_text(), "rf_sense")[1:-1]:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        devices.append((words[0], words[5], float(params["w"]), float(params["l"])))
-    if len(devices) < 10:
-        raise SimulationError(f"rf_sense has only {len(devices)} transistors")
-    return devices
-
-
-def shifted_latch(run):
-    """rf_sense with a source in series with every gate, set by .param shift_NAME.
-
-    A gate source of -d moves the device as a threshold shift of +d would.
-    """
-    lines = _subckt(run.netlist.read_text(), "rf_sense")
-    out = [lines[0].replace("rf_sense", "rf_sense_shifted", 1)]
-    for line in lines[1:-1]:
-        words = line.split()
-        if words and words[0].upper().startswith("X"):
-            name = words[0].lower()
-            gate = f"gate_{name}"
-            out.append(f"V{name} {gate} {words[2]} {{-shift_{name}}}")
-            words[2] = gate
-            out.append(" ".join(words))
+def _joined(text):
+    """The netlist's lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
         else:
-            out.append(line)
-    out.append(".ends rf_sense_shifted")
-    return "\n".join(out) + "\n"
+            lines.append(line)
+    return lines
 
 
-def device_sigmas(run, samples=40):
-    """Threshold mismatch sigma of each latch device's size, from copies of it.
+def _subckts(text):
+    """Every subckt of a netlist, by name, as its joined lines from .subckt to .ends.
 
-    Each copy is diode-connected on the same current, so the spread of its
-    gate voltage is its threshold spread, with a little of the current factor.
+    signoff writes a listed cell's child again under its parent, so a name
+    may come twice, but only with the same lines.
     """
-    sizes = sorted({(model, w, l) for _, model, w, l in latch_devices(run)})
-    lines = [".param MC_MM_SWITCH=1", f"Vdd vdd 0 {run.vdd}"]
-    for k, (model, w, l) in enumerate(sizes):
-        current = 0.5e-6 * w / l
-        for i in range(samples):
-            if "pfet" in model:
-                lines.append(f"I{k}_{i} g{k}_{i} 0 {current:.4e}")
-                lines.append(f"X{k}_{i} g{k}_{i} g{k}_{i} vdd vdd {model} w={w} l={l}")
-            else:
-                lines.append(f"I{k}_{i} vdd g{k}_{i} {current:.4e}")
-                lines.append(f"X{k}_{i} g{k}_{i} g{k}_{i} 0 0 {model} w={w} l={l}")
-    lines.append(".control")
-    lines.append("op")
-    for k in range(len(sizes)):
-        for i in range(samples):
-            lines.append(f"echo mismatch {k} {i} $&v(g{k}_{i})")
-    lines.append(".endc")
-    text = run.ngspice(run.deck("mismatch", lines))
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["mismatch"]:
-            values.setdefault(int(words[1]), []).append(float(words[3]))
-    sigmas = {}
-    for k, size in enumerate(sizes):
-        found = values.get(k, [])
-        if len(found) != samples:
-            raise SimulationError(f"mismatch run gave {len(found)} samples of {size}")
-        mean = sum(found) / samples
-        sigmas[size] = (sum((v - mean) ** 2 for v in found) / (samples - 1)) ** 0.5
-    return sigmas
-
-
-def _search(lines, low, high, halvings, label):
-    """ngspice lines of a binary search of dv for the latch's decision threshold."""
-    lines += [
-        f"let lo = {low}",
-        f"let hi = {high}",
-        "let k = 0",
-        f"while k < {halvings}",
-        "  setplot const",
-        "  let mid = (lo + hi) / 2",
-        "  alterparam dv = $&mid",
-        "  reset",
-        "  tran 10p 2.2n",
-        "  meas tran qend find v(q) at=2.15n",
-        "  let qhigh = qend / v(vdd)[0]",
-        "  set decision = $&qhigh",
-        "  setplot const",
-        "  if $decision > 0.5",
-        "    let hi = mid",
-        "  else",
-        "    let lo = mid",
-        "  end",
-        "  let k = k + 1",
-        "end",
-        "let threshold = (lo + hi) / 2",
-        f"echo offset {label} $&threshold $&lo $&hi",
-    ]
-
-
-# Devices after the decision (output SR latch, Q driver) and the precharge,
-# which is off while the latch decides. Each moved the threshold by 0.3 mV or
-# less for a one-sigma shift at sf, so they are left out of the search.
-AFTER_DECISION = ("XPRE", "XSRAN", "XSRBN", "XSRAP", "XSRBP", "XSSAN", "XSSBN", "XSSAP",
-                  "XSSBP", "XQN", "XQP")
-
-
-def offset(run, sigmas):
-    """Mean offset and its sigma from each device's threshold shifted by its mismatch sigma."""
-    run.column()
-    devices = [device for device in latch_devices(run) if device[0] not in AFTER_DECISION]
-    (run.folder / "latch_shifted.spice").write_text(shifted_latch(run))
-    lines = [f".include {run.folder / 'column.spice'}",
-             f".include {run.folder / 'latch_shifted.spice'}"]
-    lines.append(".param " + " ".join(f"shift_{name.lower()}=0" for name, *_ in latch_devices(run)))
-    lines.append(f".include {BENCHES / 'offset.spice'}")
-    for row in range(16):
-        lines.append(f".ic v(xcol.q_{row}_{COLUMN})=0 v(xcol.qb_{row}_{COLUMN})={run.vdd}")
-    lines += [".control", "setplot const"]
-    window = 0.25
-    _search(lines, -window, window, 12, "base")
-    lines.append("let base = threshold")
-    for name, model, w, l in devices:
-        sigma = sigmas[(model, w, l)]
-        lines.append(f"alterparam shift_{name.lower()} = {sigma:.6e}")
-        _search(lines, "base - 0.04", "base + 0.04", 7, name.lower())
-        lines.append(f"alterparam shift_{name.lower()} = 0")
-    lines.append(".endc")
-    text = run.ngspice(run.deck("offset", lines))
     found = {}
-    for line in text.splitlines():
+    name = None
+    for line in _joined(text):
         words = line.split()
-        if words[:1] == ["offset"] and len(words) == 5:
-            found[words[1]] = tuple(map(float, words[2:]))
-    if "base" not in found:
-        raise SimulationError("offset search gave no baseline threshold")
-    base, low, high = found["base"]
-    if abs(base) > window - 2 * (high - low):
-        raise SimulationError(f"offset baseline {base} at the window's edge")
-    contributions = {}
-    for name, model, w, l in devices:
-        key = name.lower()
-        if key not in found:
-            raise SimulationError(f"offset search gave nothing for {name}")
-        threshold, low, high = found[key]
-        if abs(threshold - base) > 0.04 - 2 * (high - low):
-            raise SimulationError(f"offset of {name} shifted to the window's edge")
-        contributions[name] = threshold - base
-    sigma = sum(value ** 2 for value in contributions.values()) ** 0.5
-    return {"mean": base, "sigma": sigma, "contributions": contributions}
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) >= 2:
+            name = words[1]
+            body = []
+        if name is not None:
+            body.append(line)
+            if words[0].lower() == ".ends":
+                if found.get(name, body) != body:
+                    raise SimulationError(f"the netlist defines {name} twice, differently")
+                found[name] = body
+                name = None
+    return found
+
+
+def _subckt(text, name):
+    found = _subckts(text).get(name)
+    if not found:
+        raise SimulationError(f"no subckt {name} in the bench's netlist")
+    return found
+
+
+def _instanced(lines):
+    """The subckt names of the X lines, in order of first use."""
+    names = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] not in names:
+                names.append(plain[-1])
+    return names
+
+
+def offset_cells(netlist, deck):
+    """The subckts that the offset deck instantiates, and their children, from the bench's netlist.
+
+    They come in order of first use, as in the cells file that signoff
+    writes for a sample of the offset row. Names that the netlist lacks
+    must be the kit's own devices.
+    """
+    known = _subckts(netlist)
+    order = []
+    waiting = _instanced(_joined(deck))
+    while waiting:
+        name = waiting.pop(0)
+        if name in order:
+            continue
+        if name not in known:
+            if name.startswith("sky130_fd_pr__"):
+                continue
+            raise SimulationError(f"the offset deck instantiates {name}, which the bench's netlist lacks")
+        order.append(name)
+        waiting += _instanced(known[name][1:-1])
+    return "\n".join(["* The cells of the offset row's deck, from the bench's netlist"]
+                     + [line for name in order for line in [f"* {name}"] + known[name] + [""]])
+
+
+def mismatch_header(header, seed):
+    """The bench's header with mismatch switched on and the sample's seed, as signoff heads a sample of a row."""
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0[ \t]*$", ".param MC_MM_SWITCH=1", header)
+    if switched != 1:
+        raise SimulationError(f"the bench's header sets MC_MM_SWITCH=0 {switched} times, not once")
+    text, seeded = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+    if seeded != 1:
+        raise SimulationError(f"the bench's header has {seeded} seed options, not one")
+    return text
+
+
+def offset_trailer(header):
+    """The parameters that signoff repeats after a sample's body: vdd, then the kit section's own.
+
+    header is the sample's own, since these lines hold MC_MM_SWITCH too.
+    """
+    lines = header.splitlines()
+    vdd = [line for line in lines if line.startswith(".param vdd=")]
+    first = next((i for i, line in enumerate(lines) if line.startswith((".include", ".lib"))), len(lines))
+    kit = [line for line in lines[:first] if line.startswith(".param ")]
+    if len(vdd) != 1 or not kit:
+        raise SimulationError("the bench's header has no single .param vdd or no kit parameters")
+    return vdd + kit
+
+
+def offset_body(deck):
+    """The offset deck without its title line and its .end."""
+    lines = deck.splitlines()[1:]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError(f"{OFFSET_DECK.name} does not end with .end")
+    return lines[:-1]
+
+
+OFFSET_LINE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def offset_figure(text, seed):
+    """The last offset_mv that one sample printed, in mV."""
+    found = OFFSET_LINE.findall(text)
+    if not found:
+        raise SimulationError(f"offset sample {seed} printed no offset_mv")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"offset sample {seed} printed offset_mv = {found[-1]}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"offset sample {seed} printed offset_mv = {value}")
+    return value
+
+
+def offset_samples(run, samples=OFFSET_SAMPLES):
+    """offset_mv of each of the offset row's mismatch samples, seeds 1 to samples.
+
+    Each sample's deck is the one that signoff writes for the row: the
+    header with mismatch on and the sample's seed, the cells, then
+    benches/offset.sp. The samples run one ngspice process at a time.
+    """
+    deck = OFFSET_DECK.read_text()
+    header = run.header.read_text()
+    cells = run.folder / "offset_cells.spice"
+    cells.write_text(offset_cells(run.netlist.read_text(), deck))
+    body = offset_body(deck)
+    values = []
+    for seed in range(1, samples + 1):
+        path = run.folder / f"offset_sample_{seed}.sp"
+        head = mismatch_header(header, seed)
+        lines = [head.rstrip("\n"), f".include {cells}"] + body + offset_trailer(head) + [".end", ""]
+        path.write_text("\n".join(lines))
+        values.append(offset_figure(run.ngspice(path), seed))
+    return values
 
 
 def wires(run):
@@ -366,7 +359,7 @@ def capacitance(run, points=(0.6, 0.9, 1.2, 1.5)):
     return {"v": volts, "c": [found[v] for v in volts]}
 
 
-def cell_sigma(run, sigmas=None):
+def cell_sigma(run):
     """Relative sigma of a cell's read current from the mismatch of its two read devices."""
     cell = _subckt(run.netlist.read_text(), "rf_bitcell")
     stack = {}
@@ -430,19 +423,26 @@ def noise(run, integration=150e-12, low=1e5):
     """Input-referred noise of the latch's first stage, integrated over its decision window.
 
     An estimate: ngspice has no periodic noise analysis, so the input pair and
-    its tail are biased as while they integrate (tail gate at VDD, both inputs
-    at VREF) with resistor loads holding the drains at mid supply, and .noise
-    is integrated from the low frequency to 1 / (2 * integration).
+    its tail are biased as while they integrate (both inputs at VREF, SAE and
+    PRE_N at VDD, so that the tail and its PRE_N device conduct in series)
+    with resistor loads holding the drains at mid supply, and .noise is
+    integrated from the low frequency to 1 / (2 * integration).
     """
-    sense = _subckt(run.netlist.read_text(), "rf_sense")
+    latch = _subckt(run.netlist.read_text(), "rf_latch")
+    names = ("XINR", "XINV", "XTAIL", "XTAILP")
     parts = {}
-    for line in sense[1:-1]:
+    for line in latch[1:-1]:
         words = line.split()
-        if words and words[0] in ("XINR", "XINV", "XTAIL"):
+        if words and words[0] in names:
             params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             parts[words[0]] = (words[5], params["w"], params["l"])
-    if sorted(parts) != ["XINR", "XINV", "XTAIL"]:
-        raise SimulationError("rf_sense has no input pair XINR, XINV and tail XTAIL")
+    if sorted(parts) != sorted(names):
+        raise SimulationError("rf_latch has no input pair XINR and XINV with the tail XTAIL and XTAILP")
+
+    def device(name, drain, gate, source):
+        model, w, l = parts[name]
+        return f"{name} {drain} {gate} {source} 0 {model} w={w} l={l}"
+
     vin = run.vdd - 0.3
     lines = [".option sparse",
              f"Vdd vdd 0 {run.vdd}",
@@ -450,9 +450,10 @@ def noise(run, integration=150e-12, low=1e5):
              f"Vref inv 0 {vin}",
              "Rload_r vdd dn {rload}", "Rload_v vdd dp {rload}",
              ".param rload=10k",
-             f"XINR dn inr tail 0 {parts['XINR'][0]} w={parts['XINR'][1]} l={parts['XINR'][2]}",
-             f"XINV dp inv tail 0 {parts['XINV'][0]} w={parts['XINV'][1]} l={parts['XINV'][2]}",
-             f"XTAIL tail vdd 0 0 {parts['XTAIL'][0]} w={parts['XTAIL'][1]} l={parts['XTAIL'][2]}",
+             device("XINR", "dn", "inr", "tail"),
+             device("XINV", "dp", "inv", "tail"),
+             device("XTAIL", "tail", "vdd", "tailp"),
+             device("XTAILP", "tailp", "vdd", "0"),
              ".control",
              "op",
              "let half = -i(Vdd) / 2",

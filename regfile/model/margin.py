@@ -1,0 +1,76 @@
+"""The margin bench: the read path's fits, the offset row's samples, margins against code, the bit scan and the trim."""
+
+import json
+import sys
+
+from regfile.model import bench, equations, fits, simulate
+
+WEAKEST_SHOWN = 8
+
+
+def fit_data(run):
+    """The model bench's fits with the latch's: the offset row's samples, the noise and the cell's sigma."""
+    fit, codes = bench.path_fits(run)
+    fit["noise_rms"] = simulate.noise(run)
+    fit["cell_sigma_rel"] = simulate.cell_sigma(run)
+    samples = simulate.offset_samples(run)
+    mean, sigma = fits.offset_statistics(samples)
+    fit["offset"] = {"samples_mv": samples, "mean": mean / 1000, "sigma": sigma / 1000}
+    return fit, codes
+
+
+def weakest_lines(result, count=WEAKEST_SHOWN):
+    """The weakest bits at the default code as text lines, with no figure for signoff to read."""
+    lines = [f"Weakest bits at code {result['default_code']}: rank, row, column, read-current factor, "
+             "d0, d1 and margin in mV"]
+    for rank, bit in enumerate(result["bits"][:count], start=1):
+        lines.append(f"  {rank:2d}  row {bit['row']:2d}  column {bit['column']:2d}  factor {bit['factor']:.3f}"
+                     f"  d0 {1000 * bit['d0']:.1f}  d1 {1000 * bit['d1']:.1f}  margin {1000 * bit['margin']:.1f}")
+    return lines
+
+
+def main():
+    run = simulate.Run()
+    fit, codes = fit_data(run)
+    (run.folder / "fits.json").write_text(json.dumps(fit, indent=1))
+    result = equations.evaluate(fit)
+    (run.folder / "model.json").write_text(json.dumps(result, indent=1))
+
+    # Latch offset from the offset row's samples, noise and cell mismatch
+    print(f"offset_samples = {len(fit['offset']['samples_mv'])}")
+    print(f"offset_mean_mv = {1000 * result['offset_mean']:.6f}")
+    print(f"offset_sigma_mv = {1000 * result['offset_sigma']:.6f}")
+    print(f"noise_mv = {1000 * result['noise_rms']:.3f}")
+    print(f"cell_sigma_pct = {100 * result['cell_sigma_rel']:.2f}")
+
+    # Read decisions of the transient, each code
+    wrong = sum((codes[c]["q_zero"] > run.vdd / 2) + (codes[c]["q_one"] < run.vdd / 2) for c in range(8))
+    print(f"column_read_errors = {wrong}")
+
+    # Weakest bit's margin and the failing bits against code
+    for entry in result["codes"]:
+        print(f"margin_code{entry['code']}_mv = {1000 * entry['least_margin']:.1f}")
+    for entry in result["codes"]:
+        print(f"failing_bits_code{entry['code']} = {entry['failing_bits']}")
+
+    # The default code
+    entry = result["codes"][result["default_code"]]
+    print(f"read_margin_mv = {1000 * entry['least_margin']:.1f}")
+    print(f"margin_less_mean_mv = {1000 * entry['least_margin_less_mean']:.1f}")
+    print(f"nominal_margin_mv = {1000 * entry['margin']:.1f}")
+    print(f"fail_fraction = {entry['fail_fraction']:.4f}")
+    print(f"log10_read_error = {entry['log10_read_error']:.2f}")
+    print(f"log10_word_error = {entry['log10_word_error']:.2f}")
+    print("\n".join(weakest_lines(result)))
+
+    # Trim scan: the fastest passing code and its guard step, 99 when none exists
+    code = result["trim_code"]
+    print(f"trim_code = {99 if code is None else code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationError, ValueError) as error:
+        print(f"margin bench: {error}", file=sys.stderr)
+        sys.exit(1)

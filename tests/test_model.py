@@ -64,6 +64,34 @@ def test_cut_wordline_stops_the_bitline(linear):
     assert equations.wordline_voltage(100 * PS, 1.8, 0.0, 150 * PS, 40 * PS) == pytest.approx(1.8)
 
 
+def test_cut_wordline_stops_at_its_peak():
+    # A wordline that the cut stops at 1.2 V rises 10 % to 90 % of that peak in 100 ps through 0.9 V
+    rising = [equations.wordline_voltage(t * PS, 1.8, 100 * PS, None, 0.0, 1.2) for t in (-50, 0, 25, 200)]
+    assert rising == pytest.approx([0.42, 0.9, 1.14, 1.2])
+    # and falls 90 % to 10 % of it in 50 ps through 0.9 V at the cut
+    falling = [equations.wordline_voltage(t * PS, 1.8, 100 * PS, 300 * PS, 50 * PS, 1.2) for t in (290, 300, 325, 400)]
+    assert falling == pytest.approx([1.092, 0.9, 0.42, 0.0])
+
+
+def test_wordline_peak_is_checked(linear):
+    linear.update(wordline_fall=[150 * PS] * 8, wordline_fall_time=40 * PS, wordline_peak=[1.2] * 7)
+    with pytest.raises(ValueError, match="wordline_peak"):
+        equations.evaluate(linear)
+    linear.update(wordline_peak=[1.2] * 7 + [-0.1])
+    with pytest.raises(ValueError, match="wordline_peak"):
+        equations.evaluate(linear)
+
+
+def test_lower_peak_takes_less_charge(linear):
+    linear["read_current"].update(rwl=[0.0, 1.8], i_zero=[[0.0] * 5, [20e-6] * 5], i_one=[[0.0] * 5, [1e-6] * 5])
+    linear.update(wordline_rise=100 * PS, wordline_fall=[(150 + 10 * code) * PS for code in range(8)],
+                  wordline_fall_time=40 * PS)
+    full = equations.read_path(dict(linear))["codes"][4]["swing"]
+    linear.update(wordline_peak=[1.2] * 8)
+    cut = equations.read_path(linear)["codes"][4]["swing"]
+    assert cut < full
+
+
 def test_added_capacitance_slows_the_fall():
     # 10 fF more on 10 fF halves the slope
     volts = equations.bitline_voltage(250 * PS, 1.8, ([0.0, 1.8], [20e-6, 20e-6]),

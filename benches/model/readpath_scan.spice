@@ -8,12 +8,17 @@ foreach code 0 1 2 3 4 5 6 7
   let half = v(vdd)[0]/2
   meas tran t_clk when v(clk)=$&half rise=1
   meas tran t_rclk when v(rclk)=$&half rise=1
-  * A slow wordline that the cut stops may never reach VDD, or even half of
-  * it, so its edges are timed at 10 %, 50 % and 90 % of its own peak.
+  * The cut stops the wordline below VDD, so its edge is timed between 10 %
+  * and 90 % of its own peak. Its midpoint is taken at VDD/2, where the
+  * model's ramp crosses, unless the peak stays below it, as under a weak
+  * driver, and then at half the peak.
   meas tran rwl_peak max v(rwl5)
   let low = 0.1*rwl_peak
-  let mid = 0.5*rwl_peak
   let high = 0.9*rwl_peak
+  let mid = half
+  if rwl_peak lt half
+    let mid = 0.5*rwl_peak
+  end
   meas tran t_rwl when v(rwl5)=$&mid rise=1
   meas tran t_rwl_low when v(rwl5)=$&low rise=1
   meas tran t_rwl_high when v(rwl5)=$&high rise=1
@@ -32,7 +37,7 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran v_ref find v(vref) at=$&t_sae
   meas tran q_zero find v(qa) at=3.35n
   meas tran q_one find v(qb) at=3.35n
-  echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high t_rwl_fall $&t_rwl_fall t_rwl_fall_high $&t_rwl_fall_high t_rwl_fall_low $&t_rwl_fall_low v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref q_zero $&q_zero q_one $&q_one"
+  echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high t_rwl_fall $&t_rwl_fall t_rwl_fall_high $&t_rwl_fall_high t_rwl_fall_low $&t_rwl_fall_low rwl_peak $&rwl_peak v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref q_zero $&q_zero q_one $&q_one"
   if $code eq 4
     wrdata readpath_code4.txt v(rwl5) v(sae) v(rbla) v(rblb) v(vref)
   end

@@ -22,6 +22,7 @@ def path_fits(run):
         "wordline_rise": default["t_rwl_high"] - default["t_rwl_low"],
         "wordline_fall": [codes[c]["t_rwl_fall"] - codes[c]["t_rwl"] for c in range(8)],
         "wordline_fall_time": default["t_rwl_fall_low"] - default["t_rwl_fall_high"],
+        "wordline_peak": [codes[c]["rwl_peak"] for c in range(8)],
         "codes": list(range(8)),
         "sae_delay": [codes[c]["t_sae"] - codes[c]["t_rwl"] for c in range(8)],
         "read_current": simulate.read_current(run),

@@ -24,21 +24,23 @@ ABSOLUTE_TOLERANCE = 1e-6
 
 # Bitline
 
-def wordline_voltage(t, vdd, rise, fall_at=None, fall_time=0.0):
-    """RWL(t) as a straight ramp through VDD/2 at t = 0, 10 % to 90 % in rise seconds.
+def wordline_voltage(t, vdd, rise, fall_at=None, fall_time=0.0, peak=None):
+    """RWL(t) as a straight ramp through VDD/2 at t = 0, 10 % to 90 % of its peak in rise seconds.
 
-    A cut wordline also falls on a straight ramp through VDD/2 at fall_at,
-    90 % to 10 % in fall_time, and the lower of the two ramps holds.
+    The ramp stops at peak, VDD when none is given. A cut wordline also falls
+    on a straight ramp through VDD/2 at fall_at, 90 % to 10 % of its peak in
+    fall_time, and the lower of the two ramps holds.
     """
+    top = vdd if peak is None else peak
     if rise <= 0:
-        level = vdd if t >= 0 else 0.0
+        level = top if t >= 0 else 0.0
     else:
-        level = float(numpy.clip(vdd * (0.5 + 0.8 * t / rise), 0.0, vdd))
+        level = float(numpy.clip(0.5 * vdd + 0.8 * top * t / rise, 0.0, top))
     if fall_at is None:
         return level
     if fall_time <= 0:
         return level if t < fall_at else 0.0
-    return min(level, float(numpy.clip(vdd * (0.5 - 0.8 * (t - fall_at) / fall_time), 0.0, vdd)))
+    return min(level, float(numpy.clip(0.5 * vdd - 0.8 * top * (t - fall_at) / fall_time, 0.0, top)))
 
 
 def read_current_at(v, rwl, current):
@@ -211,7 +213,9 @@ def wordlines(fit):
     """The wordline of each code, as bitline_voltages takes it, with the code's own cut when there is one."""
     rise = fit["wordline_rise"]
     if "wordline_fall" in fit:
-        return [(fit["vdd"], rise, fall, fit["wordline_fall_time"]) for fall in fit["wordline_fall"]]
+        peaks = fit.get("wordline_peak", [None] * len(fit["wordline_fall"]))
+        return [(fit["vdd"], rise, fall, fit["wordline_fall_time"], peak)
+                for fall, peak in zip(fit["wordline_fall"], peaks)]
     return [(fit["vdd"], rise) if rise > 0 else None] * len(fit["codes"])
 
 

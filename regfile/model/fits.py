@@ -226,6 +226,13 @@ def _check(data):
         fit["wordline_fall_time"] = _number(data["wordline_fall_time"], "wordline_fall_time")
         if fit["wordline_fall_time"] < 0:
             raise ValueError(f"wordline_fall_time is {fit['wordline_fall_time']}, negative")
+    # Optional peak of each code's wordline, which the cut keeps below VDD
+    if "wordline_peak" in data:
+        peaks = _numbers(data["wordline_peak"], "wordline_peak", length=len(CODES))
+        for code, peak in enumerate(peaks):
+            if not 0 < peak <= 1.2 * fit["vdd"]:
+                raise ValueError(f"wordline_peak[{code}] is {peak}, not between 0 and 1.2 VDD")
+        fit["wordline_peak"] = peaks
     fit["precharge_one"] = fit["precharge"]
     if "precharge_one" in data:
         fit["precharge_one"] = _number(data["precharge_one"], "precharge_one")

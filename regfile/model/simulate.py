@@ -325,27 +325,34 @@ def read_current(run, step=0.02, levels=9):
     return {"v": volts, "rwl": rwl, "i_zero": tables[0], "i_one": tables[1]}
 
 
-def capacitance(run, points=(0.6, 0.9, 1.2, 1.5)):
-    """Small-signal RBL capacitance of the column with its latch input, at several voltages."""
+def capacitance(run, points=(0.6, 0.9, 1.2, 1.5), slew=2e9):
+    """RBL capacitance of the column with its latch input, at several voltages, as a read sees it.
+
+    RBL is driven down from VDD at slew volts a second, about a read's own
+    rate at ss, and C(V) is the source's current over the slew. An AC
+    analysis instead took the latch's floating tail node at its operating
+    point, where a read never leaves it, and came out 3 fF low at ss.
+    """
     run.column()
-    volts = sorted(set(list(points) + [round(run.vdd, 3)]))
+    volts = sorted(set(list(points) + [round(run.vdd - 0.05, 3)]))
+    start, stop = run.vdd, min(volts) - 0.1
+    duration = (start - stop) / slew
     lines = [f".include {run.folder / 'column.spice'}",
              f"Vdd vdd 0 {run.vdd}",
              f"Vref vref 0 {run.vdd - 0.3}",
              "Vsae sae 0 0",
              f"Vpre pre_n 0 {run.vdd}",
-             "Vrbl rbl 0 dc 0 ac 1",
+             f"Vrbl rbl 0 pwl(0 {start} 100p {start} {100e-12 + duration:.4e} {stop})",
              "XCOL " + " ".join(["0"] * 32) + " vdd vdd rbl vdd 0 rf_column",
              "XSENSE rbl vref sae pre_n q vdd 0 rf_sense",
              "Cq q 0 10f"]
     for row in range(16):
         zero = 0.0 if row == ROW else run.vdd
-        lines.append(f".nodeset v(xcol.q_{row}_{COLUMN})={zero} v(xcol.qb_{row}_{COLUMN})={run.vdd - zero}")
-    lines.append(".control")
+        lines.append(f".ic v(xcol.q_{row}_{COLUMN})={zero} v(xcol.qb_{row}_{COLUMN})={run.vdd - zero}")
+    lines += [".control", f"tran 1p {100e-12 + duration:.4e}"]
     for volt in volts:
-        lines += [f"alter Vrbl dc = {volt}",
-                  "ac lin 1 10meg 10meg",
-                  "let cap = abs(imag(i(Vrbl))) / (2 * pi * 10e6)",
+        lines += [f"meas tran current_at find i(Vrbl) when v(rbl)={volt} fall=1",
+                  f"let cap = abs(current_at) / {slew}",
                   f"echo capacitance {volt} $&cap"]
     lines.append(".endc")
     text = run.ngspice(run.deck("capacitance", lines))

@@ -412,4 +412,50 @@ The replica wordline now has its own NOR on RCLKB and DETB, one stage ahead
 of a decoder row, the detector's PMOS is 10 um, and four trim steps are
 always on. At code 4 the stored-0 distance at SAE is then 436 to 562 mV
 and the stored-1 distance, which binds, 310 to 328 mV, and code 0 gives
-86 to 143 mV at the five corners (run ``s7``).
+86 to 143 mV at the five corners (run ``s7``). The margin bench then had sf
+and fs program code 4, since the weakest bit kept only 88.5 and 84.2 mV at
+code 2 there (run ``model``), so a fifth step went in, and every corner now
+programs code 2 or 3 while code 0 still fails, with 67 mV at ss (run
+``model5``).
+
+The model's swing
+-----------------
+
+With the cut in place the model bench gave swing errors of 11.8 to 61.3 %
+against the column (run ``full``). Two errors stacked. The capacitance bench
+took the latch's input at its AC operating point, where the first stage's
+floating tail node settles where a read never leaves it, and the model's
+wordline ramped to VDD while the cut stops a real wordline at 1.2 to 1.5 V.
+The capacitance is now taken on a ramp of RBL at about a read's slew, and
+each code's wordline ramps to its own measured peak. The errors are 3.3 to
+7.5 % (run ``model5``), and under the planted weak wordline driver the model
+bench fails by its figure at ff, sf and fs (308, 2546 and 21 %) and prints
+no figure at tt and ss, where the weak wordline gives a replica line that
+does not rise with code (run ``f1``, on a patched copy).
+
+Sense column energy
+-------------------
+
+With the first cut of the new latch the sense columns took 9.29 pJ a cycle
+at tt on the extracted array, twice the earlier design's 4.59 pJ (a run of
+``make power`` whose folder the run after the fix replaced). The first-stage reset was then gated by PRE_N,
+which falls at the clock's falling edge, while SAE and with it the
+second-stage tail fall only after the replica bitline has been precharged
+again. For those 300 to 600 ps the reset held dn and dp high, the
+second-stage reset devices pulled OUTP and OUTN low, and the tail pushed
+current into them. A bench of one sense column over four reads (not a
+sign-off bench) gave 0.248 pJ a column and cycle with SAE falling 300 ps
+after PRE_N and 0.331 pJ with 600 ps (runs ``en1`` and ``en4``), against
+0.223 pJ with the reset gated by SAE, which does not depend on the gap
+(runs ``en2`` and ``en3``).
+The reset is gated by SAE again, two stages ahead of the tail.
+
+Clocking the second stage one stage after the tail brought the column to
+0.210 pJ (run ``en5``) and the offset sigma at sf to 12.8 mV (run
+``off_t``). Gating the
+second-stage tail by dn and dp themselves broke the latch (searches clipped
+at the window's edge, means of -139 to -176 mV, run ``off_e``), and
+halving the second stage's reset devices with a 2.0 um tail saved a further
+7 % (run ``en8``) but raised the sigma at sf to 19.0 mV (run ``off_g``). The columns now
+take 3.33 pJ a cycle (run ``power``), against the plan's 2.5 pJ, which stays
+on the pending list.

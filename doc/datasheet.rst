@@ -35,17 +35,18 @@ Block diagram
      | WCLK   | WAL   | DL     | RCLK   | RAL                      |
   +--v--------v--+    |    +---v--------v-----+    +---------------v--+
   | rf_decoder   |    |    | rf_replica: read |--->| rf_decoder       |
-  | (write)      |    |    | clock cut at SAE,|RCLKW (read)           |
-  +------+-------+    |    | 3-bit TG load    |    +------+-----------+
-         | WWL        |    +--------+---------+           | RWL
+  | (write)      |    |    | clock and cut on |RCLKW (read), cut      |
+  +------+-------+    |    | DETB, SAE, 3-bit |DETB| device a row     |
+         | WWL        |    | TG load          |    +------+-----------+
+         |            |    +--------+---------+           | RWL
   +------v------------+-------------|---------------------v-----------+
   | rf_array: 16 x 16 ultra-thin 8T cells, drawn                      |
   +------+--------------------------|-------------+-------------------+
          | WBL, WBLB                | SAE         | RBL
   +------+---------+      +---------v-------------v--+
   | rf_wdrv x16    |      | rf_sense x16: precharge, |<-- VREF
-  +----------------+      | double-tail latch, SR    |
-                          | latch, Q driver          |
+  +----------------+      | rf_latch, SR latch,      |
+                          | Q driver                 |
                           +------------+-------------+
                                        | Q[15:0]
 
@@ -120,11 +121,12 @@ the rising edge the latches close on the first clock stage and the
 precharge turns off. If RE was high the read clock fires the selected read
 wordline and the replica's. Each cell that stores 0 pulls its bitline down,
 and the replica's bitline falls at a rate set by the trim code. When it has
-fallen past its detector, SAE fires the 16 latches, which compare each
-bitline with VREF, and the SR latches drive Q. SAE also cuts the read clock,
-so the read wordlines fall 240 to 410 ps later at code 4 and a bitline
-that reads 0 stops at 0.07 to 0.33 V, except at sf, where it still
-reaches VSS. If WE was high a self-timed write pulse drives
+fallen past its detector, the detector's output first pulls the selected
+read wordline down through a cut device in its decoder row, then stops the
+read clock, and two stages later fires SAE. A bitline that reads 0 has
+therefore stopped where SAE finds it, and the 16 latches, whose first stage
+integrates only after SAE, compare each bitline of that moment with VREF.
+The SR latches then drive Q. If WE was high a self-timed write pulse drives
 the selected write wordline, and the write drivers park both bitlines high
 again only after the wordline has fallen. At the falling edge SAE resets
 and the precharge starts again.
@@ -149,20 +151,26 @@ Timing
    * - Hold after CLK rising
      - 0.3 ns
      - the same
+   * - Rising CLK edges with WE and RE low after TM falls
+     - 2
+     - the RTL bench's two mid-run TM cases (row bist_bench, run ``ci``)
    * - Least CLK high time
      - 4.5 ns
      - the write wordline falls through 10% of VDD 3.42 ns after CLK at ss,
-       1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``)
+       1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``,
+       before this change, which did not touch the write)
    * - Read access, CLK to Q, code 4
-     - 2.041 ns at ss, 1.62 V, -40 C
+     - 2.215 ns at ss, 1.62 V, -40 C
      - row read_access, extracted array (run ``ci``)
 
 .. image:: access.png
 
 Read access against supply and temperature at the slow process corner, on
-the whole register file with the extracted array, code 4 (run
-``access_ss``, and ``access_ss_hot_high`` for 1.98 V and 85 C). The worst
-is 2.04 ns at 1.62 V and -40 C.
+the whole register file with the extracted array, code 4, from the design
+before the wordline cut and the new latch (run ``access_ss``, and
+``access_ss_hot_high`` for 1.98 V and 85 C). The worst was 2.04 ns at
+1.62 V and -40 C, and the current design reads in 2.215 ns there
+(run ``ci``). The curve was not run again.
 
 Specification
 -------------
@@ -178,27 +186,27 @@ Specification
      - Source
    * - read_access: Read access, CLK to Q, code 4
      - at most 4.0 ns
-     - 2.041 ns
+     - 2.215 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_access_stretch: Read access, stretch
      - at most 3.0 ns at ss
-     - 2.041 ns
+     - 2.215 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
      - at least 100 mV
-     - 185.6 mV
-     - fs, 1.62 V, 85 C
+     - 314.1 mV
+     - ss, 1.62 V, -40 C
      - extracted array
    * - latch_offset: Latch offset, one sigma of 40 samples (design target)
      - at most 20 mV
-     - 19.35 mV
+     - 12.75 mV
      - sf, 1.62 V, -40 C
      - schematic latch on the drawn column's load
    * - read_margin: Read margin, distance less 4 sigma (goal)
      - at least 100 mV
-     - 108.2 mV
+     - 263.1 mV
      - worst distance and worst sigma
      - extracted array and schematic latch
    * - hold_snm: Hold noise margin, mean less 3 sigma, 1.62 V
@@ -208,7 +216,7 @@ Specification
      - schematic cell
    * - write_margin: Write margin, mean less 3 sigma, 1.62 V
      - at least 250 mV
-     - 342.9 mV
+     - 343.2 mV
      - fs, 1.62 V, 85 C
      - schematic cell
    * - leakage: Array leakage a bit
@@ -223,7 +231,7 @@ Specification
      - extracted array
    * - power: Power, a write and a read every cycle
      - at most 1.0 mW
-     - 0.950 mW
+     - 0.905 mW
      - tt, 1.8 V, 27 C
      - extracted array
    * - function_full: Read errors, whole pattern
@@ -238,7 +246,7 @@ Specification
      - extracted array
    * - model_swing: Model's RBL swing against the column's
      - at most 15 %
-     - 7.97 %
+     - 7.54 %
      - ss, 1.62 V, -40 C
      - model against the extracted column
    * - bist_bench: BIST RTL bench, failures
@@ -253,12 +261,12 @@ Specification
      - RTL
    * - bist_setup: BIST setup slack, 100 MHz, 5 % derate
      - at least 0 ns
-     - 3.082 ns
+     - 4.079 ns
      - slow Liberty
      - routed block
    * - bist_hold: BIST hold slack, 5 % derate
      - at least 0 ns
-     - 0.072 ns
+     - 0.058 ns
      - fast Liberty
      - routed block
    * - bist_route: BIST route violations
@@ -268,164 +276,129 @@ Specification
      - routed block
 
 The project adds rows of its own: no storage node may differ from the
-expected words after any cycle (0 errors in rw_short, 0 errors
-in rw_full), the write bitlines are released after the wordline
-(196.1 ps at the least), every trim code is slower than the one
-below (6.9 ps a code at the least), no storage node leaves its
-rail in the leakage run (0.00025 mV at the most), the trim scan finds
-a code with its guard step within 0 to 7 at every corner (code 4 at
-the most), and the BIST takes at most 0.05 mW in normal use
-(0.046 mW). The drawn array's own configuration holds its read-bitline
-capacitance to 15 fF (10.39 fF).
+expected words after any cycle (0 errors in rw_short, 0 errors in rw_full),
+a bitline reading 0 reaches the level that the latch compares at most 15 ps
+after SAE (-9.8 ps at the latest) and changes by at most 25 mV from
+SAE to the tail's turn-on (17.2 mV at the most), the first-stage
+reset is off before the tail conducts (18.8 ps at the least), the
+read wordline falls within 150 ps of SAE (from 38.9 ps before it to
+0.9 ps after), the write bitlines are released after the wordline
+(190.9 ps at the least), every trim code is slower than the one
+below (9.5 ps a code at the least), no storage node leaves its
+rail in the leakage run, the trim scan finds a code with its guard step within
+0 to 7 at every corner (code 3 at the most), and the BIST takes at
+most 0.05 mW of its own in normal use (0.046 mW) and 0.06 mW with the
+register file's input pins (0.0557 mW). The drawn array's own
+configuration holds its read-bitline capacitance to 15 fF (10.39 fF).
 
 Read margin and trim
 --------------------
 
 The read margin is the smaller distance of the read bitline from VREF at
 sense enable, for a stored 0 and a stored 1 with the worst data in the other
-rows, less 4 sigma of latch offset. The model (``make model``) predicts it
-for every trim code at each corner from block simulations of the read path
-at that corner: the replica's delay against code, the cell's read current
-against bitline and wordline voltage, the extracted column's capacitance,
-the wordline's edge, the latch offset from each device's threshold shifted
-by its mismatch sigma, and the noise at the latch input from ``.noise``,
-which is an estimate. Its bitline swing at code 4 agrees with the extracted
-column's transient within 7.97 % (row model_swing, run ``ci``).
+rows, less 4 sigma of latch offset. The replica's detector cuts the read
+wordline two stages before SAE, so a bitline reading 0 has stopped when SAE
+rises, and the latch, whose first stage integrates only after SAE, decides
+on the bitline of the SAE edge. From SAE's midpoint to the moment the
+latch's tail conducts such a bitline changes by at most 18.7 mV at any
+corner (row sample_shift, run ``ci``).
 
-.. list-table:: Model at code 4 (run ``model7``, extracted column)
+The decision bench (``make decision``, read path with the extracted column)
+finds the VREF shift at which each read of the critical column flips, beside
+the distance at SAE. Every flip lies beyond its distance, so the distance
+is the conservative figure, and for the value that binds it lies 7.8 to
+52.4 mV beyond. The 52.4 mV at ss, code 4 is 2.4 mV more than the plan's
+50 mV and stays on the pending list.
+
+.. list-table:: Decision against distance (``make decision``, run ``decision``)
    :header-rows: 1
-   :widths: 16 12 12 12 14 14 10 10
+   :widths: 20 8 24 24 24
 
    * - Corner
-     - Swing, model against column
-     - d0
-     - d1
-     - Read margin
-     - Less mean offset
-     - Offset mean, sigma
-     - Bit-error rate
+     - Code
+     - Distance at SAE, stored 0 and 1
+     - Flip, stored 0 and 1
+     - Binding value, flip less distance
    * - ss, 1.62 V, -40 C
-     - 630.0 against 583.5 mV (8.0 %)
-     - 303.0 mV
-     - 327.0 mV
-     - 250.9 mV
-     - 250.3 mV
-     - 0.5, 13.0 mV
-     - 1e-8
-   * - tt, 1.8 V, 27 C
-     - 707.5 against 670.1 mV (5.6 %)
-     - 371.2 mV
-     - 336.3 mV
-     - 283.8 mV
-     - 278.9 mV
-     - -4.8, 13.1 mV
-     - 7.5e-18
-   * - ff, 1.98 V, 85 C
-     - 780.4 against 746.5 mV (4.5 %)
-     - 436.6 mV
-     - 343.7 mV
-     - 287.4 mV
-     - 274.6 mV
-     - -12.8, 14.1 mV
-     - 8.5e-33
-   * - sf, 1.62 V, -40 C
-     - 760.1 against 706.7 mV (7.5 %)
-     - 433.6 mV
-     - 326.5 mV
-     - 263.2 mV
-     - 249.4 mV
-     - 13.7, 15.8 mV
-     - 2.4e-18
-   * - fs, 1.62 V, 85 C
-     - 567.4 against 539.7 mV (5.1 %)
-     - 232.1 mV
-     - 335.3 mV
-     - 187.0 mV
-     - 172.3 mV
-     - -14.7, 11.3 mV
-     - 1.6e-6
-
-The bit-error rate is the mean over the 256 bits of one read, with the
-latch offset, the noise estimate (0.9 to 1.4 mV) and the cell's read-current
-mismatch (4.2 to 8.5 % relative sigma) in it. At fs the cell's mismatch sets
-it: a relative sigma of 8.3 % spreads the swing of a bitline reading 0 by
-about 47 mV. The 16 rows of a column are equal in the model, and the
-columns differ only by their extracted wire, so the 256-bit scan that
-``make model`` prints puts the two edge columns, 0 and 15, first.
-
-The distance less the mean offset's magnitude less 4 sigma is given beside
-the specification's figure, because the mean offset of the latch reaches
-14.7 mV at fs. The decision margin, the VREF shift at which each read of the
-critical column flips at code 4, checks the model's distances directly
-(``make decision``, read path with the extracted column):
-
-.. list-table:: Decision margin at code 4 (``make decision``, run ``decision``)
-   :header-rows: 1
-   :widths: 20 20 20 40
-
-   * - Corner
-     - Stored 0, VREF moved down
-     - Stored 1, VREF moved up
-     - Model's flip points, d0 plus and d1 less the mean offset
+     - 4
+     - 630.9 and 310.6 mV
+     - 867.8 and 363.0 mV
+     - stored 1, 52.4 mV
    * - ss, 1.62 V, -40 C
-     - 499.8 mV
-     - 323.7 mV
-     - 303.6 and 326.5 mV (run ``model7``)
+     - 0
+     - 233.7 and 314.8 mV
+     - 258.4 and 337.8 mV
+     - stored 0, 24.7 mV
    * - tt, 1.8 V, 27 C
-     - 852.5 mV
-     - 330.8 mV
-     - 366.3 and 341.1 mV (run ``model7``)
+     - 4
+     - 596.4 and 318.3 mV
+     - 629.9 and 326.1 mV
+     - stored 1, 7.8 mV
+   * - tt, 1.8 V, 27 C
+     - 0
+     - 215.9 and 324.0 mV
+     - 244.3 and 333.7 mV
+     - stored 0, 28.4 mV
 
-The stored 1 flips 3 and 10 mV short of the model's point. The model stops
-at SAE, while the latch's kick and the read wordline's fall still reach the
-floating bitline during the decision. No run has separated the two. A bitline reading 0 keeps falling while the latch integrates its
-input, so its read flips only with VREF much further down than its distance
-at SAE, and the specification's figure at SAE is the conservative one.
-The searches resolve 0.6 mV.
+The model (``make model``) predicts the margin for every trim code at each
+corner from block simulations of the read path at that corner, with the
+offset row's own 40 samples of the latch, a noise estimate from ``.noise``
+and a read-current factor for each of the 256 bits drawn with a fixed seed.
+Its bitline swing at code 4 agrees with the extracted column's transient
+within 7.54 % (row model_swing, run ``model5``).
 
-.. image:: margin.png
-
-Read margin and array bit-error rate against trim code at ss, tt and ff,
-from the model (run ``model7``).
-
-``make trimscan CORNER=ss`` steps the code at 1.62 V on the read path with
-the extracted critical column, takes the fastest code whose read margin is
-at least 100 mV, adds one guard step and prints the code to program. The
-row trim_range requires such a code within 0 to 7 at every corner:
-
-.. list-table:: Read margin against code and the code the scan programs (run ``model7``)
+.. list-table:: Model, weakest of the 256 bits (run ``model5``, extracted column)
    :header-rows: 1
-   :widths: 20 60 20
+   :widths: 18 46 16 10 10
 
    * - Corner
      - Read margin at codes 0 to 7
+     - Less the mean offset at code 4
+     - Offset mean, sigma
      - Code programmed
    * - ss, 1.62 V, -40 C
-     - 57, 106, 154, 203, 251, 275, 275, 275 mV
+     - 67, 161, 254, 289, 289, 289, 289, 289 mV
+     - 284 mV
+     - 5.0, 10.9 mV
      - 2
    * - tt, 1.8 V, 27 C
-     - 106, 160, 213, 266, 284, 284, 284, 284 mV
-     - 1
+     - 84, 174, 266, 298, 298, 298, 298, 298 mV
+     - 294 mV
+     - 4.1, 11.0 mV
+     - 2
    * - ff, 1.98 V, 85 C
-     - 153, 211, 268, 287, 287, 287, 287, 287 mV
-     - 1
+     - 80, 161, 246, 301, 301, 301, 301, 301 mV
+     - 299 mV
+     - 2.2, 11.6 mV
+     - 2
    * - sf, 1.62 V, -40 C
-     - 109, 175, 241, 263, 263, 263, 263, 263 mV
-     - 1
+     - 7, 94, 185, 281, 281, 281, 281, 281 mV
+     - 273 mV
+     - 8.1, 12.8 mV
+     - 3
    * - fs, 1.62 V, 85 C
-     - -7, 42, 91, 139, 187, 235, 282, 290 mV
-     - 4
+     - 14, 88, 161, 233, 301, 301, 301, 301 mV
+     - 292 mV
+     - 8.6, 10.0 mV
+     - 3
 
-The codes above are programmed at each corner's own supply. At 1.62 V,
-where the scan steps the code, it programs code 2 at ss, tt and ff, code 1
-at sf and code 4 at fs (runs ``model7``, ``make trimscan CORNER=tt`` and
-``x9_ff85lv``).
+Code 0 fails at every corner, so the scan has a boundary to find, and the
+default code 4 keeps at least one guard step above the programmed code. No
+bit fails at code 4, and the error probability of one read there is below
+1e-140 at every corner. At code 0 the weakest bit, row 12 of column 1 with
+a read-current factor of 0.77 at fs, keeps 14 mV of margin where a nominal
+cell keeps 122 mV.
 
-The model's line through the replica's delays, from the read wordline to
-SAE, rises by 7.7 ps a code at ff, 10.2 at tt, 11.8 at sf, 14.6 at ss and
-17.0 at fs, from 101, 137, 156, 212 and 186 ps at code 0, and lies within
-2.2 ps of every simulated code (run ``model7``). The margin stops rising
-once the stored 0's distance has passed the stored 1's.
+.. image:: margin.png
+
+The weakest bit's read margin and the error probability of one read against
+trim code at ss, tt and ff, from the model (run ``model5``).
+
+``make trimscan CORNER=ss`` steps the code at 1.62 V on the read path with
+the extracted critical column, takes the fastest code at which every bit
+keeps 100 mV of margin, adds one guard step and prints the code to program.
+At 1.62 V it programs code 2 at ss and tt and code 3 at ff, sf and fs
+(runs ``model5`` and ``trimscan162``).
 
 Cell stability
 --------------
@@ -452,13 +425,14 @@ Power and leakage
      - Source
    * - rf_ctrl: clock tree, input latches, write pulse, replica write
        wordline
-     - 0.209 mW
-     - ``make power``, extracted array (run ``power``)
+     - 0.216 mW
+     - ``make power``, extracted array, four trim steps always on (run
+       ``power``)
    * - rf_decoder, write
      - 0.044 mW
      - the same
-   * - rf_decoder, read
-     - 0.042 mW
+   * - rf_decoder, read, with the wordline cuts
+     - 0.051 mW
      - the same
    * - rf_wdrv x16 with the write bitlines
      - 0.105 mW
@@ -467,28 +441,30 @@ Power and leakage
      - 0.013 mW
      - the same
    * - rf_sense x16 with the read-bitline precharge
-     - 0.459 mW
+     - 0.333 mW
      - the same
-   * - rf_replica with the read wordline clock
-     - 0.078 mW
+   * - rf_replica with the read wordline clock and the cut's driver
+     - 0.142 mW
      - the same
    * - Register file, the sum
-     - 0.950 mW
+     - 0.904 mW
      - the same
    * - Register file, row power
-     - 0.950 mW
+     - 0.905 mW
      - rw_full, extracted array (run ``ci``)
-   * - BIST in normal use, its own (TM low, D toggling every cycle)
-     - 0.046 mW
+   * - BIST in normal use (TM low, D toggling every cycle) with the charge
+       of the register file's input pins that its mux drives
+     - 0.0557 mW
      - routed block's power report, typical corner (``flow/run.sh``, row
-       bist_power)
+       bist_supply_power, run ``ci``); 0.046 mW of its own (row bist_power)
    * - IP in normal use
-     - 0.996 mW
+     - 0.961 mW
      - goal ip_power_mw (run ``ci``)
 
-The BIST's figure leaves out the charging of the register file's input
-pins, which its mux drives, since the power row leaves it out for the host
-too. With it the routed block takes 0.056 mW.
+Each input pin of the register file (WE, RE, WA, RA, D) ends in one
+transmission-gate input latch of rf_ctrl, about 2 fF, which the host's
+driver charges. The routed BIST's power report loads each of its RF_*
+outputs with 3 fF for that pin and its wire.
 
 .. list-table:: Leakage at ff, 1.98 V, 85 C
    :header-rows: 1
@@ -513,7 +489,9 @@ Area
    * - Cell
      - 6.455 x 1.770 um, 11.43 um2
    * - Array with its three tap rows
-     - 103.28 x 32.04 um, 0.00331 mm2
+     - 103.28 x 32.04 um of cells and tap rows, 0.00331 mm2, and 103.88 um
+       wide as drawn, where the N+ implant and the edge columns' wordline
+       contacts reach past the outer cells
    * - BIST, routed on sky130_fd_sc_hd
      - 80 x 80 um die, 241 standard cells of 1763 um2 (``flow/run.sh``)
 
@@ -530,9 +508,27 @@ up r0 w1, up r1 w0, down r0 w1, down r1 w0 and r0, first with 0x0000 and
 columns fails. Reads use the read port and writes the write port, one
 operation a cycle, and each read is checked at the next rising edge. The
 first failing address is captured, and BIST_DONE, BIST_FAIL and BIST_ADDR
-hold until RST_N. If TM falls during the run, the pins return to the
-functional path and the run is abandoned. The BIST's registers run on the
-kit's clock gate, which opens only while the synchronised TM is high.
+hold until RST_N. The BIST's registers run on the kit's clock gate, which
+opens only while the synchronised TM is high.
+
+TM passes a two-stage synchroniser. If TM falls during the run, the register
+file still takes two BIST operations, at the edge where the synchroniser's
+first stage samples TM low and at the edge after it, and the run is then
+abandoned. The host must hold WE and RE low for those two rising edges of
+CLK after TM falls, and its first operation can come at the third. If TM may
+fall within the synchroniser's setup time before an edge, the host waits
+three edges.
+
+March C- reads each cell once between two writes, so a read that flips the
+cell it reads escapes it. The 8T cell's read stack has QB on its gate and
+the read bitline on its drain and touches neither storage node, so such a
+fault needs a defect inside the cell, and the production test does not cover
+it.
+
+In the production test a Q bit that lies between the logic thresholds of the
+co-simulation's bridges when the BIST captures it counts as a mismatch,
+never as a 0, and ``make bist`` exits non-zero when BIST_FAIL is set or
+BIST_DONE never rises.
 
 .. list-table::
    :header-rows: 1
@@ -541,24 +537,27 @@ kit's clock gate, which opens only while the synchronised TM is high.
    * - Check
      - Result
      - Source
-   * - RTL bench: clean run and 13 fault cases (stuck-at 0 and 1, two
+   * - RTL bench: clean run and 14 fault cases (stuck-at 0 and 1, two
        transition faults, column and row coupling, idempotent and
        inverting, two decoder faults, AND and wired-OR column shorts, TM
-       dropped mid-run)
-     - 0 failures, every fault with its expected first address
+       dropped mid-run in two orders)
+     - 0 failures, every fault with its expected first address, and no
+       BIST operation after the two idle edges
      - ``tb/run_rtl.sh``, row bist_bench (run ``ci``)
    * - Reset test in Icarus, TM low and high
      - 0 unknown outputs
      - ``tb/run_reset.sh``, row bist_reset (run ``ci``)
    * - Stock OpenROAD flow, 100 MHz, ss 100 C 1.60 V and ff -40 C 1.95 V
        Liberty, 5 % derate
-     - setup slack 3.082 ns, hold slack 0.072 ns, 0 route violations
+     - setup slack 4.079 ns, hold slack 0.058 ns, 0 route
+       violations, every port timed from the CLK pin
      - ``flow/run.sh``, rows bist_setup, bist_hold and bist_route (run
        ``ci``)
    * - March C- on the transistor register file with the extracted array,
        TRIM = 3, tt
      - BIST_DONE high, BIST_FAIL low, no failing address, 160 operations
-       in each data background, 63 min 15 s
+       and 80 checks in each data background, none unresolved, on the
+       circuits of commit 6ef3415 (four trim steps always on)
      - ``make bist TRIM=3`` (run ``trim3``)
 
 .. image:: bist_routed.png

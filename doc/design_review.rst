@@ -385,3 +385,190 @@ resistance at ss, 1.62 V, -40 C. rw_short read in 2.005 ns against 2.004 ns
 with capacitance alone, and the sense bench gave 319.9 mV against 319.7 mV
 (runs ``ext_rc_rws_ss`` and ``ext_rc_ss`` against ``release_ss2`` and
 ``ext_ss``).
+
+Review of the drawn array, the model and the BIST
+-------------------------------------------------
+
+The landed design was read with its drawn array: the waveforms of the sense
+latch's internal nodes on the read path at ss and fs, the replica against
+the extraction, the model's scan, the BIST's capture and result reader, the
+layout's implants and CI's times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 22
+     - The first-stage tail turned on 198 ps after SAE at ss (167 ps at fs)
+       and the latch resolved 411 to 419 ps after SAE, while the stored-0
+       bitline fell 3.1 mV a ps. At code 0 the decision flipped only with
+       VREF moved 580.7 mV, where the scan counted a failure.
+     - Fixed, 2.4 mV over at ss
+     - The replica's detector output DETB drives a 3 um pull-down on every
+       read wordline two stages before SAE, so a bitline reading 0 has
+       stopped when SAE rises, and the latch's tail conducts after SAE on
+       a bitline that no longer moves. The first-stage reset is gated by
+       SAE, two stages ahead of the tail's clock.
+     - Project rows sample_delay, sample_shift and reset_tail_gap from the
+       sense bench at every corner (run ``ci``: sample_shift at most 17.2 mV at sf, sample_delay -44.5 to -9.8 ps, reset_tail_gap at least 18.8 ps at ff), and ``make decision``
+       at ss and tt at codes 4 and 0 (run ``decision``): for the value
+       that binds every flip lies beyond the distance at SAE, by 52.4 and
+       24.7 mV at ss and 7.8 and 28.4 mV at tt. The 52.4 mV at ss, code 4
+       is 2.4 mV over the plan's 50 mV (pending row decision_spread).
+   * - 23
+     - The replica carried 11 and 4 fF of wire estimate where the drawn
+       RWL5 and RBL7 carry 27.2 and 6.7 fF.
+     - Fixed
+     - The replica carries the extracted wire (``layout/coupling.py`` on
+       the extracted array), has its own NOR one stage ahead of a decoder
+       row on its wordline, and four trim steps always on, so code 0
+       behaves as code 4 did before them.
+     - The sense bench's timing and distance at every corner, the model's
+       swing error at every corner, 3.3 to 7.5 %, and the trim codes, 2 or 3 at
+       every corner at its own supply and at 1.62 V, with code 0 failing at
+       ss (runs ``model5`` and ``trimscan162``).
+   * - 24
+     - The read wordline fell 347 to 412 ps after SAE.
+     - Fixed
+     - The cut of finding 22 pulls it down before SAE.
+     - Project row wordline_cut from the sense bench, within 150 ps of
+       SAE's midpoint at every corner: from 38.9 ps before it to 0.9 ps after (run ``ci``).
+   * - 25
+     - The compensation on sae_d acted 200 to 430 ps after the decision.
+     - Fixed
+     - The sae_d pair and its clock are gone. The pair on sae_f, the tail's
+       own clock, is 1.0 um wide, which brings the mean offset within
+       10 mV.
+     - The offset bench at every corner, means of 2.2 to 8.6 mV with 10.0
+       to 12.8 mV of sigma (run ``ci``), and the kickback row on the
+       pending list.
+   * - 26
+     - The IP took 1.006 mW in normal use, counting the charge of the
+       register file's pins that the BIST's mux drives.
+     - Mended, plan missed
+     - The sense columns take 3.33 pJ a cycle, from 4.59 (run ``power``),
+       and the register file 0.904 mW. The IP's goal now adds the BIST's
+       power with that charge, 0.0557 mW.
+     - The power row and the goal ip_power_mw, 0.905 and 0.961 mW (run ``ci``). The plan's
+       2.5 pJ, 0.75 mW and 0.82 mW stay on the pending list
+       (sense_energy, power_plan).
+   * - 27
+     - The 256-bit scan repeated one figure a column.
+     - Fixed
+     - Each bit draws its own read-current factor from the cell's mismatch
+       (seed 1), the scan lists the weakest bits first, and the model
+       prints the fraction of failing bits for that draw apart from the
+       error probability of one read.
+     - A model test in which one weak bit heads the list, and the weakest
+       bits of ``make model``: row 12 of column 1 and row 1 of column 8, with
+       factors of 0.77 at ss and fs (run ``model5``).
+   * - 28
+     - The model's offset sigma came from a sensitivity sum, 9 to 18 % low.
+     - Fixed
+     - The margin bench reruns the offset row's own 40 seeded samples of
+       the schematic latch.
+     - A test of the statistic, and ``make model``, whose sigma equals the
+       row's (13.047095 against 13.04709 mV at ss, run
+       ``helper_model/margin_ss``).
+   * - 29
+     - ``make bist`` read a mid-rail Q as 0 and passed a failing run.
+     - Fixed
+     - A Q bit between the bridges' thresholds reaches the RTL as unknown
+       and counts as a mismatch. The result reader exits non-zero on
+       BIST_FAIL, a missing BIST_DONE, or a missing or garbled log.
+     - ``tests/test_bist_result.py``: the reader on passing, failing,
+       unfinished and garbled logs, and Q at five levels through the
+       bridges.
+   * - 30
+     - After TM fell mid-run two more BIST operations reached the register
+       file, while rf_bist's header said it stopped at once.
+     - Fixed
+     - The header says which two operations still reach it, and the
+       datasheet asks the host for two idle edges after TM falls.
+     - The RTL bench's two mid-run TM cases, which count every pin that
+       differs from the host's after those edges.
+   * - 31
+     - 512 Q and QB gate contacts lay inside P+ implant (licon.9).
+     - Fixed
+     - The implant is drawn in two boxes a cell, 0.110 um from each
+       contact, and the layout script checks licon.9 itself.
+     - ``tests/test_layout.py`` and the script's count, 0 of 1040, on
+       every run. A pending row starting with 'tool:' says that neither
+       sign-off deck checks the rule.
+   * - 32
+     - A same-cycle read of the row being written is undefined.
+     - Open
+     - Write-through is the next part of the plan.
+     - The pending row write_through.
+   * - 33
+     - CI took 57 minutes on 8 cores.
+     - Mended, plan missed by a minute
+     - The model fault reruns only the fits and the swing, and the write
+       bench's sweep runs at a 100 ps step, which moved the write margin
+       at fs by 0.25 mV (runs ``write10`` and ``write100``).
+     - CI's recorded time in the README: 46 min 26 s on a clean clone of
+       7be2e59, with the faults at 683 s against 1,368 s (pending row
+       ci_time).
+   * - 34
+     - Smaller points: rf_bitcell's strip comment, the read strip called
+       unbroken, the array's drawn width, the RBL capacitance without its
+       bias, rf_decoder's wordline comment, the flow's clock reference,
+       the sense bench's start state of Q.
+     - Fixed
+     - Each mended in its file. The flow times every port from the CLK
+       pin (setup slack 4.079 ns, hold slack 0.058 ns, run
+       ``helper_bist_flow``), and each output latch of the sense bench
+       starts at the opposite of its read.
+     - The sense bench's read errors, 0 at every corner, now count a Q
+       that has moved both ways in every column over its two runs.
+
+Review of the plan for the sampling latch, the drawn sense column and write-through
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 35
+     - A tail within 30 ps of SAE still decides on a later bitline, and a
+       reset gated by SAE overlaps a tail gated by SAE.
+     - Fixed
+     - The bitline is stopped instead (finding 22), and the tail's clock
+       follows SAE by two stages, so the reset is off first.
+     - The decision bench and the row reset_tail_gap (finding 22).
+   * - 36
+     - Write-through has no defined moment.
+     - Open
+     - Part of write-through, not built yet.
+     - The pending row write_through.
+   * - 37
+     - A replica drawn in the array would share cells with real rows, and
+       a drawn sense column would move the offset row off the schematic.
+     - Fixed in part
+     - The replica stays schematic with the extracted wire. The latch is
+       its own leaf, rf_latch, listed without a layout.
+     - The offset bench's netlist names the schematic rf_latch (signoff's
+       list of schematic cells). The sense column is not drawn yet
+       (pending row sense_layout).
+   * - 38
+     - The IP plan had no room for the plan's own additions.
+     - Plan 0.82 mW
+     - The IP's plan is 0.82 mW and the register file's 0.75 mW.
+     - The power row and ip_power_mw (finding 26).
+   * - 39
+     - The model fault's bench would carry the 40 offset samples.
+     - Fixed
+     - The bench named model holds the fits and the swing only, and the
+       bench named margin the samples, the margins, the scan and
+       trim_range.
+     - CI's recorded time (finding 33).

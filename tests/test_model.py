@@ -92,6 +92,14 @@ def test_lower_peak_takes_less_charge(linear):
     assert cut < full
 
 
+def test_delay_that_does_not_rise_is_fitted(linear):
+    # A falling delay at code 7 is fitted, and the line's worst residual shows it
+    linear["sae_delay"][7] = 100e-12
+    result = equations.read_path(linear)
+    assert result["delay_line"]["worst_code"] == 7
+    assert abs(result["delay_line"]["worst_residual"]) > 50e-12
+
+
 def test_added_capacitance_slows_the_fall():
     # 10 fF more on 10 fF halves the slope
     volts = equations.bitline_voltage(250 * PS, 1.8, ([0.0, 1.8], [20e-6, 20e-6]),
@@ -208,11 +216,14 @@ def test_delay_line_keeps_its_worst_residual():
 
 
 @pytest.mark.parametrize("step", [0.0, -1.0])
-def test_delay_line_refuses_a_step_that_does_not_rise(step):
+def test_delay_line_fits_a_step_that_does_not_rise(step):
+    # 40 ps a code with code 5 pulled back to code 4's delay or below it
     delays = [(800 + 40 * code) * PS for code in range(8)]
     delays[5] = delays[4] + step * PS
-    with pytest.raises(ValueError, match="code 4 to code 5"):
-        fits.delay_line(range(8), delays)
+    line = fits.delay_line(range(8), delays)
+    assert line.worst_code == 5
+    assert line.worst_residual < -30 * PS
+    assert 30 * PS < line.slope < 40 * PS
 
 
 # The hand-made linear fit
@@ -368,8 +379,6 @@ GARBLED = [
     ("NaN current", lambda d: _set(d, math.nan, "read_current", "i_zero", 2), r"read_current.i_zero\[2\] is nan"),
     ("infinite wire", lambda d: _set(d, math.inf, "wire", 3), r"wire\[3\] is inf"),
     ("short sae_delay", lambda d: d["sae_delay"].pop(), "sae_delay has 7 values, not 8"),
-    ("flat sae_delay", lambda d: _set(d, 230e-12, "sae_delay", 4), "does not rise from code 3 to code 4"),
-    ("falling sae_delay", lambda d: _set(d, 100e-12, "sae_delay", 7), "does not rise from code 6 to code 7"),
     ("sae_delay at a stepped wordline", lambda d: _set(d, 0.0, "sae_delay", 0), "not after the wordline starts"),
     ("sae_delay before a ramp starts", lambda d: d.update(wordline_rise=100e-12, sae_delay=[
         -70e-12 + 10e-12 * code for code in range(8)]), "not after the wordline starts"),

@@ -57,11 +57,10 @@ def delay_line(codes, delays):
         raise ValueError("delay line needs one delay for each of at least two codes")
     if not numpy.all(numpy.isfinite(delays)):
         raise ValueError("delay line: a delay is NaN or infinite")
-    order = numpy.argsort(codes)
-    steps = numpy.diff(delays[order])
-    if numpy.any(steps <= 0):
-        where = int(codes[order][1:][numpy.argmax(steps <= 0)])
-        raise ValueError(f"delay line: the delay does not rise from code {where - 1} to code {where}")
+    # A delay that does not rise with code is fitted as it stands. The replica
+    # bench holds every step to its own row, and a read path whose wordline
+    # the cut stops at a different height at each code gives such delays,
+    # whose swing the model must still put a figure on.
     design = numpy.column_stack([numpy.ones_like(codes), codes])
     (intercept, slope), *_ = numpy.linalg.lstsq(design, delays, rcond=None)
     residuals = delays - (intercept + slope * codes)
@@ -168,10 +167,6 @@ def _check(data):
         raise ValueError(f"codes must be the integers {CODES}")
     fit["codes"] = list(codes)
     delays = _numbers(_require(data, "sae_delay"), "sae_delay", length=len(CODES))
-    for code in range(1, len(delays)):
-        if delays[code] <= delays[code - 1]:
-            raise ValueError(f"sae_delay does not rise from code {code - 1} to code {code} "
-                             f"({delays[code - 1]} then {delays[code]})")
     fit["sae_delay"] = delays
 
     # Read current

@@ -7,10 +7,11 @@ filter reads them through the read port, both on one 100 MHz clock. Every
 block is a hand-written SPICE subcircuit of SKY130 1.8 V transistors, built
 around an 8T cell (6T storage and a two-transistor read stack) whose read
 bitline is sensed single-ended against a reference from the bench. A replica
-bitline with a 3-bit switched load fires the sense enable, a Python model
-predicts the read margin and the bit-error rate against that trim code, and
-a March C- controller in SystemVerilog tests the array over both ports in
-production. The datasheet is `doc/datasheet.rst`.
+bitline with a 3-bit switched load fires the sense enable and cuts the read
+wordline, a Python model predicts the read margin and the error probability
+of a read against that trim code, and a March C- controller in
+SystemVerilog tests the array over both ports in production. The datasheet
+is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -30,20 +31,27 @@ production. The datasheet is `doc/datasheet.rst`.
     | WCLK  | WAL     |WEN | DL    | RCLK | RAL          PRE_N     |
 +---v-------v---+     |    |   +---v------+--------+  +------------v---+
 | rf_decoder    |     |    |   | rf_decoder (read) |<-| rf_replica     |
-| (write)       |     |    |   | on RCLKW, which   |  | replica row,   |
-+------+--------+     |    |   | SAE cuts          |  | 3-bit TG load, |
-       | WWL[15:0]    |    |   +------+------------+  | SAE, RCLKW     |
+| (write)       |     |    |   | on RCLKW, a cut   |  | replica row,   |
++------+--------+     |    |   | device a row      |  | 3-bit TG load, |
+       | WWL[15:0]    |    |   +------+------------+  | DETB, SAE      |
 +------v--------------+----+----------v-------+       +-------+--------+
 | rf_array   16 x 16 rf_bitcell (8T), drawn   |               | SAE
 +------+----------------------+---------------+               |
        | WBL, WBLB [15:0]     | RBL[15:0]                     |
 +------+---------+   +--------v------------------+            |
 | rf_wdrv x16    |   | rf_sense x16: precharge,  |<-----------+
-| parks both     |   | double-tail latch, SR     |<-- VREF (2 pF on chip)
-| bitlines high  |   | latch, Q driver           |
+| parks both     |   | rf_latch, SR latch,       |<-- VREF (2 pF on chip)
+| bitlines high  |   | Q driver                  |
 +----------------+   +------------+--------------+
                                   | Q[15:0]
 ```
+
+The replica's detector output DETB does three things in one read. It cuts
+the selected read wordline through a pull-down in each decoder row, it stops
+the read clock RCLKW one stage later, and two stages later it fires SAE. A
+bitline that reads 0 has therefore stopped falling when the latch's first
+stage starts to integrate, after SAE, and the latch decides on the bitline
+of the SAE edge.
 
 ## Pins
 
@@ -61,83 +69,130 @@ production. The datasheet is `doc/datasheet.rst`.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 A read of the row that is written in the same cycle returns undefined data.
-The least CLK high time is 4.5 ns.
+The least CLK high time is 4.5 ns. After TM falls the host keeps WE and RE
+low for two rising edges of CLK, since the BIST may still issue two
+operations.
 
 ## Results
 
 The array is drawn (`layout/rf_array.py`) and every whole-circuit bench
 simulates its extracted netlist, with the coupling capacitors between
 neighbouring lines, as does the model's read path. The other blocks are
-schematics with estimated wire loads. The single-cell and single-latch benches (hold, write, offset)
-use the schematics, as the specification asks. The run named `ci` is
-`make test` as `.ci/run` called it on a clean clone of main with an empty
-HOME. The other runs are `signoff sim` runs, named by their output folder
-under `build/signoff/`.
+schematics with estimated wire loads. The single-cell and single-latch
+benches (hold, write, offset) use the schematics, as the specification asks.
+The run named `ci` is `.ci/run` on a clean clone of commit 7be2e59 with an
+empty HOME, whose circuits, benches and configuration are those of this
+README. The other runs are `signoff sim` runs, named by their output folder
+under `build/`, and the run `full` is `make test` on the working tree at
+commit 6ef3415, before the model's repair and the fifth trim step.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 2.041 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_access_stretch (stretch) | at most 3 ns | 2.041 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_distance | at least 100 mV | 185.6 mV | fs, 1.62 V, 85 C | extracted array | ci |
-| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 19.35 mV | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
-| read_margin (goal) | at least 100 mV | 108.2 mV | the worst distance (fs) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
+| read_access | at most 4 ns | 2.215 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access_stretch (stretch) | at most 3 ns | 2.215 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_distance | at least 100 mV | 314.1 mV | ss, 1.62 V, -40 C | extracted array | ci |
+| latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 12.75 mV | sf, 1.62 V, -40 C | schematic latch, the drawn column's load | ci |
+| read_margin (goal) | at least 100 mV | 263.1 mV | the worst distance (ss) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
 | hold_snm | at least 150 mV, mean less 3 sigma | 428.8 mV | sf, 1.62 V | schematic cell | ci |
-| write_margin | at least 250 mV, mean less 3 sigma | 342.9 mV | fs, 1.62 V | schematic cell | ci |
+| write_margin | at least 250 mV, mean less 3 sigma | 343.2 mV | fs, 1.62 V | schematic cell | ci |
 | leakage | at most 2 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
 | leakage_stretch (stretch) | at most 0.5 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
-| power | at most 1 mW | 0.950 mW | tt, 1.8 V, 27 C | extracted array | ci |
+| power | at most 1 mW | 0.905 mW | tt, 1.8 V, 27 C | extracted array | ci |
 | function_full | 0 read errors | 0 errors | tt | extracted array | ci |
 | function | 0 read errors | 0 errors | all five corners | extracted array | ci |
-| model_swing | at most 15 % | 7.97 % | ss, 1.62 V, -40 C | model against the extracted column | ci |
+| model_swing | at most 15 % | 7.54 % | ss, 1.62 V, -40 C | model against the extracted column | ci |
 | bist_bench | 0 failures | 0 failures | logic | RTL | ci |
 | bist_reset | 0 unknown outputs | 0 unknown outputs | logic | RTL | ci |
-| bist_setup | at least 0 ns, slow corner, 5 % derate | 3.082 ns | ss, 100 C, 1.60 V Liberty | routed block | ci |
-| bist_hold | at least 0 ns, fast corner, 5 % derate | 0.072 ns | ff, -40 C, 1.95 V Liberty | routed block | ci |
+| bist_setup | at least 0 ns, slow corner, 5 % derate | 4.079 ns | ss, 100 C, 1.60 V Liberty | routed block | ci |
+| bist_hold | at least 0 ns, fast corner, 5 % derate | 0.058 ns | ff, -40 C, 1.95 V Liberty | routed block | ci |
 | bist_route | 0 violations | 0 violations | | routed block | ci |
 | storage_short (project) | 0 storage errors | 0 errors | all five corners | extracted array | ci |
 | storage_full (project) | 0 storage errors | 0 errors | tt | extracted array | ci |
-| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 196.1 ps | ff, 1.98 V, 85 C | extracted array | ci |
-| replica_steps (project) | at least 1 ps a code | 6.9 ps | ff, 1.98 V, 85 C | schematic replica | ci |
+| sample_delay (project) | -100 to 15 ps from SAE's midpoint to the bitline level that the latch compares | -9.8 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| sample_shift (project) | at most 25 mV of a bitline reading 0 from SAE to the tail's turn-on | 17.2 mV | sf, 1.62 V, -40 C | extracted array | ci |
+| reset_tail_gap (project) | at least 0 ps from SAE at 90 % to the tail's clock at 10 % | 18.8 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| wordline_cut (project) | the read wordline's midpoint within 150 ps of SAE's | 38.9 ps before to 0.9 ps after | sf and fs | extracted array | ci |
+| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 190.9 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| replica_steps (project) | at least 1 ps a code | 9.5 ps | ff, 1.98 V, 85 C | schematic replica | ci |
 | leakage_state (project) | storage within 100 mV of its rail | 0.00025 mV | ff, 1.98 V, 85 C | extracted array | ci |
-| trim_range (project) | a code with its guard step within 0 to 7 | code 4 | fs, 1.62 V, 85 C | model on the extracted column | ci |
+| trim_range (project) | a code with its guard step within 0 to 7 | code 3 | sf and fs, 1.62 V | model on the extracted column | ci |
 | bist_power (project) | at most 0.05 mW | 0.046 mW | tt Liberty | routed block | ci |
-| ip_power_mw (goal) | at most 1.0 mW | 0.996 mW | power plus bist_power | extracted array and routed block | ci |
+| bist_supply_power (project) | at most 0.06 mW, with the register file's input pins | 0.0557 mW | tt Liberty | routed block | ci |
+| ip_power_mw (goal) | at most 1.0 mW | 0.961 mW | power plus bist_supply_power | extracted array and routed block | ci |
 | rbl_cap (array's configuration) | at most 15 fF | 10.39 fF | ss | extracted array | ci |
 
-The mean offsets over the 40 samples are -4.9, -1.6, -13.3, 14.1, -14.7 mV at tt, ss, ff, sf
-and fs, and the kick on the floating RBL peaks at 55 to 101 mV (run ci). The
-plan's budgets for the kick (20 mV) and the mean offset (10 mV) are missed,
-which the pending list keeps with its three recorded attempts. The model
-quotes the distance less the mean offset's magnitude less 4 sigma too.
+The mean offsets over the 40 samples are 4.1, 5.0, 2.2, 8.1 and 8.6 mV at
+tt, ss, ff, sf and fs, within the plan's 10 mV, and the floating RBL moves by
+178 to 307 mV between SAE and the end of the decision, against the plan's
+20 mV for the kick (run ci). The kick budget stays on the pending list with
+its recorded attempts. Because the wordline cut has stopped the bitline
+before the tail conducts, that movement comes after the first stage has
+started to decide, and the decision bench below puts every flip beyond the
+distance at SAE, by 7.8 to 52.4 mV for the value that binds.
 
-The crossings of temperature and supply ran once outside CI, as the
-specification asks: first after the repairs and the layout, and again for
-the blocks that the replica's re-timing changed (the replica and the read
-path that the model simulates, with the whole register file at ss hot). The
-model's three ran a third time after its bench began to time the wordline's
-edge against its own peak and to read the precharge at the wordline's 10 %
-point (runs x9). The
-kit's resistor and capacitor corners replace only the kit's resistors and
-capacitors, and the register file has none, so the passive crossing is one
-run of the array extracted with its wire resistance (`parasitics = "rc"`),
-which ran before the re-timing.
+The latch decides on the bitline of the SAE edge. The replica's detector
+cuts the read wordline two stages before SAE, so the wordline falls through
+its midpoint between 38.9 ps before and 0.9 ps after SAE's, and a bitline
+reading 0 changes by at most 17.2 mV from SAE's midpoint to the moment the
+latch's tail conducts, which comes 46 to 93 ps after SAE's midpoint (run
+ci). The decision bench (`make decision`, run `decision`, on the
+current design) finds the
+VREF shift at which each read of the critical column flips, against the
+distance at SAE:
+
+| Corner | Code | Distance at SAE, stored 0 and 1 | Flip, stored 0 and 1 | Binding value, flip less distance |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 4 | 630.9 and 310.6 mV | 867.8 and 363.0 mV | stored 1, 52.4 mV |
+| ss, 1.62 V, -40 C | 0 | 233.7 and 314.8 mV | 258.4 and 337.8 mV | stored 0, 24.7 mV |
+| tt, 1.8 V, 27 C | 4 | 596.4 and 318.3 mV | 629.9 and 326.1 mV | stored 1, 7.8 mV |
+| tt, 1.8 V, 27 C | 0 | 215.9 and 324.0 mV | 244.3 and 333.7 mV | stored 0, 28.4 mV |
+
+Every flip lies beyond its distance, so the distance at SAE that the
+specification and the model use is the conservative figure. At ss, code 4
+the stored 1's flip lies 52.4 mV beyond it, 2.4 mV more than the plan
+allows. There the latch's local clock sae_f rises about 160 ps after SAE,
+and the compensation pair on it lifts a floating bitline at VDD by about
+100 mV while the tail starts to conduct, before the input pair's own kick
+pulls it down again (run `p_ss4b`, a probe of the read path). With four trim
+steps always on, one fewer, the same spread was 32.1 mV (a run of `make decision`
+whose folder the current run replaced), but sf and fs then programmed
+code 4. The miss stays
+on the pending list. The critical column at code 0 is a nominal cell, whose
+margin passes at ss, while the model's weakest bit fails there. A stored 0
+far below VREF flips only with VREF moved further than its distance, since
+VREF moved down to its level leaves both inputs near the input pair's
+threshold at -40 C. It does not bind.
+
+The crossings of temperature and supply ran once outside CI for the blocks
+that this change touched (the sense latch, the replica, the decoder's cut
+and the model's read path): slow and hot, fast and cold at 1.98 V, and fast
+and hot at 1.62 V. The kit's resistor and capacitor corners replace only
+the kit's resistors and capacitors, which the register file does not use.
 
 | Bench | Condition | Figure | Run |
 |---|---|---|---|
-| rw_short | ss, 1.62 V, 85 C | 0 errors, access 2.032 ns, release 397.0 ps | access_ss |
-| rw_short | ff, 1.98 V, -40 C | 0 errors, access 0.957 ns, release 192.1 ps | x7_rws_ffm40 |
-| rw_short | ff, 1.62 V, 85 C | 0 errors, access 1.402 ns, release 266.3 ps | x7_rws_ff85lv |
-| model (read path, extracted column) | ss, 1.62 V, 85 C | swing error 5.14 %, margin 23.2 mV at code 0 and 215.9 mV at code 4, code 3 programmed | x9_ss85 |
-| model (read path, extracted column) | ff, 1.98 V, -40 C | swing error 5.56 %, margin 177.5 mV at code 0 and 283.6 mV at code 4, code 1 programmed | x9_ffm40 |
-| model (read path, extracted column) | ff, 1.62 V, 85 C | swing error 5.23 %, margin 70.7 mV at code 0 and 253.5 mV at code 4, code 2 programmed | x9_ff85lv |
-| replica | the same three | steps of 15.8, 5.8 and 8.9 ps or more | x7_ss85, x7_ffm40, x7_ff85lv |
-| sense, before the re-timing | the same three | distance 321.3, 330.6 and 330.4 mV | cross_ss85, cross_ffm40, cross_ff85lv |
-| offset | the same three | 14.3, 15.3 and 13.2 mV sigma | cross_ss85, cross_ffm40, cross_ff85lv |
-| hold, at 1.62 V | the same three temperatures | 563.4, 508.2 and 503.9 mV, mean less 3 sigma | cross_ss85, cross_ffm40, cross_ff85lv |
-| write, at 1.62 V | the same three temperatures | 418.7, 531.4 and 536.6 mV, mean less 3 sigma | cross_ss85, cross_ffm40, cross_ff85lv |
-| leakage | the same three | 0.013, 0.015 and 0.042 nA a bit | cross_ss85, cross_ffm40, cross_ff85lv |
-| rw_short, array with wire resistance, before the re-timing | ss, 1.62 V, -40 C | 0 errors, access 2.005 ns, release 415.2 ps (2.004 ns and 416.8 ps without resistance, release_ss2) | ext_rc_rws_ss |
-| sense, array with wire resistance, before the re-timing | ss, 1.62 V, -40 C | distance 319.9 mV (319.7 mV without resistance, ext_ss) | ext_rc_ss |
+| offset | ss, 1.62 V, 85 C | 10.6 mV sigma, mean 9.6 mV | cross_ss_temp_85 |
+| offset | ff, 1.98 V, -40 C | 11.1 mV sigma, mean -4.8 mV | cross_ff_temp_m40 |
+| offset | ff, 1.62 V, 85 C | 10.4 mV sigma, mean 12.7 mV | cross_ff_vdd_1_62 |
+| replica | the same three | steps of 24.8, 8.6 and 12.8 ps or more | the same |
+| margin (read path, extracted column) | the same three | weakest bit at code 0 58.8, 55.0 and -31.6 mV, code 2, 2 and 3 programmed | xm_ss85, xm_ffm40, xm_ff162 |
+| rw_short | ss, 1.62 V, 85 C | 0 read and storage errors, access 2.170 ns, release 386.2 ps | xr_ss85 |
+| sense | the same three | 0 read errors, distance 315.6, 329.0 and 329.2 mV, sample shift 7.4, 19.7 and 11.5 mV, reset-tail gap 51.7, 14.7 and 27.1 ps, wordline 7.2, 18.1 and 15.0 ps before SAE | xs_ss85, xs_ffm40, xs_ff162 |
+
+The mean offset at fast and hot, 1.62 V, is 12.7 mV, over the plan's
+10 mV, and the pending list keeps it with the kick. The replica's wordline,
+driven one stage ahead of a decoder row, rises through its midpoint about
+46 ps before PRE_N has turned the replica's precharge off at these
+crossings (precharge_lead_ps of the replica bench), so the replica's
+precharge device still conducts at the start of its discharge. The replica
+bench, the model and the scan all include that.
+
+The least CLK high time, 4.5 ns, is set by the write, which this change
+did not touch, and `make timing` was not run again. A read at code 7 now
+fires SAE 75 ps later than at code 4 at ss, -40 C (the model's replica line,
+run `model5`), so its access is about 2.27 ns against 2.19 ns at code 4, an
+estimate from those two runs, well inside the 4.5 ns. The figures below are
+from the runs before this change.
 
 The least CLK high time follows from the write. At ss, 1.62 V, 85 C the
 selected write wordline falls through 10% of VDD 3.42 ns after the CLK pin
@@ -153,52 +208,56 @@ setup before to the hold after each edge, at every corner in CI.
 
 ## Read margin, model and trim
 
-The model (`regfile/model/`) predicts the read margin and the bit-error
-rate for every trim code at each corner from block simulations of the read
-path at that corner, which its own bench runs in CI: the replica's delay
-against code (fitted as a line), the cell's read current against bitline
-and wordline voltage, the extracted critical column's capacitance with its
-latch input, the wordline's edge, the latch offset from each device's
-threshold shifted by its mismatch sigma, and the latch's input noise from
-`.noise`, which is an estimate since the latch is clocked. Its bitline swing
-at code 4 is compared with the extracted column's transient (row
-model_swing). The read path is the controller, the read decoder, the
-replica and two copies of column 15 cut from the extracted array, with
-their sense columns and the other fourteen latches on SAE, so eight codes
-take about two and a half minutes.
+The model (`regfile/model/`) predicts the read margin and the error
+probability of a read for every trim code at each corner from block
+simulations of the read path at that corner. Two command benches run it.
+The bench named model simulates the read path at every code and fits the
+replica's delay against code as a line, the cell's read current against
+bitline and wordline voltage, the extracted critical column's capacitance
+with its latch input (taken on a ramp at a read's own slew, since the
+latch's tail node floats), and each code's wordline edge, peak and cut.
+Its bitline swing at code 4 is compared with the column's transient (row
+model_swing). The bench named margin adds the latch offset, from the offset
+row's own 40 seeded samples of the schematic latch, the input noise from
+`.noise`, which is an estimate since the latch is clocked, and the cell's
+read-current sigma, and gives every one of the 256 bits its own read-current
+factor drawn with a fixed seed (seed 1). It prints the margin of the weakest
+bit at each code, the bits that fail for that one draw, the error
+probability of one read averaged over the bits, the 256 bits weakest first,
+and the code that the scan programs (row trim_range). The read path is the
+controller, the read decoder, the replica and two copies of column 15 cut
+from the extracted array, with their sense columns and the other fourteen
+latches on SAE.
 
-The figures below are from the model's bench at the five corners (run
-model7, extracted column). The margin is the specification's (the smaller
-distance less 4 sigma of offset), the second figure takes the mean offset's
-magnitude off too, and the bit-error rate is the array's mean over its
-256 bits at code 4, with the cell's read-current mismatch in it.
+The figures below are from `make model` on the current design (run
+`model5`, extracted column). The margin is the specification's (the
+distance less 4 sigma of offset) for the weakest of the 256 bits, and the
+next figure takes the mean offset's magnitude off too.
 
-| Corner | Swing error | Margin at codes 0 to 7 (mV) | Margin less mean at code 4 | Offset mean, sigma | Noise (estimate) | Bit-error rate at code 4 | Code programmed |
+| Corner | Swing error | Weakest bit's margin at codes 0 to 7 (mV) | Less the mean at code 4 | Offset mean, sigma | Noise (estimate) | log10 error of one read at code 4 | Code programmed |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 7.97 % | 57, 106, 154, 203, 251, 275, 275, 275 | 250 mV | 0.5, 13.0 mV | 0.93 mV | 1e-8 | 2 |
-| tt, 1.8 V, 27 C | 5.57 % | 106, 160, 213, 266, 284, 284, 284, 284 | 279 mV | -4.8, 13.1 mV | 1.09 mV | 7.5e-18 | 1 |
-| ff, 1.98 V, 85 C | 4.54 % | 153, 211, 268, 287, 287, 287, 287, 287 | 275 mV | -12.8, 14.1 mV | 1.25 mV | 8.5e-33 | 1 |
-| sf, 1.62 V, -40 C | 7.55 % | 109, 175, 241, 263, 263, 263, 263, 263 | 249 mV | 13.7, 15.8 mV | 0.88 mV | 2.4e-18 | 1 |
-| fs, 1.62 V, 85 C | 5.13 % | -7, 42, 91, 139, 187, 235, 282, 290 | 172 mV | -14.7, 11.3 mV | 1.43 mV | 1.6e-6 | 4 |
+| ss, 1.62 V, -40 C | 7.54 % | 67, 161, 254, 289, 289, 289, 289, 289 | 284 mV | 5.0, 10.9 mV | 0.96 mV | -197 | 2 |
+| tt, 1.8 V, 27 C | 4.70 % | 84, 174, 266, 298, 298, 298, 298, 298 | 294 mV | 4.1, 11.0 mV | 1.12 mV | -205 | 2 |
+| ff, 1.98 V, 85 C | 3.25 % | 80, 161, 246, 301, 301, 301, 301, 301 | 299 mV | 2.2, 11.6 mV | 1.28 mV | -191 | 2 |
+| sf, 1.62 V, -40 C | 6.57 % | 7, 94, 185, 281, 281, 281, 281, 281 | 273 mV | 8.1, 12.8 mV | 0.90 mV | -142 | 3 |
+| fs, 1.62 V, 85 C | 5.29 % | 14, 88, 161, 233, 301, 301, 301, 301 | 292 mV | 8.6, 10.0 mV | 1.48 mV | -236 | 3 |
 
-At ss the margin rises by about 48 mV a code over the lowest codes and code 0
-falls below the specification's 100 mV, so the scan has a boundary to find.
-At fs, the hot corner with slow PMOS, codes 0 to 2 fail and code 4 is the
-guard step. Above the codes where the stored 0's distance passes the stored
-1's, the margin stops rising. The bit-error rate at fs is set by the cell's
-read current, whose relative sigma is 8.3 % there (the kit's minimum NMOS
-mismatch by about 55 mV in threshold), which spreads the swing of a bitline
-reading 0 by about 47 mV. The model's offset sigma lies 9 to 18 % below the
-offset row's, which takes 40 mismatch samples on the schematic latch.
+Code 0 fails at every corner (67 mV at ss, where the specification's
+boundary must lie), and the scan programs code 2 or 3, so the default code 4
+keeps at least one guard step everywhere. From code 3 or 4 on the stored 1's
+distance binds and the margin stops rising. The weakest bits are the same
+at every corner, since the draw is fixed: row 12 of column 1 and row 1 of
+column 8 carry a read-current factor of 0.77 at ss and fs (the cell's
+relative sigma is 8.5 and 8.3 % there), and at code 0 at fs the weakest
+keeps 14 mV of margin while a nominal cell keeps 122 mV. At code 4 no bit
+fails at any corner. The model's offset equals the offset row's at every
+corner, since it reruns the same samples.
 
-`make trimscan` takes the fastest code with at least 100 mV of read margin
-in every column and adds one guard step. The row trim_range requires such a
-code within 0 to 7 at every corner, and the codes above are the ones that it
-programs at each corner's own supply. At 1.62 V, where the scan steps the
-code, it programs code 2 at ss, tt and ff, code 1 at sf and code 4 at fs
-(runs model7 for ss, sf and fs, whose corners sit at 1.62 V already,
-`make trimscan CORNER=tt` in `build/trimscan/tt` for tt at 27 C, and
-x9_ff85lv for ff at 85 C).
+`make trimscan` takes the fastest code at which every bit keeps 100 mV of
+margin and adds one guard step. At 1.62 V, where the scan steps the code, it
+programs code 2 at ss and tt and code 3 at ff, sf and fs (run `model5` for
+ss, sf and fs, whose corners sit at 1.62 V already, and run `trimscan162`,
+`make trimscan` at 1.62 V, for tt at 27 C and ff at 85 C).
 
 ## BIST
 
@@ -212,13 +271,32 @@ registers run on the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), which
 opens only while the synchronised TM is high, and while TM is low a
 functional mux passes the pins to the register file.
 
+TM passes a two-stage synchroniser, so when TM falls in the middle of a run
+the register file still takes two BIST operations, at the edge where the
+synchroniser's first stage samples TM low and at the edge after it. From the
+third edge on the host's pins pass through. The host must therefore keep WE
+and RE low for two rising edges after TM falls, and the RTL bench counts
+every pin that differs from the host's after those two edges as a failure.
+
+March C- reads every cell once between two writes, so a read that flips its
+own cell escapes it. In the 8T cell the read stack's gate is QB and its
+drain the read bitline, and no read device touches the storage nodes, so such
+a fault needs a defect in the cell itself and is not covered.
+
+In `make bist` a Q bit that lies between the bridges' logic thresholds when
+the BIST captures it reaches the RTL as unknown and counts as a mismatch,
+never as a 0. `tb/bist_result.py` exits non-zero when BIST_FAIL is set in
+either half, when BIST_DONE never rises, or when a log is missing, cut short
+or garbled.
+
 | Check | Result | Run |
 |---|---|---|
-| RTL bench, 14 cases: clean, stuck-at 0 and 1, two transition faults, column and row coupling (idempotent and inverting), two decoder faults, AND and wired-OR column shorts, TM dropped mid-run | 0 failures, each fault with its expected first address | `tb/run_rtl.sh` (row bist_bench) |
+| RTL bench, 15 cases: clean, stuck-at 0 and 1, two transition faults, column and row coupling (idempotent and inverting), two decoder faults, AND and wired-OR column shorts, TM dropped mid-run in a read-then-write and a write-then-read order | 0 failures, each fault with its expected first address, no BIST operation after the two idle edges | `tb/run_rtl.sh` (row bist_bench) |
 | Reset test in Icarus, TM low and high | 0 unknown outputs | `tb/run_reset.sh` (row bist_reset) |
-| Stock OpenROAD flow, sky130hd, 100 MHz, slow and fast corners, 5 % derate | setup slack 3.082 ns, hold slack 0.072 ns, 0 route violations | `flow/run.sh` (rows bist_setup, bist_hold, bist_route) |
-| Power in normal use (TM low, D toggling every cycle), typical | 0.046 mW of the block's own, 0.056 mW with the switching of the register file's pins | `flow/run.sh` |
-| March C- on the transistor register file with the extracted array at TRIM=3, tt | BIST_DONE high, BIST_FAIL low, no failing address, 160 operations in each half, 63 min 15 s with the two halves side by side | `make bist TRIM=3` (run trim3) |
+| Stock OpenROAD flow, sky130hd, 100 MHz, slow and fast corners, 5 % derate, every port timed from the CLK pin | setup slack 4.079 ns, hold slack 0.058 ns, 0 route violations | `flow/run.sh` (rows bist_setup, bist_hold, bist_route, run helper_bist_flow) |
+| Power in normal use (TM low, D toggling every cycle), typical | 0.046 mW of the block's own, 0.0557 mW with the charge of the register file's input pins that its mux drives | `flow/run.sh` (run helper_bist_flow) |
+| Result reader and capture | a passing, a failing, an unfinished and a garbled log, and Q at 0, 0.25, 0.35, 0.5 and 0.65 of VDD through the d_cosim bridges, of which the last three fail | `tests/test_bist_result.py` |
+| March C- on the transistor register file with the extracted array at TRIM=3, tt, on the circuits of commit 6ef3415 (four trim steps always on, one fewer than now) | BIST_DONE high, BIST_FAIL low, no failing address, 160 operations and 80 checks in each data background with no unresolved or mismatched Q, about 71 min with the two halves side by side on a loaded machine | `make bist TRIM=3` (run trim3) |
 
 ## Layout
 
@@ -229,7 +307,8 @@ inverter is shifted by one contact pitch, so its gate (Q) lies in line with
 the first inverter's output contacts and its output contacts (QB) lie in line
 with the first inverter's gate. The local-interconnect straps that join each
 output to the opposite gate then run straight along the gate rows. The read
-stack has its own strip, which runs unbroken down the column. Bitlines, VDD
+stack has its own strip, drawn as two strips of 14.45 um, one above and one
+below the middle tap row. Bitlines, VDD
 and VSS run vertically in metal 1, and WWL and RWL horizontally in metal 2.
 Each read bitline has VSS on one side and the RWL contact and VDD on the
 other, so no write bitline is its neighbour. Cells mirror across their
@@ -239,9 +318,9 @@ the wordline contacts.
 | Figure | Value |
 |---|---|
 | Cell | 6.455 x 1.770 um, 11.43 um2 |
-| Array with its three tap rows | 103.28 x 32.04 um, 0.00331 mm2 |
+| Array with its three tap rows | 103.28 x 32.04 um of cells and tap rows, 0.00331 mm2; 103.88 um wide as drawn, where the N+ implant reaches 0.30 um and the edge columns' wordline contacts 0.165 um past the outer cell edges |
 | Largest distance from a gate to a tap of its own well or strip | 7.17 um |
-| Read-bitline capacitance of the array alone, largest column (row rbl_cap, at most 15 fF) | 10.39 fF at ss, 10.14 fF at tt, 9.87 fF at ff (run ci) |
+| Read-bitline capacitance of the array alone, largest column, at the precharge level VDD with the wordlines low (row rbl_cap, at most 15 fF) | 10.39 fF at ss, 10.14 fF at tt, 9.87 fF at ff (run ci) |
 | Read-bitline wiring of column 7, from the extracted netlist | 6.73 fF: 2.80 to VSS, 1.14 to VDD, 1.07 to the 16 RWL, 0.73 to the 16 WWL, 0.83 to the storage nodes, 0.13 to the read stacks' midpoints, 0.018 to RBL8, 0.004 to WBL7 and none to WBLB7 |
 
 Each N-well stripe holds the two pull-ups of its column, so the substrate
@@ -249,6 +328,14 @@ between stripes is split into 17 strips. The tap rows at the top, between
 rows 7 and 8 and at the bottom carry an N-tap in every stripe and a P-tap
 under each of the two VSS lines of every column, so every strip has its own
 P-taps. The tap rows also carry the VDD and VSS rails in metal 2.
+
+The P+ implant of each cell is drawn as two boxes, one over each pull-up
+strip, 2.745 to 3.415 um and 3.805 to 4.475 um across the cell, so that the
+Q and QB gate contacts between them stand 0.110 um from P+ implant, as the
+kit's rule licon.9 asks. Neither sign-off deck checks that rule here, so the
+layout script checks every poly contact of the drawn array against the
+implant itself and writes no GDS when one is closer (1040 contacts, none
+closer, in every run of the script).
 
 ![One cell](doc/layout_cell.png)
 
@@ -260,31 +347,37 @@ The power_blocks bench (`make power`) runs the rw_full pattern at tt, 1.8 V,
 27 C on a copy of the top level with one supply a block, typed out by
 `benches/gen_metered.py`, and averages each supply over the same 31 cycles
 as the power row. The figures below are from the extracted array with the
-re-timed replica and the read wordlines cut at SAE (run `power`, from
-`make power`). The earlier figures, before the re-timing, are from run
-power_ext_tt.
+new latch and the wordline cut, with four trim steps always on in the
+replica, one fewer than now (run `power`). The figures before this change
+are from the run `power` of the previous design.
 
-| Block | Energy a cycle | Power | Share | Before the re-timing |
+| Block | Energy a cycle | Power | Share | Previous design |
 |---|---|---|---|---|
-| rf_ctrl: clock tree, input latches, write pulse, replica write wordline | 2.093 pJ | 0.209 mW | 22.0 % | 2.231 pJ |
-| rf_decoder, write | 0.438 pJ | 0.044 mW | 4.6 % | 0.439 pJ |
-| rf_decoder, read | 0.422 pJ | 0.042 mW | 4.4 % | 0.420 pJ |
-| rf_wdrv x16 with the write bitlines | 1.050 pJ | 0.105 mW | 11.1 % | 1.053 pJ |
-| rf_array | 0.128 pJ | 0.013 mW | 1.3 % | 0.130 pJ |
-| rf_sense x16 with the read-bitline precharge | 4.586 pJ | 0.459 mW | 48.3 % | 4.849 pJ |
-| rf_replica with the read wordline clock | 0.785 pJ | 0.078 mW | 8.3 % | 0.591 pJ |
-| Total | 9.501 pJ | 0.950 mW | | 9.713 pJ |
+| rf_ctrl: clock tree, input latches, write pulse, replica write wordline | 2.161 pJ | 0.216 mW | 23.9 % | 2.093 pJ |
+| rf_decoder, write | 0.445 pJ | 0.044 mW | 4.9 % | 0.438 pJ |
+| rf_decoder, read, with the wordline cuts | 0.514 pJ | 0.051 mW | 5.7 % | 0.422 pJ |
+| rf_wdrv x16 with the write bitlines | 1.047 pJ | 0.105 mW | 11.6 % | 1.050 pJ |
+| rf_array | 0.129 pJ | 0.013 mW | 1.4 % | 0.128 pJ |
+| rf_sense x16 with the read-bitline precharge | 3.325 pJ | 0.333 mW | 36.8 % | 4.586 pJ |
+| rf_replica with the read wordline clock and the cut's driver | 1.416 pJ | 0.142 mW | 15.7 % | 0.785 pJ |
+| Total | 9.036 pJ | 0.904 mW | | 9.501 pJ |
 
-A bitline reading 0 now stops at 0.07 to 0.33 V at every corner but sf,
-where it still reaches VSS,
-since SAE cuts the read wordlines 240 to 410 ps after it fires (read path
-at code 4, run model7), which saves 0.26 pJ in the sense columns. The read wordline
-clock's new stage sits in the replica, which also discharges seven cells
-and larger trim units, and rf_ctrl no longer drives the decoder's clock
-line. The routed BIST adds 0.046 mW of its own in normal use (TM low, D
-toggling every cycle, `flow/run.sh`), so the IP takes 0.996 mW, within the
-specification's 1.0 mW by 0.4 %. A project row holds the BIST to 0.05 mW
-and a goal holds the sum to 1.0 mW.
+The sense columns lost the compensation pair on the late clock, the reset
+now ends with SAE, the second stage is clocked one stage after the tail, and
+a bitline reading 0 stops near 1 V instead of 0.07 to 0.33 V. The replica
+gained the wordline cut, whose 16 pull-downs load DETB with about 70 fF, the
+larger detector and SAE driver, and the always-on trim steps. The routed
+BIST adds 0.0557 mW in normal use with the charge of the register file's
+input pins that its mux drives (0.046 mW of its own, `flow/run.sh` in run
+ci), so the IP takes 0.961 mW with the power row of run ci, 0.905 mW,
+within the specification's 1.0 mW. The
+plan's 2.5 pJ for the sense columns, 0.75 mW for the register file and
+0.82 mW for the IP are missed and stay on the pending list.
+
+The sense_energy bench, one sense column on its own supply over four reads
+with its bitline not cut, gives 0.215 pJ a column and cycle at tt (run
+`se`), and the design's attempts to cut it further are in Design failures
+(Sense column energy).
 
 ## Using it
 
@@ -299,10 +392,10 @@ Other targets are recorded runs outside CI:
 
 | Command | What it does |
 |---|---|
-| `make model` | the model's bench at the five corners: for each, the read margin and the bit-error rate against the eight trim codes, the 256-bit error scan worst first, and the model's latch offset beside the offset row's |
-| `make trimscan CORNER=ss` | steps TRIM at 1.62 V on the read path with the extracted critical column, takes the fastest code whose read margin is at least the specification's 100 mV, adds one guard step and prints the code to program |
-| `make decision` | the VREF shift at which a read of the critical column flips, for a stored 0 and a stored 1, at code 4, at tt and ss |
-| `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about an hour (63 min in run trim3). |
+| `make model` | the model's two benches at the five corners: the swing against the column's transient (bench model), and the weakest bit's read margin, the failing bits and the error probability of one read against the eight trim codes, the 256 bits weakest first and the latch offset from the offset row's own 40 samples (bench margin) |
+| `make trimscan CORNER=ss` | steps TRIM at 1.62 V on the read path with the extracted critical column, takes the fastest code at which every one of the 256 bits keeps the specification's 100 mV of read margin, adds one guard step and prints the code to program |
+| `make decision` | the VREF shift at which a read of the critical column flips, for a stored 0 and a stored 1, beside the bitline's distance from VREF at SAE, at code 4 and code 0, at tt and ss |
+| `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about an hour. It exits non-zero when BIST_FAIL is set or BIST_DONE never rises. |
 | `make layout extract` | draws the array, signs it off alone (DRC, LVS, extraction, read-bitline capacitance), prints the read bitline's coupling to each neighbouring net, and runs rw_short and sense at ss on the extracted array |
 | `make power` | the rw_full pattern at tt with each block's supply metered apart, printing each block's energy a cycle |
 | `make timing` | rw_short with CLK high for only `HIGH_PS` (default 4500 ps) of each cycle, at ss, 1.62 V, -40 C and 85 C, at trim codes 7 and 4 |
@@ -319,16 +412,16 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a block, and `regfile.spice`, the level above |
+| `circuits/` | one subcircuit a block, `rf_latch.spice` the sense latch that `rf_sense.spice` holds, and `regfile.spice`, the level above |
 | `circuits/gen_array.py` | types out `rf_array.spice` and the storage presets and dumps of the benches |
 | `layout/` | `rf_array.py`, which draws the cell and the array, `coupling.py`, which lists a net's coupling in an extracted netlist, and `plot_layout.py`, which writes the layout pictures |
 | `benches/` | ngspice decks, one a bench, the read-path harness of the model in `benches/model/`, `gen_pattern.py`, which types out the rw_short and rw_full stimuli, and `gen_metered.py`, which types out the top level with one supply a block for the power breakdown |
 | `benches/generated/` | the files that the generators write, each naming its generator in its first line |
 | `regfile/measure/` | read errors, storage check and access time (`rw.py`), the write bitlines' release after the wordline (`release.py`), butterfly noise margin (`butterfly.py`) |
-| `regfile/model/` | the read-margin model: its bench (`bench.py`), the block simulations (`simulate.py`), the column cut from the extracted array (`column.py`), the fit data (`fits.py`), the equations (`equations.py`), its tables (`report.py`), the decision margin (`decision.py`) and the offset comparison (`agreement.py`) |
+| `regfile/model/` | the read-margin model: its two benches (`bench.py` for the swing, `margin.py` for the margins, the 256-bit scan and the trim code), the block simulations and the offset row's samples (`simulate.py`), the column cut from the extracted array (`column.py`), the fit data (`fits.py`), the equations (`equations.py`), its tables (`report.py`), the decision margin (`decision.py`) and the offset comparison (`agreement.py`) |
 | `regfile/plots.py` | the datasheet's curves, each from one named run |
 | `rtl/` | `rf_bist.sv`, the March C- controller with the functional input mux, and `welkin_regfile.sv`, the IP's top level with the register file as a black box |
-| `tb/` | the BIST's Icarus bench with its model of the register file and its fault cases (`run_rtl.sh`), the reset test (`run_reset.sh`), and the co-simulation wrapper for `make bist` |
+| `tb/` | the BIST's Icarus bench with its model of the register file and its fault cases (`run_rtl.sh`), the reset test (`run_reset.sh`), the co-simulation wrapper for `make bist` with its result reader (`bist_result.py`), and the capture bench of its tests (`tb_capture.sv`) |
 | `flow/` | the BIST through the stock OpenROAD flow: `config.mk`, the SDC, `run.sh`, which prints the slacks, the route violations and the power in normal use, and `image.py`, which writes `doc/bist_routed.png` |
 | `signoff/` | the two sign-off configurations (`regfile.toml` with the locked table, `rf_array.toml` for the drawn array) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -337,34 +430,39 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone of commit
-2a928da with an empty HOME it took 57 min 17 s in all, 3,419 s after the
-install, with 192 CPU-minutes (user and system time of all its processes).
-The array's configuration took about a minute, the register file's 21 rows
-1,995 s and its three planted faults 1,368 s. The largest process, a
-whole-circuit ngspice run, held 3,423,512 kB, and five ran at a time, the
-job count that the Makefile takes from the cores and the memory (8 cores and
-23.5 GB here). The verdicts were SIGNOFF PASS for the array and for the
-register file, and the pending list holds the one row, kickback, that three
-recorded attempts showed out of reach. The same figures and verdicts came
-from the clean-clone run of 72ee8d6, before the model's bound on an early
-SAE, which took 49 min 44 s and 165 CPU-minutes on an earlier machine with
-the same cores and memory. Two earlier clean-clone runs of that commit's
-parents failed on the planted model fault, as Design failures (The model
-bench broke on its own planted fault) records.
+7be2e59 beside the shared folder, with an empty HOME and a bare environment,
+it ran 46 min 26 s in all, with 165 CPU-minutes (user and system time of all
+its processes, 9,887 s). The array's configuration took about a minute, the
+register file's 26 rows 2,036 s and its three planted faults 683 s. The
+largest process, a whole-circuit ngspice run, held 3,526,976 kB, and five ran
+at a time, the job count that the Makefile takes from the cores and the
+memory (8 cores and 23.5 GB here). The array signed off (SIGNOFF PASS), and
+every row and goal of the register file passed, but that run ended SIGNOFF
+FAIL on the planted wordline-driver fault: with five trim steps always on,
+the weak wordline's model bench printed no swing at three corners, where the
+fit data refused a replica delay that did not rise with code, and passed at
+the other two. The fit data now takes such delays as they stand, and the
+model bench under the fault fails by its figure at four corners (92.6 % at
+ss, 237 % at ff, 1509 % at sf and 18.0 % at fs, run `f2` on a patched copy),
+while the clean bench's figures cannot move, since its delays rise with
+code. `signoff run --only faults` on the working tree was started after the
+change and stopped unfinished, since it first runs every row again. The
+whole of `.ci/run` was not run again on the last commit before this README
+was written.
 
-The times of the run folders show that the sign-off ran each planted
-fault's benches one after another. The five corners of the model under the
-wordline-driver fault took about 22 minutes in a row, and the write bench's
-200 samples under the wide pull-up about 18 minutes beside them. The rows'
-runs add up to about 146 minutes of simulation. On a machine with two cores
-the Makefile gives two slots, so the rows would take about 75 minutes and
-the faults about 25, and CI would come to roughly 100 minutes. That is an
-estimate from this run's folders, and no run on two cores has checked it.
+CI's plan was 45 minutes on this machine. This run took 46 min 26 s, of
+which about a minute is the venv's install, so the plan is missed by about a
+minute and stays on the pending list. The faults took 683 s against 1,368 s
+before this change: the model bench under the wordline-driver fault now
+holds only the read path's fits and swing, and the write bench's sweep runs
+at a 100 ps step (the write margin at fs moved by 0.25 mV, runs `write10` and
+`write100`). On a machine with two cores the Makefile gives two slots. The
+rows' runs here add up to about 140 of the run's 165 CPU-minutes, so the
+rows would take about 70 minutes and the faults, whose model corners run one
+after another, about 13, and CI would come to roughly 85 minutes. That is an estimate from this run's folders, and no run on two
+cores has checked it.
 
-The whole register file has 3,905 transistors: the array 2,048, the
-controller 366, the replica 393, two decoders of 200, sixteen sense columns
-of 33, sixteen write drivers of 10 and 10 decoupling devices on VREF. One
-whole-circuit run of the rw_full pattern on the extracted array took
-13 min 38 s on one thread (run power_ext_tt), and rw_short at ss took about
-13 minutes with the array's capacitance and 58 minutes with its wire
-resistance too.
+The whole register file has 4,039 transistors: the array 2,048, the
+controller 366, the replica 511, two decoders of 216, sixteen sense columns
+of 32, sixteen write drivers of 10 and 10 decoupling devices on VREF. A
+whole-circuit run of rw_short at ss takes about 13 minutes on one thread.

@@ -459,3 +459,17 @@ halving the second stage's reset devices with a 2.0 um tail saved a further
 7 % (run ``en8``) but raised the sigma at sf to 19.0 mV (run ``off_g``). The columns now
 take 3.33 pJ a cycle (run ``power``), against the plan's 2.5 pJ, which stays
 on the pending list.
+
+The planted weak driver escaped the model bench
+-----------------------------------------------
+
+The clean-clone CI run of 7be2e59 passed every row but ended SIGNOFF FAIL on
+the planted wordline-driver fault. With five trim steps always on, the weak
+wordline was cut at a different height at each code, its midpoint moved
+from code to code, and the fit data refused replica delays that did not
+rise with code, so the model bench printed no swing at tt, ss and one more
+corner and passed at the other two. The fit data now fits such delays as
+they stand, with the line's worst residual in the report, and the bench
+under the fault fails by its figure at ss, ff, sf and fs (92.6, 237, 1509 and
+18.0 %, run ``f2`` on a patched copy). The clean bench's delays rise with
+code, so its figures do not move.

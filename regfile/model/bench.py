@@ -1,7 +1,6 @@
 """The model bench: the read path's fits at one corner and the model's swing against the column's transient."""
 
 import json
-import sys
 
 from regfile.model import equations, simulate
 
@@ -56,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command(main, "model")

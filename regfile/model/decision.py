@@ -1,6 +1,5 @@
 """Decision margin: the VREF shift at which each column's read flips, against the distance at SAE."""
 
-import sys
 
 from regfile.model import simulate
 
@@ -103,8 +102,4 @@ def main():
     print(f"decision_resolution_mv = {1000 * (found[f'one{CODES[0]}'][1] - found[f'one{CODES[0]}'][0]):.2f}")
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, ValueError) as error:
-        print(f"decision bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command(main, "decision")

@@ -1,7 +1,6 @@
 """The margin bench: the read path's fits, the offset row's samples, margins against code, the bit scan and the trim."""
 
 import json
-import sys
 
 from regfile.model import bench, equations, fits, simulate
 
@@ -69,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, ValueError) as error:
-        print(f"margin bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command(main, "margin")

@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from regfile.model import column
 
@@ -25,6 +26,15 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+def command(main, name):
+    """Run a command bench's main, and exit 1 with the bench's name on a simulation or fit error."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 class Run:

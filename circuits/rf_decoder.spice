@@ -27,8 +27,9 @@ XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.21} ad={wp*0.29}
 XSEL PL QH SEL VDD VSS rf_decoder_nor2
 XGATE SEL CLK WLB VDD VSS rf_decoder_nand2 wn=1.0 wp=0.84
 XDRV WLB WL VDD VSS rf_decoder_inv wn=1.26 wp=2.52
-* wordline cut, three times the driver's PMOS so that the row falls below the
-* read stack's threshold while the driver still holds it up
+* wordline cut, about three times as strong as the driver's 2.52 um PMOS, so
+* that the row falls below the read stack's threshold while the driver still
+* holds it up
 XCUT WL CUT VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 .ends
 

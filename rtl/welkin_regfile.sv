@@ -31,8 +31,9 @@ module welkin_regfile (
 
 endmodule
 
-// Transistor macro (circuits/regfile.spice). The RTL bench defines
-// WELKIN_REGFILE_MODEL to put its model, tb/regfile_model.sv, in its place.
+// Transistor macro (circuits/regfile.spice). A simulation defines
+// WELKIN_REGFILE_MODEL to put its behavioural view, rtl/regfile_model.sv, in
+// its place.
 `ifndef WELKIN_REGFILE_MODEL
 (* blackbox *)
 module regfile (

@@ -16,7 +16,8 @@ mkdir -p "$work" || exit 1
 # Compile, with the kit's model of the clock gate
 if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DWELKIN_REGFILE_MODEL -s tb_welkin \
     -o "$work/tb_welkin.vvp" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" \
-    rtl/rf_bist.sv rtl/welkin_regfile.sv tb/regfile_model.sv tb/tb_welkin.sv \
+    rtl/rf_bist.sv rtl/welkin_regfile.sv rtl/regfile_model.sv \
+    tb/regfile_faults.sv tb/tb_welkin.sv \
     > "$work/compile.log" 2>&1; then
   cat "$work/compile.log" >&2
   echo "run_rtl: the bench does not compile" >&2

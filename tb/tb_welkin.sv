@@ -13,7 +13,11 @@
 // | +drop=N | drop TM N cycles after it rises, write and read a row through the functional pins once the idle cycles have passed, and raise TM again 10 cycles after the drop |
 // | +functional | after the run, write and read through the functional pins |
 //
-// The model's plusargs select the fault (tb/regfile_model.sv).
+// The register file is its view, rtl/regfile_model.sv, with a fault from the
+// plusargs of tb/regfile_faults.sv. The view returns the new data for a read of
+// the row written in the same cycle, which the BIST must never issue, so the
+// bench counts such cycles itself as protocol errors, with the edges that carry
+// an unknown control and the view's timing violations.
 
 `timescale 1ns / 1ps
 
@@ -37,6 +41,8 @@ module tb_welkin;
   wire  [3:0]  BIST_ADDR;
 
   welkin_regfile top (.*);
+
+  regfile_faults faults (.CLK, .WE(top.rf_we), .WA(top.rf_wa), .D(top.rf_d));
 
   always #(PERIOD / 2) CLK = ~CLK;
 
@@ -71,6 +77,17 @@ module tb_welkin;
       end
       if (top.bist.check && !top.bist.first_edge && $isunknown(Q)) unknown_checks++;
     end
+
+  // Register file pins over the whole run
+  int write_through_reads = 0, unknown_controls = 0;
+
+  always @(posedge CLK) begin
+    if ($isunknown(top.rf_we) || $isunknown(top.rf_re)
+        || top.rf_we === 1'b1 && $isunknown(top.rf_wa) || top.rf_re === 1'b1 && $isunknown(top.rf_ra))
+      unknown_controls++;
+    if (top.rf_we === 1'b1 && top.rf_re === 1'b1 && top.rf_wa === top.rf_ra)
+      write_through_reads++;
+  end
 
   // Functional pins
   int functional_errors = 0;
@@ -146,12 +163,12 @@ module tb_welkin;
     end
 
     protocol_errors = both + late_ops + unknown_checks + functional_errors + bist_after_idle
-                    + top.array.collisions + top.array.unknown_controls;
+                    + write_through_reads + unknown_controls + top.array.violations;
     if (BIST_DONE === 1'b1 && (writes != MARCH_OPS || reads != MARCH_OPS))
       protocol_errors++;
-    $display("ops writes=%0d reads=%0d both=%0d late_ops=%0d unknown_checks=%0d collisions=%0d unknown_controls=%0d functional_errors=%0d",
-             writes, reads, both, late_ops, unknown_checks, top.array.collisions,
-             top.array.unknown_controls, functional_errors);
+    $display("ops writes=%0d reads=%0d both=%0d late_ops=%0d unknown_checks=%0d write_through_reads=%0d unknown_controls=%0d timing_violations=%0d functional_errors=%0d",
+             writes, reads, both, late_ops, unknown_checks, write_through_reads,
+             unknown_controls, top.array.violations, functional_errors);
     if (drop > 0)
       $display("drop ops_after_fall=%0d idle_edges=%0d bist_after_idle=%0d",
                ops_after_fall, TM_FALL_IDLE, bist_after_idle);

@@ -35,21 +35,28 @@ def cycle(we, wa, d, re, ra):
 
 
 def rw_short_cycles():
-    # RE-low cycle c6 points RA at a row holding the complement of the held word
-    # and WA at a row holding the complement of D, so that a stray read or a stray
-    # write flips every bit. Its WE is low, and WE is raised while CLK is still
-    # high before it (the inverse of the next value), so a write pulse started
-    # when the latches reopen would write D = 0x0000 into WA = 3 (the inverse of
-    # 12), which holds 0xAAAA and is not written again.
+    # Cycles 3 and 7 read the row that they write (write-through), each after a
+    # read of the opposite word, so every Q bit is forced both ways, and each
+    # is followed by a cycle with RE low and then a read of another row.
+    #
+    # RE-low cycle 4 points RA at a row holding the complement of the held word
+    # and WA at a row holding the complement of D, so that a stray read or a
+    # stray write flips every bit. Its WE is low, and WE is raised while CLK is
+    # still high before it (the inverse of the next value), so a write pulse
+    # started when the latches reopen would write D = 0x0000 into WA = 2 (the
+    # inverse of 13), which holds 0xAAAA. RE-low cycle 8 writes the row that RA
+    # points at, so a match that ignored RE would load D onto the held Q.
     return [
         cycle(1, 0, 0x5555, 0, IDLE_READ_ROW),
         cycle(1, 1, 0xAAAA, 1, 0),
-        cycle(1, 2, 0x5555, 1, 1),
-        cycle(1, 3, 0xAAAA, 1, 2),
-        cycle(1, 0, 0xAAAA, 1, 3),
-        cycle(1, 1, 0x5555, 1, 0),
-        cycle(0, 12, 0xFFFF, 0, 2),
         cycle(1, 2, 0xAAAA, 1, 1),
+        cycle(1, 1, 0x5555, 1, 1),
+        cycle(0, 13, 0xFFFF, 0, 2),
+        cycle(1, 3, 0xAAAA, 1, 2),
+        cycle(1, 4, 0x5555, 1, 1),
+        cycle(1, 1, 0xAAAA, 1, 1),
+        cycle(1, 5, 0x5555, 0, 5),
+        cycle(1, 6, 0xAAAA, 1, 5),
     ]
 
 

@@ -8,7 +8,7 @@
 * Control and decoders
 XCTRL CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WCLK WEN RCLK PRE_N VDD VSS rf_ctrl
++ WCLK WEN RCLK PRE_N BYPASS_N LOAD VDD VSS rf_ctrl
 XWDEC WAL0 WAL1 WAL2 WAL3 WCLK VSS WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS rf_decoder
 XRDEC RAL0 RAL1 RAL2 RAL3 RCLKW CUT RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS rf_decoder
 
@@ -37,22 +37,22 @@ XWDRV14 WEN DL14 WBL14 WBLB14 VDD VSS rf_wdrv
 XWDRV15 WEN DL15 WBL15 WBLB15 VDD VSS rf_wdrv
 
 * Sense columns
-XSENSE0 RBL0 VREF SAE PRE_N Q0 VDD VSS rf_sense
-XSENSE1 RBL1 VREF SAE PRE_N Q1 VDD VSS rf_sense
-XSENSE2 RBL2 VREF SAE PRE_N Q2 VDD VSS rf_sense
-XSENSE3 RBL3 VREF SAE PRE_N Q3 VDD VSS rf_sense
-XSENSE4 RBL4 VREF SAE PRE_N Q4 VDD VSS rf_sense
-XSENSE5 RBL5 VREF SAE PRE_N Q5 VDD VSS rf_sense
-XSENSE6 RBL6 VREF SAE PRE_N Q6 VDD VSS rf_sense
-XSENSE7 RBL7 VREF SAE PRE_N Q7 VDD VSS rf_sense
-XSENSE8 RBL8 VREF SAE PRE_N Q8 VDD VSS rf_sense
-XSENSE9 RBL9 VREF SAE PRE_N Q9 VDD VSS rf_sense
-XSENSE10 RBL10 VREF SAE PRE_N Q10 VDD VSS rf_sense
-XSENSE11 RBL11 VREF SAE PRE_N Q11 VDD VSS rf_sense
-XSENSE12 RBL12 VREF SAE PRE_N Q12 VDD VSS rf_sense
-XSENSE13 RBL13 VREF SAE PRE_N Q13 VDD VSS rf_sense
-XSENSE14 RBL14 VREF SAE PRE_N Q14 VDD VSS rf_sense
-XSENSE15 RBL15 VREF SAE PRE_N Q15 VDD VSS rf_sense
+XSENSE0 RBL0 VREF SAE PRE_N BYPASS_N LOAD DL0 Q0 VDD VSS rf_sense
+XSENSE1 RBL1 VREF SAE PRE_N BYPASS_N LOAD DL1 Q1 VDD VSS rf_sense
+XSENSE2 RBL2 VREF SAE PRE_N BYPASS_N LOAD DL2 Q2 VDD VSS rf_sense
+XSENSE3 RBL3 VREF SAE PRE_N BYPASS_N LOAD DL3 Q3 VDD VSS rf_sense
+XSENSE4 RBL4 VREF SAE PRE_N BYPASS_N LOAD DL4 Q4 VDD VSS rf_sense
+XSENSE5 RBL5 VREF SAE PRE_N BYPASS_N LOAD DL5 Q5 VDD VSS rf_sense
+XSENSE6 RBL6 VREF SAE PRE_N BYPASS_N LOAD DL6 Q6 VDD VSS rf_sense
+XSENSE7 RBL7 VREF SAE PRE_N BYPASS_N LOAD DL7 Q7 VDD VSS rf_sense
+XSENSE8 RBL8 VREF SAE PRE_N BYPASS_N LOAD DL8 Q8 VDD VSS rf_sense
+XSENSE9 RBL9 VREF SAE PRE_N BYPASS_N LOAD DL9 Q9 VDD VSS rf_sense
+XSENSE10 RBL10 VREF SAE PRE_N BYPASS_N LOAD DL10 Q10 VDD VSS rf_sense
+XSENSE11 RBL11 VREF SAE PRE_N BYPASS_N LOAD DL11 Q11 VDD VSS rf_sense
+XSENSE12 RBL12 VREF SAE PRE_N BYPASS_N LOAD DL12 Q12 VDD VSS rf_sense
+XSENSE13 RBL13 VREF SAE PRE_N BYPASS_N LOAD DL13 Q13 VDD VSS rf_sense
+XSENSE14 RBL14 VREF SAE PRE_N BYPASS_N LOAD DL14 Q14 VDD VSS rf_sense
+XSENSE15 RBL15 VREF SAE PRE_N BYPASS_N LOAD DL15 Q15 VDD VSS rf_sense
 
 * Replica timing
 XREPLICA RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE CUT RCLKW VDD VSS rf_replica

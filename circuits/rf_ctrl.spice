@@ -1,4 +1,4 @@
-* rf_ctrl: clock tree, input latches, precharge, gated read clock, self-timed write pulse and write driver enable
+* rf_ctrl: clock tree, input latches, precharge, gated read clock, self-timed write pulse, write driver enable and write-through
 
 .subckt rf_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
@@ -10,6 +10,34 @@ XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.21} ad={wn*0.29}
 XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.21} ps={2*wn+0.58} pd={2*wn+0.42}
 XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+.ends
+
+.subckt rf_ctrl_nand3 A B C Y VDD VSS wn=0.84 wp=0.84
+XMNA Y A MIDA VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.21} ad={wn*0.29} ps={2*wn+0.42} pd={2*wn+0.58}
+XMNB MIDA B MIDB VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.21} ad={wn*0.21} ps={2*wn+0.42} pd={2*wn+0.42}
+XMNC MIDB C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.21} ps={2*wn+0.58} pd={2*wn+0.42}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*wp+0.58} pd={2*wp+0.58}
+.ends
+
+.subckt rf_ctrl_nor2 A B Y VDD VSS wn=0.42 wp=0.84
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*wn+0.58} pd={2*wn+0.58}
+XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.21} ps={2*wp+0.58} pd={2*wp+0.42}
+XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.21} ad={wp*0.29} ps={2*wp+0.42} pd={2*wp+0.58}
+.ends
+
+* Y is high when A equals B. AB and BB are the complements.
+.subckt rf_ctrl_xnor A AB B BB Y VDD VSS
+XMN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XMN2 N1 BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.088 ps=1.42 pd=1.26
+XMN3 Y AB N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.088 ad=0.122 ps=1.26 pd=1.42
+XMN4 N2 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.088 ps=1.42 pd=1.26
+XMP1 P A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.176 ps=2.26 pd=0.42
+XMP2 P BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.176 ps=2.26 pd=0.42
+XMP3 Y AB P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.176 ad=0.244 ps=0.42 pd=2.26
+XMP4 Y B P VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.176 ad=0.244 ps=0.42 pd=2.26
 .ends
 
 * Transparent while EN is high (ENB low). The feedback inverter is clocked so
@@ -29,7 +57,7 @@ XOUT XB Q VDD VSS rf_ctrl_inv
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WAL0 WAL1 WAL2 WAL3 RAL0 RAL1 RAL2 RAL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WCLK WEN RCLK PRE_N VDD VSS
++ WCLK WEN RCLK PRE_N BYPASS_N LOAD VDD VSS
 
 * Clock tree. The input latches close on the first stage, so the hold time
 * only has to cover one inverter; 28 latches load each phase.
@@ -152,6 +180,38 @@ XRWS REPLICA_WWL REPLICA_OFF VDD VSS rf_ctrl_inv
 * PMOS as strong as the old WCLK driver's for an earlier start, NMOS pair for the release alone
 XWE REPLICA_OFF WCLKB WEN VDD VSS rf_ctrl_nand2 wn=2.0 wp=4.0
 
+* Write-through compare on the first-rank outputs, which hold still while
+* CLK is high, so MATCH_NOW is valid for the whole high phase.
+XIWA0 WAL0 WALB0 VDD VSS rf_ctrl_inv
+XIWA1 WAL1 WALB1 VDD VSS rf_ctrl_inv
+XIWA2 WAL2 WALB2 VDD VSS rf_ctrl_inv
+XIWA3 WAL3 WALB3 VDD VSS rf_ctrl_inv
+XIRA0 RAL0 RALB0 VDD VSS rf_ctrl_inv
+XIRA1 RAL1 RALB1 VDD VSS rf_ctrl_inv
+XIRA2 RAL2 RALB2 VDD VSS rf_ctrl_inv
+XIRA3 RAL3 RALB3 VDD VSS rf_ctrl_inv
+XEQ0 WAL0 WALB0 RAL0 RALB0 EQ0 VDD VSS rf_ctrl_xnor
+XEQ1 WAL1 WALB1 RAL1 RALB1 EQ1 VDD VSS rf_ctrl_xnor
+XEQ2 WAL2 WALB2 RAL2 RALB2 EQ2 VDD VSS rf_ctrl_xnor
+XEQ3 WAL3 WALB3 RAL3 RALB3 EQ3 VDD VSS rf_ctrl_xnor
+XMA EQ0 EQ1 EQ2 MATCHA_B VDD VSS rf_ctrl_nand3
+XMB EQ3 WEL REL MATCHB_B VDD VSS rf_ctrl_nand3
+XMN MATCHA_B MATCHB_B MATCH_NOW VDD VSS rf_ctrl_nor2
+
+* Match held from the high phase until the next rising edge, because the
+* sense latch's outputs stay up for up to 3 ns after the falling edge. Its
+* clocks are those of the input latches swapped, so it closes as they open,
+* about seven gates before a new address could reach it.
+XLMATCH MATCH_NOW MATCH CK2 CK1B VDD VSS rf_ctrl_latch
+* 16 columns of two 0.84 um NMOS and two 0.42 um PMOS gates
+XBYP MATCH BYPASS_N VDD VSS rf_ctrl_inv wn=1.0 wp=2.0
+
+* Load pulse, the write pulse on a match. It takes the unlatched match, so
+* a match held from the previous cycle cannot load the new data.
+XLDG WCLK MATCH_NOW LOAD_B VDD VSS rf_ctrl_nand2 wn=0.84 wp=0.84
+* 16 columns of two 0.84 um NMOS gates
+XLDD LOAD_B LOAD VDD VSS rf_ctrl_inv wn=1.0 wp=2.0
+
 * Wire estimates until drawn: clock spines along 28 latches and across 16 columns
 CW_CK1B CK1B VSS 20f
 CW_CK2 CK2 VSS 20f
@@ -159,4 +219,6 @@ CW_PRE PRE_N VSS 15f
 CW_RCLK RCLK VSS 10f
 CW_WCLK WCLK VSS 20f
 CW_WEN WEN VSS 20f
+CW_BYPASS BYPASS_N VSS 15f
+CW_LOAD LOAD VSS 15f
 .ends

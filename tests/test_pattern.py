@@ -80,10 +80,10 @@ def test_write_enable_around_edge_2():
 def test_data_bit_that_changes_moves_at_setup_only():
     d0 = read_stimulus("rw_short")["d0"]
 
-    # d0 is 1 at edge 2 and 0 at edge 3, so its junk after edge 2 is 1
-    assert level_at(d0, 25.0 + HOLD + HALF_RAMP + EPSILON) == 1
+    # d0 is 0 at edge 2 and 1 at edge 3, so its junk after edge 2 is 0
+    assert level_at(d0, 25.0 + HOLD + HALF_RAMP + EPSILON) == 0
     assert level_at(d0, 35.0 - SETUP) == 0.5
-    assert level_at(d0, 35.0 - SETUP + HALF_RAMP) == 0
+    assert level_at(d0, 35.0 - SETUP + HALF_RAMP) == 1
 
 
 def test_clock_edges():
@@ -93,9 +93,9 @@ def test_clock_edges():
     assert level_at(clk, 5.0) == 0.5
     assert level_at(clk, 5.05) == 1
     assert level_at(clk, 10.0) == 0.5
-    assert level_at(clk, 75.0) == 0.5
-    assert level_at(clk, 80.05) == 0
-    assert level_at(clk, 86.0) == 0
+    assert level_at(clk, 95.0) == 0.5
+    assert level_at(clk, 100.05) == 0
+    assert level_at(clk, 106.0) == 0
 
 
 # Every input at every edge
@@ -141,8 +141,8 @@ def test_breakpoints_only_at_changes(bench):
 
 # Pattern contents
 
-@pytest.mark.parametrize("bench, count", [("rw_short", 8), ("rw_full", 33)])
-def test_pattern_header(bench, count):
+@pytest.mark.parametrize("bench, count, through", [("rw_short", 10, [3, 7]), ("rw_full", 33, [])])
+def test_pattern_header(bench, count, through):
     pattern = read_pattern(bench)
     assert pattern["generator"] == "benches/gen_pattern.py"
     assert (pattern["period_ns"], pattern["first_edge_ns"]) == (10, 5)
@@ -151,8 +151,8 @@ def test_pattern_header(bench, count):
     assert len(pattern["cycles"]) == count
     assert [c["edge_ns"] for c in pattern["cycles"]] == [5.0 + 10 * k for k in range(count)]
     assert pattern["stop_ns"] == 5.0 + 10 * (count - 1) + 11
-    for cycle in pattern["cycles"]:
-        assert not (cycle["we"] and cycle["re"] and cycle["wa"] == cycle["ra"])
+    found = [k for k, c in enumerate(pattern["cycles"]) if c["we"] and c["re"] and c["wa"] == c["ra"]]
+    assert found == through
 
 
 def test_short_pattern_table():
@@ -160,12 +160,14 @@ def test_short_pattern_table():
     assert rows == [
         (1, 0, 0x5555, 0, 3),
         (1, 1, 0xAAAA, 1, 0),
-        (1, 2, 0x5555, 1, 1),
-        (1, 3, 0xAAAA, 1, 2),
-        (1, 0, 0xAAAA, 1, 3),
-        (1, 1, 0x5555, 1, 0),
-        (0, 12, 0xFFFF, 0, 2),
         (1, 2, 0xAAAA, 1, 1),
+        (1, 1, 0x5555, 1, 1),
+        (0, 13, 0xFFFF, 0, 2),
+        (1, 3, 0xAAAA, 1, 2),
+        (1, 4, 0x5555, 1, 1),
+        (1, 1, 0xAAAA, 1, 1),
+        (1, 5, 0x5555, 0, 5),
+        (1, 6, 0xAAAA, 1, 5),
     ]
 
 

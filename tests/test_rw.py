@@ -52,7 +52,8 @@ class Run:
     knobs to break it.
 
     Expected words are worked out here on their own, without the module's
-    model: a read shows its row before the cycle's write, RE low holds Q.
+    model: a read shows its row before the cycle's write, a read of the row
+    that the cycle writes shows the new word, RE low holds Q.
     """
 
     def __init__(self, pattern_path):
@@ -71,7 +72,9 @@ class Run:
         word = 0
         shown = []
         for k, cycle in enumerate(self.cycles):
-            if cycle["re"]:
+            if cycle["re"] and cycle["we"] and cycle["ra"] == cycle["wa"]:
+                word = cycle["d"]
+            elif cycle["re"]:
                 word = memory[cycle["ra"]]
             word = self.q_words.get(k, word)
             shown.append(word)
@@ -138,7 +141,9 @@ def test_clean_short_run(tmp_path, monkeypatch, capsys):
     code, figures, _ = judge(monkeypatch, capsys, tmp_path)
     assert code == 0
     assert figures == {"errors": 0, "storage_errors": 0, "access_ns": 2.45,
-                       "reads": 6, "holds": 1, "storage_checks": 8 * 256}
+                       "reads": 7, "holds": 2, "storage_checks": 10 * 256,
+                       "write_through_errors": 0, "write_through_reads": 2,
+                       "write_through_access_ns": 2.45}
 
 
 def test_clean_full_run(tmp_path, monkeypatch, capsys):
@@ -153,7 +158,7 @@ def test_clean_full_run(tmp_path, monkeypatch, capsys):
                        "reads": 32, "holds": 0, "storage_checks": 33 * 256}
 
 
-@pytest.mark.parametrize("access", [{2: 1.6, 4: 3.3}, {2: 3.3, 4: 1.6}])
+@pytest.mark.parametrize("access", [{2: 1.6, 5: 3.3}, {2: 3.3, 5: 1.6}])
 def test_worst_access_either_order(tmp_path, monkeypatch, capsys, access):
     run = Run(SHORT)
     run.access = access
@@ -163,9 +168,9 @@ def test_worst_access_either_order(tmp_path, monkeypatch, capsys, access):
 
 
 def test_first_read_and_repeated_word_not_timed(tmp_path, monkeypatch, capsys):
-    # Q's word before the first read is unknown, and cycle 5 reads the word of cycle 4
+    # Q's word before the first read is unknown, and cycle 4 holds with RE low
     run = Run(SHORT)
-    run.access = {1: 3.9, 5: 3.9}
+    run.access = {1: 3.9, 4: 3.9}
     run.write(tmp_path)
     _, figures, _ = judge(monkeypatch, capsys, tmp_path)
     assert figures["access_ns"] == pytest.approx(ACCESS, abs=1e-4)
@@ -213,18 +218,18 @@ def test_one_wrong_storage_bit(tmp_path, monkeypatch, capsys):
 
 def test_write_into_second_row(tmp_path, monkeypatch, capsys):
     # Cycle 2 writes 0x5555 into row 6 as well, which then holds 8 wrong bits
-    # at the samples of cycles 2 to 7
+    # at the samples of cycles 2 to 8, until cycle 9 writes it
     run = Run(SHORT)
     run.extra_writes = [(2, 6, 0x5555)]
     run.write(tmp_path)
     _, figures, _ = judge(monkeypatch, capsys, tmp_path)
-    assert figures["storage_errors"] == 8 * 6
+    assert figures["storage_errors"] == 8 * 7
     assert figures["errors"] == 0
 
 
 def test_stray_read_while_re_low(tmp_path, monkeypatch, capsys):
     run = Run(SHORT)
-    run.q_words = {6: 0x5555}
+    run.q_words = {4: 0xAAAA}
     run.write(tmp_path)
     _, figures, _ = judge(monkeypatch, capsys, tmp_path)
     assert figures["errors"] == 16
@@ -232,16 +237,16 @@ def test_stray_read_while_re_low(tmp_path, monkeypatch, capsys):
 
 def test_q_bit_lost_while_re_low(tmp_path, monkeypatch, capsys):
     run = Run(SHORT)
-    run.q_words = {6: 0xAAAA ^ 0x8000}
+    run.q_words = {4: 0x5555 ^ 0x8000}
     run.write(tmp_path)
     _, figures, _ = judge(monkeypatch, capsys, tmp_path)
     assert figures["errors"] == 1
-    assert figures["holds"] == 1
+    assert figures["holds"] == 2
 
 
 def test_no_access_when_q_never_moves(tmp_path, monkeypatch, capsys):
     run = Run(SHORT)
-    run.q_words = {k: 0 for k in range(8)}
+    run.q_words = {k: 0 for k in range(10)}
     run.write(tmp_path)
     code, figures, err = judge(monkeypatch, capsys, tmp_path)
     assert code == 0
@@ -319,11 +324,11 @@ def test_ambiguous_clock_column(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("name", ["rw_q.txt", "rw_store.txt"])
 def test_short_time_axis(tmp_path, monkeypatch, capsys, name):
-    # The last sample is at 84.8 ns
+    # The last sample is at 104.8 ns
     Run(SHORT).write(tmp_path)
     path = tmp_path / name
     rows = path.read_text().splitlines()
-    kept = [rows[0]] + [row for row in rows[1:] if float(row.split()[0]) <= 84.7e-9]
+    kept = [rows[0]] + [row for row in rows[1:] if float(row.split()[0]) <= 104.7e-9]
     path.write_text("\n".join(kept) + "\n")
     assert "time axis ends" in broken(tmp_path, monkeypatch, capsys)
 
@@ -368,7 +373,7 @@ def test_missing_pattern(tmp_path, monkeypatch, capsys):
 
 def test_command_line(tmp_path):
     run = Run(SHORT)
-    run.access = {4: 2.61}
+    run.access = {5: 2.61}
     run.write(tmp_path)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     result = subprocess.run([sys.executable, "-m", "regfile.measure.rw", "benches/generated/rw_short.json"],
@@ -376,7 +381,8 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
         "errors = 0", "storage_errors = 0", "access_ns = 2.6100",
-        "reads = 6", "holds = 1", "storage_checks = 2048",
+        "reads = 7", "holds = 2", "storage_checks = 2560",
+        "write_through_errors = 0", "write_through_reads = 2", "write_through_access_ns = 2.0000",
     ]
 
 
@@ -394,10 +400,14 @@ def test_command_line_fails_without_data(tmp_path):
 def test_short_pattern_expectations():
     pattern = rw.load_pattern(SHORT)
     expected = rw.expected_outputs(pattern)
-    assert [e.word for e in expected] == [None, 0x5555, 0xAAAA, 0x5555, 0xAAAA, 0xAAAA,
-                                          0xAAAA, 0x5555]
-    assert [e.read for e in expected] == [False, True, True, True, True, True, False, True]
-    assert [len(bits) for bits in rw.changing_bits(expected)] == [0, 0, 16, 16, 16, 0, 0, 16]
+    assert [e.word for e in expected] == [None, 0x5555, 0xAAAA, 0x5555, 0x5555, 0xAAAA,
+                                          0x5555, 0xAAAA, 0xAAAA, 0x5555]
+    assert [e.read for e in expected] == [False, True, True, True, False, True, True, True,
+                                          False, True]
+    assert [e.through for e in expected] == [False, False, False, True, False, False, False,
+                                             True, False, False]
+    assert [len(bits) for bits in rw.changing_bits(expected)] == [0, 0, 16, 16, 0, 16, 16, 16,
+                                                                  0, 16]
 
 
 def test_read_and_storage_counts():
@@ -411,9 +421,60 @@ def test_read_and_storage_counts():
     assert rw.count_storage_errors(stored, memories) == (2, 512)
 
 
-def test_read_of_row_written_in_same_cycle_sees_old_word():
+def test_read_of_row_written_in_same_cycle_sees_new_word():
     cycles = [rw.Cycle(5.0, 1, 4, 0x1234, 0, 0), rw.Cycle(15.0, 1, 4, 0xBEEF, 1, 4),
-              rw.Cycle(25.0, 0, 0, 0, 1, 4)]
-    pattern = rw.Pattern(10.0, 36.0, [0] * 16, cycles)
-    assert [e.word for e in rw.expected_outputs(pattern)] == [None, 0x1234, 0xBEEF]
-    assert [m[4] for m in rw.memory_after_cycles(pattern)] == [0x1234, 0xBEEF, 0xBEEF]
+              rw.Cycle(25.0, 1, 5, 0x0F0F, 1, 4), rw.Cycle(35.0, 0, 4, 0x7777, 1, 4)]
+    pattern = rw.Pattern(10.0, 46.0, [0] * 16, cycles)
+    expected = rw.expected_outputs(pattern)
+    assert [e.word for e in expected] == [None, 0xBEEF, 0xBEEF, 0xBEEF]
+    assert [e.through for e in expected] == [False, True, False, False]
+    assert [m[4] for m in rw.memory_after_cycles(pattern)] == [0x1234, 0xBEEF, 0xBEEF, 0xBEEF]
+
+
+# Write-through
+
+def test_write_through_returns_old_word(tmp_path, monkeypatch, capsys):
+    # Cycle 7 shows row 1's old word, 0x5555, in place of the written 0xAAAA,
+    # and RE-low cycle 8 holds it
+    run = Run(SHORT)
+    run.q_words = {7: 0x5555}
+    run.write(tmp_path)
+    _, figures, _ = judge(monkeypatch, capsys, tmp_path)
+    assert figures["write_through_errors"] == 16
+    assert figures["errors"] == 32
+    assert "write_through_access_ns" in figures
+
+
+def test_write_through_one_bit(tmp_path, monkeypatch, capsys):
+    run = Run(SHORT)
+    run.q_words = {3: 0x5555 ^ 0x0100}
+    run.write(tmp_path)
+    _, figures, _ = judge(monkeypatch, capsys, tmp_path)
+    assert figures["write_through_errors"] == 1
+    assert figures["errors"] == 2
+
+
+@pytest.mark.parametrize("access", [{3: 1.2, 7: 3.1}, {3: 3.1, 7: 1.2}])
+def test_write_through_worst_access_either_order(tmp_path, monkeypatch, capsys, access):
+    run = Run(SHORT)
+    run.access = access
+    run.write(tmp_path)
+    _, figures, _ = judge(monkeypatch, capsys, tmp_path)
+    assert figures["write_through_access_ns"] == pytest.approx(3.1, abs=1e-4)
+    assert figures["access_ns"] == pytest.approx(3.1, abs=1e-4)
+
+
+def test_normal_read_slower_than_write_through(tmp_path, monkeypatch, capsys):
+    run = Run(SHORT)
+    run.access = {5: 3.4}
+    run.write(tmp_path)
+    _, figures, _ = judge(monkeypatch, capsys, tmp_path)
+    assert figures["access_ns"] == pytest.approx(3.4, abs=1e-4)
+    assert figures["write_through_access_ns"] == pytest.approx(ACCESS, abs=1e-4)
+
+
+def test_full_pattern_has_no_write_through_figures(tmp_path, monkeypatch, capsys):
+    run = Run(FULL)
+    run.write(tmp_path)
+    _, figures, _ = judge(monkeypatch, capsys, tmp_path, FULL)
+    assert not [name for name in figures if name.startswith("write_through")]

@@ -57,7 +57,7 @@ Xbra3 ra3_src 0 0 vddb vddb ra3 sky130_fd_sc_hd__buf_2
 XCTRL clk we re 0 0 0 0 ra0 ra1 ra2 ra3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wal0 wal1 wal2 wal3 ral0 ral1 ral2 ral3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ wclk wen rclk pre_n vdd 0 rf_ctrl
++ wclk wen rclk pre_n bypass_n load vdd 0 rf_ctrl
 
 * Read decoder
 XRDEC ral0 ral1 ral2 ral3 rclkw cut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
@@ -116,8 +116,8 @@ XST12 rblo rwl5 0 readpath_stack
 XST13 rblo rwl5 0 readpath_stack
 
 * Sense columns of the two columns under test
-XSA rbla vref sae pre_n qa vdd 0 rf_sense
-XSB rblb vref sae pre_n qb vdd 0 rf_sense
+XSA rbla vref sae pre_n vdd 0 0 qa vdd 0 rf_sense
+XSB rblb vref sae pre_n vdd 0 0 qb vdd 0 rf_sense
 
 * The other fourteen latches on SAE and VREF, their bitlines at a stored 0
 * and a stored 1 in turn through 1 kOhm
@@ -125,7 +125,7 @@ Vrhi rhi_src 0 {vdd}
 Vrlo rlo_src 0 {vdd-0.6}
 .subckt readpath_latch SRC VREF SAE PRE_N VDD VSS
 R1 SRC RBL 1k
-XS RBL VREF SAE PRE_N Q VDD VSS rf_sense
+XS RBL VREF SAE PRE_N VDD VSS VSS Q VDD VSS rf_sense
 .ends
 XL0 rhi_src vref sae pre_n vdd 0 readpath_latch
 XL1 rlo_src vref sae pre_n vdd 0 readpath_latch

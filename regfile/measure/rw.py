@@ -49,9 +49,11 @@ class Pattern:
 
 @dataclass
 class Expected:
-    """Word that Q must show at the end of a cycle; None where unchecked."""
+    """Word that Q must show at the end of a cycle; None where unchecked.
+    through marks a read of the row that the same cycle writes."""
     word: object
     read: bool
+    through: bool = False
 
 
 @dataclass
@@ -63,6 +65,9 @@ class Verdict:
     storage_checks: int
     access_ns: object
     notes: list
+    through_errors: int = 0
+    through_reads: int = 0
+    through_access_ns: object = None
 
 
 # Pattern file
@@ -147,16 +152,25 @@ def memory_after_cycles(pattern):
     return states
 
 
+def is_write_through(cycle):
+    return bool(cycle.re and cycle.we and cycle.ra == cycle.wa)
+
+
 def expected_outputs(pattern):
-    """A read shows its row as it was before the cycle's write. With RE low,
-    Q holds the last word read, which is unchecked before the first read."""
+    """A read shows its row as it was before the cycle's write, except a read
+    of the row that the cycle writes, which shows the new word (write-through).
+    With RE low, Q holds the last word read, which is unchecked before the
+    first read."""
     memory = list(pattern.initial)
     word = None
     expected = []
     for cycle in pattern.cycles:
-        if cycle.re:
+        through = is_write_through(cycle)
+        if through:
+            word = cycle.d
+        elif cycle.re:
             word = memory[cycle.ra]
-        expected.append(Expected(word, bool(cycle.re)))
+        expected.append(Expected(word, bool(cycle.re), through))
         if cycle.we:
             memory[cycle.wa] = cycle.d
     return expected
@@ -192,6 +206,13 @@ def count_read_errors(q_bits, expected):
         else:
             holds += 1
     return errors, reads, holds
+
+
+def count_through_errors(q_bits, expected):
+    """Wrong Q bits of the write-through reads alone. Returns (errors, reads)."""
+    chosen = [(sampled, entry) for sampled, entry in zip(q_bits, expected) if entry.through]
+    errors, reads, _ = count_read_errors([c[0] for c in chosen], [c[1] for c in chosen])
+    return errors, reads
 
 
 def count_storage_errors(stored_bits, memories):
@@ -256,6 +277,7 @@ def judge(pattern, q_waves, store_waves, vdd):
     q_bits = np.array([sample_bits(t, v, samples, level) for v in q]).T
     expected = expected_outputs(pattern)
     errors, reads, holds = count_read_errors(q_bits, expected)
+    through_errors, through_reads = count_through_errors(q_bits, expected)
 
     # Storage errors
     ts = store_waves.time * 1e9
@@ -267,7 +289,8 @@ def judge(pattern, q_waves, store_waves, vdd):
     # Read access
     notes = []
     accesses = []
-    for k, (cycle, bits) in enumerate(zip(pattern.cycles, changing_bits(expected))):
+    through_accesses = []
+    for k, (cycle, bits, entry) in enumerate(zip(pattern.cycles, changing_bits(expected), expected)):
         if not bits:
             continue
         access = read_access(t, clk, [q[i] for i in bits], level, cycle.edge_ns,
@@ -279,8 +302,14 @@ def judge(pattern, q_waves, store_waves, vdd):
             notes.append(f"cycle {k} left out of access: {', '.join(stuck)} must change "
                          f"but does not cross {level:g} V within a period of {cycle.edge_ns:g} ns")
         accesses.append(access)
+        if entry.through:
+            through_accesses.append(access)
 
     access_ns = worst_access(accesses)
+    through_access_ns = worst_access(through_accesses)
+    if through_reads and through_access_ns is None:
+        notes.append("write_through_access_ns not printed: no write-through read in which "
+                     "Q must change gave an access time")
     if access_ns is None:
         if accesses:
             notes.append("access_ns not printed: no read cycle in which Q must change "
@@ -288,7 +317,8 @@ def judge(pattern, q_waves, store_waves, vdd):
         else:
             notes.append("access_ns not printed: the pattern has no read in which Q must "
                          "change after a known word")
-    return Verdict(errors, reads, holds, storage_errors, storage_checks, access_ns, notes)
+    return Verdict(errors, reads, holds, storage_errors, storage_checks, access_ns, notes,
+                   through_errors, through_reads, through_access_ns)
 
 
 # Command
@@ -336,6 +366,13 @@ def main(argv=None):
     print(f"reads = {verdict.reads}")
     print(f"holds = {verdict.holds}")
     print(f"storage_checks = {verdict.storage_checks}")
+
+    # Only a pattern with write-through reads has these figures
+    if verdict.through_reads:
+        print(f"write_through_errors = {verdict.through_errors}")
+        print(f"write_through_reads = {verdict.through_reads}")
+        if verdict.through_access_ns is not None:
+            print(f"write_through_access_ns = {verdict.through_access_ns:.4f}")
     return 0
 
 

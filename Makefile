@@ -13,6 +13,7 @@ TRIM ?= 3
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG = signoff/regfile.toml
 ARRAY = signoff/rf_array.toml
+SENSE = signoff/rf_sense.toml
 GDS = build/layout/rf_array.gds
 
 .PHONY: sim power timing model trimscan decision layout extract bist test pytest generated signoff pending clean
@@ -69,9 +70,10 @@ decision: layout
 	signoff sim $(CONFIG) decision --corner tt,ss -j $(JOBS) --out build/decision
 	@grep -h "decision_" build/decision/spec/decision/*/command.log
 
-# The array drawn, written to build/layout
+# The array and the sense column drawn, written to build/layout
 layout:
 	$(PYTHON) layout/rf_array.py
+	$(PYTHON) layout/rf_sense.py
 
 # The drawn array signed off alone, then the critical row and column
 # simulated again on its extracted netlist at the slow corner
@@ -96,6 +98,7 @@ generated:
 
 signoff:
 	signoff run $(ARRAY) -j $(JOBS)
+	signoff run $(SENSE) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:

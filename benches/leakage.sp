@@ -85,22 +85,22 @@ XWDRV12 0 vddw wbl12 wblb12 vddw 0 rf_wdrv
 XWDRV13 0 vddw wbl13 wblb13 vddw 0 rf_wdrv
 XWDRV14 0 vddw wbl14 wblb14 vddw 0 rf_wdrv
 XWDRV15 0 vddw wbl15 wblb15 vddw 0 rf_wdrv
-XSENSE0 rbl0 vref 0 0 vddp 0 0 q0 vddp 0 rf_sense
-XSENSE1 rbl1 vref 0 0 vddp 0 0 q1 vddp 0 rf_sense
-XSENSE2 rbl2 vref 0 0 vddp 0 0 q2 vddp 0 rf_sense
-XSENSE3 rbl3 vref 0 0 vddp 0 0 q3 vddp 0 rf_sense
-XSENSE4 rbl4 vref 0 0 vddp 0 0 q4 vddp 0 rf_sense
-XSENSE5 rbl5 vref 0 0 vddp 0 0 q5 vddp 0 rf_sense
-XSENSE6 rbl6 vref 0 0 vddp 0 0 q6 vddp 0 rf_sense
-XSENSE7 rbl7 vref 0 0 vddp 0 0 q7 vddp 0 rf_sense
-XSENSE8 rbl8 vref 0 0 vddp 0 0 q8 vddp 0 rf_sense
-XSENSE9 rbl9 vref 0 0 vddp 0 0 q9 vddp 0 rf_sense
-XSENSE10 rbl10 vref 0 0 vddp 0 0 q10 vddp 0 rf_sense
-XSENSE11 rbl11 vref 0 0 vddp 0 0 q11 vddp 0 rf_sense
-XSENSE12 rbl12 vref 0 0 vddp 0 0 q12 vddp 0 rf_sense
-XSENSE13 rbl13 vref 0 0 vddp 0 0 q13 vddp 0 rf_sense
-XSENSE14 rbl14 vref 0 0 vddp 0 0 q14 vddp 0 rf_sense
-XSENSE15 rbl15 vref 0 0 vddp 0 0 q15 vddp 0 rf_sense
+XSENSE0 rbl0 vref 0 0 vddp 0 wbl0 wblb0 q0 vddp 0 rf_sense
+XSENSE1 rbl1 vref 0 0 vddp 0 wbl1 wblb1 q1 vddp 0 rf_sense
+XSENSE2 rbl2 vref 0 0 vddp 0 wbl2 wblb2 q2 vddp 0 rf_sense
+XSENSE3 rbl3 vref 0 0 vddp 0 wbl3 wblb3 q3 vddp 0 rf_sense
+XSENSE4 rbl4 vref 0 0 vddp 0 wbl4 wblb4 q4 vddp 0 rf_sense
+XSENSE5 rbl5 vref 0 0 vddp 0 wbl5 wblb5 q5 vddp 0 rf_sense
+XSENSE6 rbl6 vref 0 0 vddp 0 wbl6 wblb6 q6 vddp 0 rf_sense
+XSENSE7 rbl7 vref 0 0 vddp 0 wbl7 wblb7 q7 vddp 0 rf_sense
+XSENSE8 rbl8 vref 0 0 vddp 0 wbl8 wblb8 q8 vddp 0 rf_sense
+XSENSE9 rbl9 vref 0 0 vddp 0 wbl9 wblb9 q9 vddp 0 rf_sense
+XSENSE10 rbl10 vref 0 0 vddp 0 wbl10 wblb10 q10 vddp 0 rf_sense
+XSENSE11 rbl11 vref 0 0 vddp 0 wbl11 wblb11 q11 vddp 0 rf_sense
+XSENSE12 rbl12 vref 0 0 vddp 0 wbl12 wblb12 q12 vddp 0 rf_sense
+XSENSE13 rbl13 vref 0 0 vddp 0 wbl13 wblb13 q13 vddp 0 rf_sense
+XSENSE14 rbl14 vref 0 0 vddp 0 wbl14 wblb14 q14 vddp 0 rf_sense
+XSENSE15 rbl15 vref 0 0 vddp 0 wbl15 wblb15 q15 vddp 0 rf_sense
 
 .save v(vdda) i(vdda) i(vddp) i(vddw)
 .save i(vmwbl0) i(vmwblb0) i(vmrbl0) i(vmwbl1) i(vmwblb1) i(vmrbl1) i(vmwbl2) i(vmwblb2) i(vmrbl2) i(vmwbl3) i(vmwblb3) i(vmrbl3) i(vmwbl4) i(vmwblb4) i(vmrbl4) i(vmwbl5) i(vmwblb5) i(vmrbl5) i(vmwbl6) i(vmwblb6) i(vmrbl6) i(vmwbl7) i(vmwblb7) i(vmrbl7) i(vmwbl8) i(vmwblb8) i(vmrbl8) i(vmwbl9) i(vmwblb9) i(vmrbl9) i(vmwbl10) i(vmwblb10) i(vmrbl10) i(vmwbl11) i(vmwblb11) i(vmrbl11) i(vmwbl12) i(vmwblb12) i(vmrbl12) i(vmwbl13) i(vmwblb13) i(vmrbl13) i(vmwbl14) i(vmwblb14) i(vmrbl14) i(vmwbl15) i(vmwblb15) i(vmrbl15)

@@ -73,22 +73,22 @@ Rv12 vref_src vref_12 1k
 Rv13 vref_src vref_13 1k
 Rv14 vref_src vref_14 1k
 Rv15 vref_src vref_15 1k
-XS0 rbl_0 vref_0 sae pre_n vdd 0 0 q0 vdd 0 rf_sense
-XS1 rbl_1 vref_1 sae pre_n vdd 0 0 q1 vdd 0 rf_sense
-XS2 rbl_2 vref_2 sae pre_n vdd 0 0 q2 vdd 0 rf_sense
-XS3 rbl_3 vref_3 sae pre_n vdd 0 0 q3 vdd 0 rf_sense
-XS4 rbl_4 vref_4 sae pre_n vdd 0 0 q4 vdd 0 rf_sense
-XS5 rbl_5 vref_5 sae pre_n vdd 0 0 q5 vdd 0 rf_sense
-XS6 rbl_6 vref_6 sae pre_n vdd 0 0 q6 vdd 0 rf_sense
-XS7 rbl_7 vref_7 sae pre_n vdd 0 0 q7 vdd 0 rf_sense
-XS8 rbl_8 vref_8 sae pre_n vdd 0 0 q8 vdd 0 rf_sense
-XS9 rbl_9 vref_9 sae pre_n vdd 0 0 q9 vdd 0 rf_sense
-XS10 rbl_10 vref_10 sae pre_n vdd 0 0 q10 vdd 0 rf_sense
-XS11 rbl_11 vref_11 sae pre_n vdd 0 0 q11 vdd 0 rf_sense
-XS12 rbl_12 vref_12 sae pre_n vdd 0 0 q12 vdd 0 rf_sense
-XS13 rbl_13 vref_13 sae pre_n vdd 0 0 q13 vdd 0 rf_sense
-XS14 rbl_14 vref_14 sae pre_n vdd 0 0 q14 vdd 0 rf_sense
-XS15 rbl_15 vref_15 sae pre_n vdd 0 0 q15 vdd 0 rf_sense
+XS0 rbl_0 vref_0 sae pre_n vdd 0 vdd vdd q0 vdd 0 rf_sense
+XS1 rbl_1 vref_1 sae pre_n vdd 0 vdd vdd q1 vdd 0 rf_sense
+XS2 rbl_2 vref_2 sae pre_n vdd 0 vdd vdd q2 vdd 0 rf_sense
+XS3 rbl_3 vref_3 sae pre_n vdd 0 vdd vdd q3 vdd 0 rf_sense
+XS4 rbl_4 vref_4 sae pre_n vdd 0 vdd vdd q4 vdd 0 rf_sense
+XS5 rbl_5 vref_5 sae pre_n vdd 0 vdd vdd q5 vdd 0 rf_sense
+XS6 rbl_6 vref_6 sae pre_n vdd 0 vdd vdd q6 vdd 0 rf_sense
+XS7 rbl_7 vref_7 sae pre_n vdd 0 vdd vdd q7 vdd 0 rf_sense
+XS8 rbl_8 vref_8 sae pre_n vdd 0 vdd vdd q8 vdd 0 rf_sense
+XS9 rbl_9 vref_9 sae pre_n vdd 0 vdd vdd q9 vdd 0 rf_sense
+XS10 rbl_10 vref_10 sae pre_n vdd 0 vdd vdd q10 vdd 0 rf_sense
+XS11 rbl_11 vref_11 sae pre_n vdd 0 vdd vdd q11 vdd 0 rf_sense
+XS12 rbl_12 vref_12 sae pre_n vdd 0 vdd vdd q12 vdd 0 rf_sense
+XS13 rbl_13 vref_13 sae pre_n vdd 0 vdd vdd q13 vdd 0 rf_sense
+XS14 rbl_14 vref_14 sae pre_n vdd 0 vdd vdd q14 vdd 0 rf_sense
+XS15 rbl_15 vref_15 sae pre_n vdd 0 vdd vdd q15 vdd 0 rf_sense
 
 .save v(vdd) v(clk) v(rclk) v(pre_n) v(sae) v(xrep.rblr) v(xrep.rwlr)
 

@@ -29,7 +29,7 @@ VRWL rwl_in 0 PWL(0 0 1.3n 0 1.35n {vdd} 2.55n {vdd} 2.6n 0 21.3n 0 21.35n {vdd}
 XBRWL rwl_in vss vss vdd vdd rwl sky130_fd_sc_hd__buf_2
 
 * device under test and its Q load
-XDUT rbl vref sae pre_n vdds vss vss q vdds vss rf_sense
+XDUT rbl vref sae pre_n vdds vss vdds vdds q vdds vss rf_sense
 XFF vss q vss vss vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 CQ q vss 10f
 

@@ -52,8 +52,8 @@ CRBLWIRE rbl vss {rbl_wire_cap}
 VSAEIN sae_in 0 PWL(0 0 0.2n 0 0.3n {vdd})
 XBSAE sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
 
-* device under test: no bypass, no load, DL low
-XDUT rbl vref sae vdd vdd vss vss q vdd vss rf_sense
+* device under test, no bypass or load, write bitlines parked high
+XDUT rbl vref sae vdd vdd vss vdd vdd q vdd vss rf_sense
 
 * RBL start against VREF, set by .ic with the precharge off
 .param dv=0

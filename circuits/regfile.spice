@@ -37,22 +37,22 @@ XWDRV14 WEN DL14 WBL14 WBLB14 VDD VSS rf_wdrv
 XWDRV15 WEN DL15 WBL15 WBLB15 VDD VSS rf_wdrv
 
 * Sense columns
-XSENSE0 RBL0 VREF SAE PRE_N BYPASS_N LOAD DL0 Q0 VDD VSS rf_sense
-XSENSE1 RBL1 VREF SAE PRE_N BYPASS_N LOAD DL1 Q1 VDD VSS rf_sense
-XSENSE2 RBL2 VREF SAE PRE_N BYPASS_N LOAD DL2 Q2 VDD VSS rf_sense
-XSENSE3 RBL3 VREF SAE PRE_N BYPASS_N LOAD DL3 Q3 VDD VSS rf_sense
-XSENSE4 RBL4 VREF SAE PRE_N BYPASS_N LOAD DL4 Q4 VDD VSS rf_sense
-XSENSE5 RBL5 VREF SAE PRE_N BYPASS_N LOAD DL5 Q5 VDD VSS rf_sense
-XSENSE6 RBL6 VREF SAE PRE_N BYPASS_N LOAD DL6 Q6 VDD VSS rf_sense
-XSENSE7 RBL7 VREF SAE PRE_N BYPASS_N LOAD DL7 Q7 VDD VSS rf_sense
-XSENSE8 RBL8 VREF SAE PRE_N BYPASS_N LOAD DL8 Q8 VDD VSS rf_sense
-XSENSE9 RBL9 VREF SAE PRE_N BYPASS_N LOAD DL9 Q9 VDD VSS rf_sense
-XSENSE10 RBL10 VREF SAE PRE_N BYPASS_N LOAD DL10 Q10 VDD VSS rf_sense
-XSENSE11 RBL11 VREF SAE PRE_N BYPASS_N LOAD DL11 Q11 VDD VSS rf_sense
-XSENSE12 RBL12 VREF SAE PRE_N BYPASS_N LOAD DL12 Q12 VDD VSS rf_sense
-XSENSE13 RBL13 VREF SAE PRE_N BYPASS_N LOAD DL13 Q13 VDD VSS rf_sense
-XSENSE14 RBL14 VREF SAE PRE_N BYPASS_N LOAD DL14 Q14 VDD VSS rf_sense
-XSENSE15 RBL15 VREF SAE PRE_N BYPASS_N LOAD DL15 Q15 VDD VSS rf_sense
+XSENSE0 RBL0 VREF SAE PRE_N BYPASS_N LOAD WBL0 WBLB0 Q0 VDD VSS rf_sense
+XSENSE1 RBL1 VREF SAE PRE_N BYPASS_N LOAD WBL1 WBLB1 Q1 VDD VSS rf_sense
+XSENSE2 RBL2 VREF SAE PRE_N BYPASS_N LOAD WBL2 WBLB2 Q2 VDD VSS rf_sense
+XSENSE3 RBL3 VREF SAE PRE_N BYPASS_N LOAD WBL3 WBLB3 Q3 VDD VSS rf_sense
+XSENSE4 RBL4 VREF SAE PRE_N BYPASS_N LOAD WBL4 WBLB4 Q4 VDD VSS rf_sense
+XSENSE5 RBL5 VREF SAE PRE_N BYPASS_N LOAD WBL5 WBLB5 Q5 VDD VSS rf_sense
+XSENSE6 RBL6 VREF SAE PRE_N BYPASS_N LOAD WBL6 WBLB6 Q6 VDD VSS rf_sense
+XSENSE7 RBL7 VREF SAE PRE_N BYPASS_N LOAD WBL7 WBLB7 Q7 VDD VSS rf_sense
+XSENSE8 RBL8 VREF SAE PRE_N BYPASS_N LOAD WBL8 WBLB8 Q8 VDD VSS rf_sense
+XSENSE9 RBL9 VREF SAE PRE_N BYPASS_N LOAD WBL9 WBLB9 Q9 VDD VSS rf_sense
+XSENSE10 RBL10 VREF SAE PRE_N BYPASS_N LOAD WBL10 WBLB10 Q10 VDD VSS rf_sense
+XSENSE11 RBL11 VREF SAE PRE_N BYPASS_N LOAD WBL11 WBLB11 Q11 VDD VSS rf_sense
+XSENSE12 RBL12 VREF SAE PRE_N BYPASS_N LOAD WBL12 WBLB12 Q12 VDD VSS rf_sense
+XSENSE13 RBL13 VREF SAE PRE_N BYPASS_N LOAD WBL13 WBLB13 Q13 VDD VSS rf_sense
+XSENSE14 RBL14 VREF SAE PRE_N BYPASS_N LOAD WBL14 WBLB14 Q14 VDD VSS rf_sense
+XSENSE15 RBL15 VREF SAE PRE_N BYPASS_N LOAD WBL15 WBLB15 Q15 VDD VSS rf_sense
 
 * Replica timing
 XREPLICA RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE CUT RCLKW VDD VSS rf_replica

@@ -1,5 +1,5 @@
 * rf_sense: read bitline precharge, sampling latch, output latch and driver
-.subckt rf_sense RBL VREF SAE PRE_N BYPASS_N LOAD DL Q VDD VSS
+.subckt rf_sense RBL VREF SAE PRE_N BYPASS_N LOAD WBL WBLB Q VDD VSS
 
 * RBL precharge
 * 15 fF from 0 to VDD in well under 3 ns at ss, 1.62 V, -40 C
@@ -14,7 +14,7 @@ XLATCH RBL VREF SAE PRE_N outp outn VDD VSS rf_latch
 * ff, 85 C.
 * On a write-through cycle BYPASS_N is low from the rising edge to the next
 * one, so outp and outn are cut off while the latch decides on the cell
-* being written, and LOAD writes the latched data DL instead.
+* being written, and LOAD writes the column's data instead.
 XSRAN hold_b outp sran VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * twice the input device, so that the cut-off costs a normal read little
 XSRAC sran BYPASS_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -30,13 +30,16 @@ XSSAP ssa outn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.
 XSSAB ssa BYPASS_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSSBP hold hold_b ssa VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.0882 ad=0.2436 ps=0.21 pd=2.26
 
-* write-through load, DL onto the SR latch while LOAD is high
+* write-through load, the write bitlines onto the SR latch while LOAD is high
+* The write bitlines carry the data only during the write pulse and are
+* parked high otherwise, so the column takes no load from the data latches,
+* whose outputs follow the pins while CLK is low. Both stacks conduct for
+* the 100 to 200 ps in which the driver pulls one bitline down, and the
+* one on the high bitline then sets the latch.
 * Two 0.84 um in series overcome the 0.84 um high-threshold pull-up pair.
-XDLN dl_b DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDLP dl_b DL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XLSD hold_b DL lset VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLSD hold_b WBL lset VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLSL lset LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XLRD hold dl_b lreset VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLRD hold WBLB lreset VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLRL lreset LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * Q driver

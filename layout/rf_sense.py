@@ -6,10 +6,10 @@ import pathlib
 
 import klayout.db as db
 
-from rf_array import LAYERS, READ, WIDTH, Painter, centre, largest_tap_distance, licon9_violations, poly_contacts
+from rf_array import LAYERS, PG_Q, PG_QB, READ, WIDTH, Painter, centre, largest_tap_distance, licon9_violations, poly_contacts
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LAYERS = LAYERS | {"lvtn": (125, 44)}
+LAYERS = LAYERS | {"lvtn": (125, 44), "via2": (69, 44), "met3": (70, 20)}
 
 # The column is drawn from its top edge, y = 0, downwards, and moved up by
 # its height at the end. Its top edge abuts the array's bottom tap row, and
@@ -19,6 +19,16 @@ RBL_PIN = centre(READ)
 RBL_X = 2.73
 VREF_X = MIRROR - RBL_X
 LANE = 0.14
+
+# The write bitlines leave the array's lines at the top edge, step onto
+# metal 3 above the tracks and run down the column edges to the load. They
+# swing rail to rail on every write, so they keep to the edges, outside the
+# static lanes and away from RBL, VREF and the first stage.
+WBL_PIN = centre(PG_Q)
+WBLB_PIN = centre(PG_QB)
+WBL_X = 0.415
+WBLB_X = 6.04
+WRITE_VIA_Y = -1.0
 
 # RBL floats on about 15 fF while the latch decides, and VREF sits on its
 # decoupling, so any wire that moves during a read and couples onto RBL
@@ -98,7 +108,6 @@ BOTTOM = VSS_F - 0.30
 
 # Lanes and devices placed by x
 PRE_LEFT = RBL_X - 0.15
-DL_X = 1.80
 Q_X = 3.95
 RAIL_END = 0.18
 
@@ -108,7 +117,7 @@ RAIL_END = 0.18
 # and load them equally.
 DRAIN_LANE = 1.20
 DRAIN_TOP = -1.06
-STATIC_LANE = 0.655
+STATIC_LANE = 0.755
 PRE_N_LANE = 0.30
 SAE_LANE = WIDTH - PRE_N_LANE
 
@@ -127,6 +136,10 @@ class Draw(Painter):
     def gather(self, name, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.gathered[name].insert(box.to_itype(self.layout.dbu))
+
+    def box(self, name, x1, y1, x2, y2):
+        layer = self.layout.layer(*LAYERS[name])
+        self.cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def both(self, name, x1, y1, x2, y2):
         self.box(name, x1, y1, x2, y2)
@@ -185,6 +198,14 @@ class Draw(Painter):
         """Via from a lane onto a track, its met1 pad 0.26 wide and the track as its met2 pad."""
         self.square("via", x, y, 0.075)
         self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def write_stack(self, x, y):
+        """met1 to metal 3: via and via2 stacked, with their pads."""
+        self.square("via", x, y, 0.075)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        self.square("via2", x, y, 0.10)
+        self.square("met3", x, y, 0.165)
 
     def connector(self, gate_x, x, y):
         """Poly from a gate edge at gate_x to a contact pad centred at x."""
@@ -350,7 +371,7 @@ def pair_block(draw):
     for x in (STATIC_LANE, 2.45, 4.70):
         draw.stack(x, VSS_B)
     # VSS lane, the mirror of the VDD lane, beside dn
-    draw.lane(STATIC_LANE, N2_TOP, -0.70)
+    draw.lane(STATIC_LANE, N2_TOP, WRITE_VIA_Y - 0.30)
 
 
 def second_stage(draw):
@@ -421,9 +442,9 @@ def second_stage(draw):
     draw.rail(VDD_C, "n")
     for x in (0.70, 2.0):
         draw.stack(x, VDD_C)
-    draw.lane(5.80, VDD_C, VDD_TOP)
-    draw.via_up(5.80, VDD_C)
-    draw.via_up(5.80, VDD_TOP)
+    draw.lane(mirrored(STATIC_LANE), VDD_C, VDD_TOP)
+    draw.via_up(mirrored(STATIC_LANE), VDD_C)
+    draw.via_up(mirrored(STATIC_LANE), VDD_TOP)
     draw.lane(0.20, VSS_D, VSS_B)
     draw.via_up(0.20, VSS_D)
     draw.via_up(0.20, VSS_B)
@@ -556,10 +577,29 @@ def output_latch(draw):
     draw.via_up(3.0, VDD_C)
 
 
+def write_bitlines(draw):
+    """WBL and WBLB from the array's lines at the top edge down the column edges to the load."""
+    # VDD met1 between each write bitline and the input lines, from the rail's pads to the edge
+    draw.box("met1", 0.80, VDD_TOP - 0.13, 1.10, 0)
+    draw.box("met1", mirrored(1.10), VDD_TOP - 0.13, mirrored(0.80), 0)
+    # The VDD lane's pad beside WBLB keeps its lane to the outer half of the array's line.
+    draw.box("met1", WBL_X - 0.07, WRITE_VIA_Y, WBL_PIN + 0.07, 0)
+    draw.box("met1", WBLB_PIN, WRITE_VIA_Y, WBLB_X + 0.07, 0)
+    for x in (WBL_X, WBLB_X):
+        draw.write_stack(x, WRITE_VIA_Y)
+    # WBL onto LSD, WBLB onto LRD beside the hold lane
+    draw.box("met3", WBL_X - 0.15, LOAD_D, WBL_X + 0.15, WRITE_VIA_Y)
+    draw.box("met3", WBL_X - 0.15, LOAD_D - 0.165, 1.965, LOAD_D + 0.165)
+    draw.write_stack(1.80, LOAD_D)
+    draw.box("met3", WBLB_X - 0.15, LOAD_DB, WBLB_X + 0.15, WRITE_VIA_Y)
+    draw.box("met3", 5.535, LOAD_DB - 0.165, WBLB_X + 0.15, LOAD_DB + 0.165)
+    draw.write_stack(5.70, LOAD_DB)
+
+
 def load_block(draw):
-    """Write-through load, the DL inverter and the Q driver, and the bottom VSS rail."""
+    """Write-through load and the Q driver, and the bottom VSS rail."""
     n_top, p_top = LOAD_N_TOP, LOAD_P_TOP
-    # N: hold_b | DL | lset | LOAD | VSS, mirrored with hold and dl_b
+    # N: hold_b | WBL | lset | LOAD | VSS, mirrored with hold and WBLB
     draw.both("diff", 0.18, n_top - 0.84, 1.35, n_top)
     draw.box("poly", 0.48, n_top - 0.97, 0.63, LOAD_D + 0.165)
     draw.box("poly", mirrored(0.63), n_top - 0.97, mirrored(0.48), LOAD_H + 0.165)
@@ -574,8 +614,8 @@ def load_block(draw):
         draw.stack(side(1.10), LOAD_L)
         draw.box("poly", side(0.90), LOAD_L, side(1.05), n_top)
     draw.box("met2", 0, LOAD_L - 0.13, WIDTH, LOAD_L + 0.13)
-    # DL inverter and Q driver: out | gate | supply
-    for left, p_width, n_width in ((1.62, 0.84, 0.42), (3.80, 1.30, 0.65)):
+    # Q driver: out | gate | supply
+    for left, p_width, n_width in ((3.80, 1.30, 0.65),):
         draw.box("diff", left, p_top - p_width, left + 0.75, p_top)
         draw.box("diff", left, n_top - n_width, left + 0.75, n_top)
         draw.box("poly", left + 0.30, n_top - n_width - 0.13, left + 0.45, p_top + 0.13)
@@ -589,22 +629,15 @@ def load_block(draw):
         draw.box("li", supply - 0.085, VDD_E, supply + 0.085, low)
         _, high = draw.contacts(supply, n_top - n_width, n_top)
         draw.box("li", supply - 0.085, high, supply + 0.085, VSS_F)
-    draw.gather("psdm", 1.495, p_top - 1.425, 4.675, p_top + 0.125)
+    draw.gather("psdm", 3.675, p_top - 1.425, 4.675, p_top + 0.125)
     draw.gather("nsdm", 0, n_top - 0.965, WIDTH, n_top + 0.125)
-    # DL onto both of its gates, from the bottom edge
-    draw.connector(1.92, 1.80, LOAD_D)
-    draw.pc(1.80, LOAD_D)
+    # WBL onto LSD, WBLB onto LRD
     draw.pc(0.555, LOAD_D)
-    draw.box("li", 0.555, LOAD_D - 0.085, 1.80, LOAD_D + 0.085)
-    draw.mcon_pad(1.80, LOAD_D)
-    draw.lane(DL_X, BOTTOM, LOAD_D)
-    # dl_b onto LRD
-    draw.stack(2.22, LOAD_DB)
+    draw.box("li", 0.555, LOAD_D - 0.085, 1.885, LOAD_D + 0.085)
+    draw.mcon(1.80, LOAD_D)
     draw.pc(5.78, LOAD_H)
     draw.mcon_pad(5.78, LOAD_H)
-    draw.via(5.70, LOAD_DB)
     draw.box("met1", 5.665, LOAD_DB, 5.895, LOAD_H)
-    draw.box("met2", 2.06, LOAD_DB - 0.13, 5.86, LOAD_DB + 0.13)
     # hold_b onto the Q driver
     draw.connector(4.25, 4.40, LOAD_H)
     draw.pc(4.40, LOAD_H)
@@ -629,7 +662,8 @@ def labels(draw):
                     ("BYPASS_N", LATCH_B), ("LOAD", LOAD_L)):
         draw.label("met2_label", name, WIDTH / 2, y)
     draw.label("met1_label", "RBL", RBL_PIN, -0.1)
-    draw.label("met1_label", "DL", DL_X, BOTTOM + 0.1)
+    draw.label("met1_label", "WBL", WBL_PIN, -0.1)
+    draw.label("met1_label", "WBLB", (WBLB_PIN + 0.115 + WBLB_PIN) / 2, -0.1)
     draw.label("met1_label", "Q", Q_X, BOTTOM + 0.1)
     contacted = PAIR_BOTTOM + 0.375
     inner = {"dn": (2.16, contacted), "dp": (mirrored(2.16), contacted), "tail": (CENTRE, contacted),
@@ -651,6 +685,7 @@ def build():
     clock_block(draw)
     output_latch(draw)
     load_block(draw)
+    write_bitlines(draw)
     labels(draw)
     finish(draw)
     return layout, top

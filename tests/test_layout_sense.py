@@ -49,6 +49,17 @@ def test_column_abuts_the_array():
     assert rbl.y * layout.dbu > box.height() - 0.23
 
 
+def test_write_bitline_pins_lie_on_the_array_lines():
+    layout, top = rf_sense.build()
+    height = top.dbbox().height()
+    pins = {shape.text.string: shape.text for shape in top.shapes(layout.layer(*rf_sense.LAYERS["met1_label"])).each()}
+    assert "DL" not in pins
+    for name, left in (("WBL", rf_array.PG_Q), ("WBLB", rf_array.PG_QB)):
+        x = pins[name].x * layout.dbu
+        assert abs(x - rf_array.centre(left)) < 0.115
+        assert pins[name].y * layout.dbu > height - 0.23
+
+
 def test_violation_leaves_no_gds(tmp_path, monkeypatch):
     out = tmp_path / "rf_sense.gds"
     out.write_text("stale")

@@ -116,8 +116,8 @@ XST12 rblo rwl5 0 readpath_stack
 XST13 rblo rwl5 0 readpath_stack
 
 * Sense columns of the two columns under test
-XSA rbla vref sae pre_n vdd 0 0 qa vdd 0 rf_sense
-XSB rblb vref sae pre_n vdd 0 0 qb vdd 0 rf_sense
+XSA rbla vref sae pre_n vdd 0 vdd vdd qa vdd 0 rf_sense
+XSB rblb vref sae pre_n vdd 0 vdd vdd qb vdd 0 rf_sense
 
 * The other fourteen latches on SAE and VREF, their bitlines at a stored 0
 * and a stored 1 in turn through 1 kOhm
@@ -125,7 +125,7 @@ Vrhi rhi_src 0 {vdd}
 Vrlo rlo_src 0 {vdd-0.6}
 .subckt readpath_latch SRC VREF SAE PRE_N VDD VSS
 R1 SRC RBL 1k
-XS RBL VREF SAE PRE_N VDD VSS VSS Q VDD VSS rf_sense
+XS RBL VREF SAE PRE_N VDD VSS VDD VDD Q VDD VSS rf_sense
 .ends
 XL0 rhi_src vref sae pre_n vdd 0 readpath_latch
 XL1 rlo_src vref sae pre_n vdd 0 readpath_latch

@@ -354,7 +354,7 @@ def capacitance(run, points=(0.6, 0.9, 1.2, 1.5), slew=2e9):
              f"Vpre pre_n 0 {run.vdd}",
              f"Vrbl rbl 0 pwl(0 {start} 100p {start} {100e-12 + duration:.4e} {stop})",
              "XCOL " + " ".join(["0"] * 32) + " vdd vdd rbl vdd 0 rf_column",
-             "XSENSE rbl vref sae pre_n vdd 0 0 q vdd 0 rf_sense",
+             "XSENSE rbl vref sae pre_n vdd 0 vdd vdd q vdd 0 rf_sense",
              "Cq q 0 10f"]
     for row in range(16):
         zero = 0.0 if row == ROW else run.vdd

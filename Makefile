@@ -16,7 +16,7 @@ ARRAY = signoff/rf_array.toml
 SENSE = signoff/rf_sense.toml
 GDS = build/layout/rf_array.gds
 
-.PHONY: sim power timing model trimscan decision layout extract bist test pytest generated signoff pending clean
+.PHONY: sim power timing model trimscan decision drawn_sense layout extract bist test pytest generated signoff pending clean
 
 # Whole register file, rw_full pattern, at one set of conditions
 sim: layout
@@ -69,6 +69,17 @@ trimscan: layout
 decision: layout
 	signoff sim $(CONFIG) decision --corner tt,ss -j $(JOBS) --out build/decision
 	@grep -h "decision_" build/decision/spec/decision/*/command.log
+
+# Benches on the drawn sense column: BENCHES at CORNERS through a
+# configuration that adds the column's layout key to the register file's.
+# CI keeps the schematic column (pending row sense_layout_power).
+BENCHES ?= sense rw_short
+CORNERS ?= tt,ss,ff,sf,fs
+DRAWN = build/drawn_sense.toml
+drawn_sense: layout
+	printf '%s\n' 'include = "signoff/regfile.toml"' '[[cell]]' 'name = "rf_sense"' \
+		'layout = "build/layout/rf_sense.gds"' 'parasitics = "c"' > $(DRAWN)
+	signoff sim $(DRAWN) $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/drawn_sense
 
 # The array and the sense column drawn, written to build/layout
 layout:

@@ -51,7 +51,7 @@ XBSAE sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
 XPRE rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * device under test
-XDUT rbl vref sae pre_n outp outn vdd vss rf_latch
+XDUT rbl vref sae pre_n outp outn sae_f vdd vss rf_latch
 
 * next stage, the output latch's input gates as in rf_sense
 XLOADPN vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -36,7 +36,7 @@ Vd13 d13_src 0 {vdd*flip}
 Vd14 d14_src 0 {vdd*flip}
 Vd15 d15_src 0 {vdd*flip}
 
-.save v(xrf.rwl5) v(xrf.xsense0.xlatch_sae_f)
+.save v(xrf.rwl5) v(xrf.xsense0.sae_f)
 .save v(vdd) v(clk) v(vref) v(xrf.sae) v(xrf.rbl0) v(xrf.rbl1) v(xrf.rbl2) v(xrf.rbl3) v(xrf.rbl4) v(xrf.rbl5) v(xrf.rbl6) v(xrf.rbl7) v(xrf.rbl8) v(xrf.rbl9) v(xrf.rbl10) v(xrf.rbl11) v(xrf.rbl12) v(xrf.rbl13) v(xrf.rbl14) v(xrf.rbl15)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * Both data polarities in one deck. The measures live in the control block,
@@ -56,7 +56,7 @@ foreach flip 0 1
   * reset PMOS, gated by SAE, are taken as off only once SAE has passed 90 %.
   let tenth = 0.1*v(vdd)[0]
   let ninety = 0.9*v(vdd)[0]
-  meas tran ttail when v(xrf.xsense0.xlatch_sae_f)=$&tenth rise=1
+  meas tran ttail when v(xrf.xsense0.sae_f)=$&tenth rise=1
   meas tran treset when v(xrf.sae)=$&ninety rise=1
   let reset_gap = 1e12*(ttail - treset)
   meas tran trwl when v(xrf.rwl5)=$&half fall=1

@@ -1,5 +1,5 @@
 * rf_latch: clocked double-tail comparator of RBL with VREF
-.subckt rf_latch RBL VREF SAE PRE_N OUTP OUTN VDD VSS
+.subckt rf_latch RBL VREF SAE PRE_N OUTP OUTN SAE_F VDD VSS
 
 * local SAE complement
 XSAEBN sae_b SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58

@@ -6,7 +6,9 @@
 XPRE RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * comparator, its own leaf so that the offset bench keeps its schematic
-XLATCH RBL VREF SAE PRE_N outp outn VDD VSS rf_latch
+* Its tail clock sae_f is a port, so that benches probe it by one name in
+* the schematic and in the extracted column.
+XLATCH RBL VREF SAE PRE_N outp outn sae_f VDD VSS rf_latch
 
 * output SR latch, set by outp
 * High-threshold PMOS here and in the Q driver, because these sit off in

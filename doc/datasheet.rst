@@ -109,8 +109,9 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
-A read of the row that is written in the same cycle returns undefined data.
-The BIST never issues one.
+A read of the row that is written in the same cycle returns the new data D
+(write-through). The BIST never issues one, since it tests the cells and
+not the bypass.
 
 Operation
 ---------
@@ -130,6 +131,15 @@ The SR latches then drive Q. If WE was high a self-timed write pulse drives
 the selected write wordline, and the write drivers park both bitlines high
 again only after the wordline has fallen. At the falling edge SAE resets
 and the precharge starts again.
+
+When WE and RE are both high and the latched addresses are equal, the
+control block latches a match while CLK is high and holds it until the next
+rising edge. The match drives BYPASS_N low, which cuts the sense latches'
+outputs off the output latches, and the write pulse, gated by the match,
+loads the data on the write bitlines into them. The sense latches still decide on the row
+being written, but their outputs reach nothing, and they reset up to 3 ns
+after the falling edge at the slow corner, well before the match is
+released.
 
 Timing
 ------

@@ -502,9 +502,13 @@ layout's implants and CI's times.
        sign-off deck checks the rule.
    * - 32
      - A same-cycle read of the row being written is undefined.
-     - Open
-     - Write-through is the next part of the plan.
-     - The pending row write_through.
+     - Fixed
+     - Write-through. rf_ctrl compares the latched addresses, and on a
+       match with WE and RE high the sense latch's outputs are cut off
+       from the output latch, which the write pulse loads from the
+       column's write bitlines.
+     - rw_short's two write-through reads at every corner (rows
+       write_through and write_through_access).
    * - 33
      - CI took 57 minutes on 8 cores.
      - Mended, plan missed by a minute
@@ -548,18 +552,24 @@ Review of the plan for the sampling latch, the drawn sense column and write-thro
      - The decision bench and the row reset_tail_gap (finding 22).
    * - 36
      - Write-through has no defined moment.
-     - Open
-     - Part of write-through, not built yet.
-     - The pending row write_through.
+     - Fixed
+     - The match is latched while CLK is high and held to the next rising
+       edge, BYPASS_N cuts the sense latch's outputs off for that time,
+       and the load pulse is the write pulse gated by the unlatched match,
+       so it acts only while the data latches are closed.
+     - rw_short's write-through reads, each after a read of the opposite
+       word, so every Q bit is forced both ways, and each followed by a
+       cycle with RE low, one of which writes the row that RA points at.
    * - 37
      - A replica drawn in the array would share cells with real rows, and
        a drawn sense column would move the offset row off the schematic.
      - Fixed in part
      - The replica stays schematic with the extracted wire. The latch is
-       its own leaf, rf_latch, listed without a layout.
+       its own leaf, rf_latch, listed without a layout, while rf_sense is
+       drawn and has its layout key.
      - The offset bench's netlist names the schematic rf_latch (signoff's
-       list of schematic cells). The sense column is not drawn yet
-       (pending row sense_layout).
+       list of schematic cells), and LVS of the drawn sense column in its
+       own configuration, whose offset row runs the extracted column.
    * - 38
      - The IP plan had no room for the plan's own additions.
      - Plan 0.82 mW
@@ -572,3 +582,29 @@ Review of the plan for the sampling latch, the drawn sense column and write-thro
        bench named margin the samples, the margins, the scan and
        trim_range.
      - CI's recorded time (finding 33).
+
+Review of the read path that samples at SAE
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 44
+     - Write-through's cut-off would end before the sense latch resets,
+       about 2.5 ns after the falling edge at ss, 85 C, and a load pulse
+       that ends with CK2 races the data latches.
+     - Fixed
+     - The match is held in a latch that is transparent only while CLK
+       is high, clocked as the input latches with its phases swapped, and
+       BYPASS_N follows it until the next rising edge. The load pulse is
+       WCLK gated by the unlatched match, which ends before the falling
+       edge with the write.
+     - rw_short's write-through reads at every corner, each followed by
+       a cycle with RE low and then a read of another row, and the crossing
+       run at ff, 1.98 V, -40 C.

@@ -473,3 +473,80 @@ they stand, with the line's worst residual in the report, and the bench
 under the fault fails by its figure at ss, ff, sf and fs (92.6, 237, 1509 and
 18.0 %, run ``f2`` on a patched copy). The clean bench's delays rise with
 code, so its figures do not move.
+
+Systematic offset of the first drawn sense column
+-------------------------------------------------
+
+The first drawing of the sense column passed DRC and LVS, and its offset
+sigma met the 20 mV target, but the drawn latch's mean offset was -24.3,
+-17.3 and -31.1 mV at tt, ss and ff (bench sense_offset, 40 samples),
+against +4.1 mV for the schematic latch at tt. RBL floats on about 15 fF
+during the decision while VREF sits on 2 pF, so wiring onto RBL moves the
+decision and the same wiring onto VREF does not. The extraction put
+0.27 fF between RBL and the RBL input device's own drain dn and 0.18 fF
+between RBL and sae_f, and dn and dp were loaded unequally (dp had
+0.44 fF to a VDD lane against 0.08 fF on dn, and 0.13 fF to sae_f).
+Removing groups of coupling capacitors from that extraction put about
+-11 mV on the couplings onto RBL and -16 to -20 mV on the loading of dn
+and dp. Three drawings followed, each run over the 40 samples:
+
+=====================================================================  ====================
+Change                                                                 Mean, tt / ss / ff
+=====================================================================  ====================
+RBL as local interconnect under a VDD shield, the compensation pair    0.0 / +4.4 / -2.9 mV
+under the input pair, mirrored dn and dp lanes
+sae_f on the centre line under the tail, dn and dp off their reset     +2.3 / +6.2 / +0.2 mV
+devices in local interconnect
+the shield widened and mirrored, drain and tail contacts on the        +2.0 / +6.1 / -0.2 mV
+lower half of the pair
+=====================================================================  ====================
+
+The third was kept, since the first left about -4 mV of wiring asymmetry
+that happened to cancel part of the latch's own offset. RBL's coupling to
+dn, sae_f, tail and SAE is now 0.021 to 0.036 fF, and the row
+latch_offset_mean_drawn of the column's own configuration holds the mean
+within 10 mV at tt, ss and ff.
+
+Power of the drawn sense column
+-------------------------------
+
+With the drawn sense column's extraction in the whole register file, the
+power row read 1.109 mW at tt (runs ``ds_full_tt`` and ``ds2_full_tt``,
+rw_full), against the specification's 1.0 mW and 0.905 mW with the
+schematic column. The power_blocks bench (run ``ds_power``) put the sense
+columns at 4.67 pJ a cycle against 3.33 pJ, the control block at 2.59 pJ
+against 2.16 pJ and the replica at 1.70 pJ against 1.42 pJ. One column on
+its own supply took 0.2906 pJ a cycle on the bench sense_energy, against
+0.2198 pJ for the schematic (runs ``se_drawn`` and ``se_schem``), and the
+column's tracks added about 4.4 fF to SAE and 3.8 fF to PRE_N in each of
+the 16 columns, which the replica and the control block drive. The nets
+that switch on every read carried 1 to 4 fF of wire each (hold_b 4.1,
+sae_f 3.2, outp and outn 2.9, dn and dp 1.8 fF).
+
+Three attempts followed. The write-through load moved from the data
+latches' outputs, which follow the pins while CLK is low, to the column's
+write bitlines, and the wire estimates of SAE, PRE_N, BYPASS_N and LOAD
+kept only their spines outside the sense row. The total stayed at
+11.11 pJ a cycle (run ``p3``): the control block saved 0.12 pJ and the
+sense columns 0.07 pJ, but the write bitlines' new run down the column cost
+the write drivers 0.23 pJ. A compacted floorplan, with
+the local clock inverters under the first stage, the output latch under
+the second stage and SAE at the height of its gates, brought the column to
+0.2882 pJ and SAE to 2.3 fF a column. With every wiring capacitor removed
+from the column's extraction it still takes 0.2261 pJ, so even a column
+without wire would leave the register file at about 9.6 pJ a cycle, and a
+drawing with half of today's wire at about 10.3 pJ. The row can only be met
+on the drawn column with a circuit that spends less on every read, so the
+whole-circuit benches keep the schematic column, and the pending row
+sense_layout_power holds the drawn figure.
+
+Read access on the drawn sense column
+-------------------------------------
+
+On the first drawn column, rw_short at ss read in 2.92 ns (run
+``ds2_rw_ss``) against 2.36 ns with the schematic column (run ``wb_ss``).
+A probe of one column at tt put 120 ps on the latch's decision and 150 ps
+on the output latch's rise, whose high-threshold series pull-up charges
+4 fF of wire on hold_b. The write-through cut-off's series device had
+already cost the normal reads about 85 ps at ss (2.30 against 2.215 ns,
+run ``wt2``). Both stay inside the 3.0 ns stretch and the 4.0 ns limit.

@@ -47,7 +47,7 @@ PAIR_DIFF = (2.01, MIRROR - 2.01)
 # Device row tops and rails, top to bottom
 VDD_TOP = -0.40
 P1_TOP = -0.85
-SAE_Y = -1.59
+SHIELD_Y = -1.59        # VDD line
 PRE_N_Y = -2.20
 VREF_Y = -2.62
 PAIR_CONTACT_Y = -3.0
@@ -75,18 +75,28 @@ STACK_BOTTOM = TAILP_Y - 0.36
 TAIL_PC_X = 2.72     # its contact 0.19 from the stack
 # Contacts on the centre line sit 2.5 nm right of it, on the 5 nm grid.
 CENTRE = 3.23
-SAE_F_TURN = -7.90
-N2_TOP = -9.0
+
+# Clock band under the first stage: the NMOS hang from VSS_B down to
+# CLOCK_N, the SAE track and the sae_f row, the sae_b row, then the PMOS
+# standing on CLOCK_PB above VDD_K
+CLOCK_N = VSS_B - 1.10
+CLOCK_F = CLOCK_N - 0.30
+CLOCK_B = CLOCK_F - 0.55
+CLOCK_PB = CLOCK_N - 2.50
+VDD_K = CLOCK_PB - 0.45
+VSS_K = VDD_K - 0.70
+SAE_Y = CLOCK_F
+# VDD steps in from the edge lane above VSS_B, on metal 2 across dp's lane.
+VDD_JOG = -7.75
+CLOCK_SHIELD = 1.65
+
+N2_TOP = VSS_K - 0.75
 CROSS_B = N2_TOP - 1.115
 CROSS_A = N2_TOP - 1.57
 P2_TOP = N2_TOP - 1.89
-TOP_CONTACT_Y = P2_TOP - 1.82
-VDD_C = P2_TOP - 2.30
-P3_TOP = VDD_C - 0.45
-CLOCK_B = P3_TOP - 1.65
-CLOCK_F = P3_TOP - 2.05
-N3_TOP = P3_TOP - 2.35
-VSS_D = N3_TOP - 1.10
+TOP_CONTACT_Y = P2_TOP + 0.62
+VDD_C = P2_TOP - 1.95
+VSS_D = VDD_C - 0.70
 OUT_Y = P2_TOP - 1.15
 
 # Output latch and load, their contact rows in the channels
@@ -108,18 +118,23 @@ BOTTOM = VSS_F - 0.30
 
 # Lanes and devices placed by x
 PRE_LEFT = RBL_X - 0.15
-Q_X = 3.95
 RAIL_END = 0.18
+
+# Output latch and load halves, drawn with their inner edge at x = 2.56 and mirrored
+HALVES = (lambda x: 2.74 - x, lambda x: mirrored(2.74 - x))
+OUT_LANE = 1.45
+WRITE_X = 1.0
+Q_X = 2.98
+Q_GATE_X = 2.55
 
 # Lanes beside the first stage, mirrored about the centre line: dn and dp,
 # a static line outside each (VSS on the left, VDD on the right), then
-# PRE_N and SAE at the edges. The static lines shield dn and dp from SAE
-# and load them equally.
+# PRE_N at the left edge. The static lines shield dn from PRE_N and load
+# dn and dp equally. Above the drain lanes VDD lanes take their place.
 DRAIN_LANE = 1.20
-DRAIN_TOP = -1.06
+DRAIN_TOP = -4.385
 STATIC_LANE = 0.755
 PRE_N_LANE = 0.30
-SAE_LANE = WIDTH - PRE_N_LANE
 
 
 def mirrored(x):
@@ -220,7 +235,7 @@ def implant(draw, name, x1, y1, x2, y2, enclosure=0.125):
 
 
 def top_block(draw):
-    """VDD rail, the precharge and reset PMOS, the input tracks, and RBL and VREF down to the input gates."""
+    """VDD rail, the precharge PMOS, the input tracks, and RBL and VREF down to the input gates."""
     draw.rail(VDD_TOP, "n")
     for x in (DRAIN_LANE, 3.61, mirrored(DRAIN_LANE)):
         draw.stack(x, VDD_TOP)
@@ -241,27 +256,20 @@ def top_block(draw):
     draw.stack(PRE_LEFT + 0.60, PRE_N_Y)
     draw.via_track(PRE_N_LANE, PRE_N_Y)
 
-    # RSTN and RSTP: dn | SAE | VDD, mirrored, so that VDD lies between dn and RBL
-    bottom = P1_TOP - 0.42
-    draw.both("diff", 1.56, bottom, 2.31, P1_TOP)
-    implant(draw, "psdm", 1.56, bottom, mirrored(1.56), P1_TOP)
-    draw.both("poly", 1.86, SAE_Y, 2.01, P1_TOP + 0.13)
+    # VDD li under the shield's contacts beside RBL, mirrored
     for x in (2.16, mirrored(2.16)):
-        low, _ = draw.contacts(x, bottom, P1_TOP)
-        draw.box("li", x - 0.085, low, x + 0.085, VDD_TOP)
-    for x in (1.71, mirrored(1.71)):
-        draw.contacts(x, bottom, P1_TOP)
-    draw.box("li", DRAIN_LANE - 0.085, DRAIN_TOP - 0.085, 1.795, DRAIN_TOP + 0.085)
-    draw.box("li", mirrored(1.795), DRAIN_TOP - 0.085, mirrored(DRAIN_LANE) + 0.085, DRAIN_TOP + 0.085)
+        draw.box("li", x - 0.085, -0.87, x + 0.085, VDD_TOP)
+    # VDD lanes above the drain lanes, between RBL and the lines at the edges
     for x in (DRAIN_LANE, mirrored(DRAIN_LANE)):
-        draw.mcon_pad(x, DRAIN_TOP)
-    for x in (1.80, mirrored(1.80)):
-        draw.pc(x, SAE_Y)
-        draw.stack(x, SAE_Y)
+        draw.lane(x, DRAIN_TOP + 0.14, VDD_TOP)
+        draw.via_up(x, SHIELD_Y)
+    # VDD metal 2 across the column above PRE_N. It ends the fringe of PRE_N and of the
+    # write bitlines' stacks short of RBL's contact.
+    draw.box("met2", 0, SHIELD_Y - 0.13, WIDTH, SHIELD_Y + 0.13)
     draw.box("nwell", 0, PRE_N_Y + 0.17, WIDTH, 0)
 
-    # Global tracks: SAE, PRE_N, VREF
-    for y in (SAE_Y, PRE_N_Y, VREF_Y):
+    # Global tracks: PRE_N, VREF
+    for y in (PRE_N_Y, VREF_Y):
         draw.box("met2", 0, y - 0.13, WIDTH, y + 0.13)
 
     # RBL from the array's line onto the precharge drain, then li down to its gate contact
@@ -286,7 +294,7 @@ def shield(draw):
         draw.mcon_pad(x, -0.70)
     draw.box("met1", 2.045, top, beside, -0.555)
     draw.box("met1", mirrored(beside), top, mirrored(2.045), -0.555)
-    # across the SAE track, on the precharge device's VDD li
+    # across the VDD line, on the precharge device's VDD li
     draw.box("met1", 2.10, middle, mirrored(2.10), top)
     draw.mcon(PRE_LEFT + 0.60, -1.50)
     # across PRE_N and VREF, clear of their pads, down to the gate contacts
@@ -356,6 +364,8 @@ def pair_block(draw):
     # TAILP on PRE_N, its contact on the left and a matching pad on the right
     draw.box("poly", PRE_N_LANE - 0.135, TAILP_Y - 0.075, mirrored(PRE_N_LANE) + 0.135, TAILP_Y + 0.075)
     draw.pc(PRE_N_LANE, TAILP_Y)
+    # Its nitride cut runs out to the edge and merges with the mirrored neighbour's.
+    draw.gather("npc", 0, TAILP_Y - 0.185, PRE_N_LANE, TAILP_Y + 0.185)
     draw.mcon_pad(PRE_N_LANE, TAILP_Y)
     draw.lane(PRE_N_LANE, TAILP_Y, PRE_N_Y)
     draw.box("poly", mirrored(PRE_N_LANE) - 0.135, TAILP_Y - 0.165, mirrored(PRE_N_LANE) + 0.135, TAILP_Y + 0.165)
@@ -368,10 +378,10 @@ def pair_block(draw):
     draw.gather("nsdm", 0, STACK_BOTTOM - 0.125, WIDTH, N1_TOP + 0.125)
 
     draw.rail(VSS_B, "p")
-    for x in (STATIC_LANE, 2.45, 4.70):
+    for x in (STATIC_LANE, 2.45, 4.0):
         draw.stack(x, VSS_B)
     # VSS lane, the mirror of the VDD lane, beside dn
-    draw.lane(STATIC_LANE, N2_TOP, WRITE_VIA_Y - 0.30)
+    draw.lane(STATIC_LANE, VSS_B, WRITE_VIA_Y - 0.30)
 
 
 def second_stage(draw):
@@ -383,7 +393,7 @@ def second_stage(draw):
     for x in (0.86, 2.12):
         for side in (x, mirrored(x)):
             low, high = draw.contacts(side, n_bottom, N2_TOP)
-            draw.box("li", side - 0.085, low, side + 0.085, VSS_B)
+            draw.box("li", side - 0.085, low, side + 0.085, VSS_K)
     # SWP and SWN, on dn and dp from above
     draw.both("poly", 1.01, n_bottom - 0.13, 1.31, N2_TOP + 0.13)
     swp_y = N2_TOP + 0.19 + 0.085
@@ -401,7 +411,7 @@ def second_stage(draw):
     draw.gather("lvtn", 1.245, p_short - 0.18, 2.30, P2_TOP + 0.18)
     draw.gather("lvtn", mirrored(2.30), p_short - 0.18, mirrored(1.245), P2_TOP + 0.18)
     draw.gather("hvtp", 2.58, p_tall - 0.18, mirrored(2.58), P2_TOP + 0.18)
-    draw.box("nwell", 0, P3_TOP - 1.48, WIDTH, P2_TOP + 0.18)
+    draw.box("nwell", 0, VDD_C - 0.33, WIDTH, P2_TOP + 0.18)
 
     # Cross-coupled gates: LNP over LPP on OUTN, LNN over LPN on OUTP
     joint = CROSS_A - 0.165
@@ -430,9 +440,9 @@ def second_stage(draw):
         _, high = draw.contacts(x, p_short, P2_TOP)
         draw.box("li", x - 0.085, high, x + 0.085, P2_TOP + 0.27)
     draw.box("li", 2.21, P2_TOP + 0.10, mirrored(2.21), P2_TOP + 0.27)
-    # TOP on sae_t: two fingers sharing VDD, joined under it
-    draw.both("poly", 2.76, p_tall - 0.28, 2.91, P2_TOP + 0.13)
-    draw.box("poly", 2.415, p_tall - 0.28, mirrored(2.76), p_tall - 0.13)
+    # TOP on sae_t: two fingers sharing VDD, joined above them, where sae_t comes down
+    draw.both("poly", 2.76, p_tall - 0.13, 2.91, TOP_CONTACT_Y - 0.015)
+    draw.box("poly", 2.415, TOP_CONTACT_Y - 0.165, mirrored(2.76), TOP_CONTACT_Y - 0.015)
     draw.pc(2.55, TOP_CONTACT_Y)
     draw.mcon_pad(2.55, TOP_CONTACT_Y)
     for x in (3.055, 3.40):
@@ -442,82 +452,118 @@ def second_stage(draw):
     draw.rail(VDD_C, "n")
     for x in (0.70, 2.0):
         draw.stack(x, VDD_C)
-    draw.lane(mirrored(STATIC_LANE), VDD_C, VDD_TOP)
-    draw.via_up(mirrored(STATIC_LANE), VDD_C)
-    draw.via_up(mirrored(STATIC_LANE), VDD_TOP)
-    draw.lane(0.20, VSS_D, VSS_B)
-    draw.via_up(0.20, VSS_D)
-    draw.via_up(0.20, VSS_B)
-
-
-def clock_block(draw):
-    """The three SAE inverters, SAE to sae_b to sae_f to sae_t, and the VSS rail under them."""
-    # (left edge, P width, N width, threshold of the PMOS); out | gate | source
-    inverters = {"saet": (1.90, 0.84, 0.65, ""), "saef": (3.00, 1.30, 0.65, "hvtp"), "saeb": (5.20, 1.00, 0.50, "")}
-    for left, p_width, n_width, threshold in inverters.values():
-        p_bottom, n_bottom = P3_TOP - p_width, N3_TOP - n_width
-        draw.box("diff", left, p_bottom, left + 0.75, P3_TOP)
-        draw.box("diff", left, n_bottom, left + 0.75, N3_TOP)
-        draw.gather("psdm", left - 0.125, p_bottom - 0.125, left + 0.875, P3_TOP + 0.125)
-        if threshold:
-            draw.gather("hvtp", left - 0.18, p_bottom - 0.18, left + 0.93, P3_TOP + 0.18)
-        draw.box("poly", left + 0.30, n_bottom - 0.13, left + 0.45, P3_TOP + 0.13)
-        out, source = left + 0.15, left + 0.60
-        _, high = draw.contacts(out, n_bottom, N3_TOP)
-        low, _ = draw.contacts(out, p_bottom, P3_TOP)
-        draw.box("li", out - 0.085, high, out + 0.085, low)
-        low, _ = draw.contacts(source, p_bottom, P3_TOP)
-        draw.box("li", source - 0.085, VDD_C, source + 0.085, low)
-        _, high = draw.contacts(source, n_bottom, N3_TOP)
-        draw.box("li", source - 0.085, high, source + 0.085, VSS_D)
-    draw.gather("nsdm", 0, N3_TOP - 0.775, WIDTH, N3_TOP + 0.125)
-
-    # SAE in, sae_b to SAEF, sae_f to SAET and up, sae_t up to TOP
-    draw.connector(5.50, 5.80, CLOCK_B)
-    draw.pc(5.80, CLOCK_B, horizontal=True)
-    draw.mcon_pad(5.80, CLOCK_B)
-    draw.box("met1", 5.80, CLOCK_B - 0.115, SAE_LANE + 0.07, CLOCK_B + 0.115)
-    draw.via_track(SAE_LANE, SAE_Y)
-    draw.lane(SAE_LANE, CLOCK_B, SAE_Y)
-    draw.connector(3.30, 3.60, CLOCK_B)
-    draw.pc(3.60, CLOCK_B, horizontal=True)
-    draw.box("li", 3.60, CLOCK_B - 0.085, 5.435, CLOCK_B + 0.085)
-    draw.connector(2.20, 2.50, CLOCK_F)
-    draw.pc(2.50, CLOCK_F, horizontal=True)
-    draw.box("li", 2.50, CLOCK_F - 0.085, 4.185, CLOCK_F + 0.085)
-    draw.mcon_pad(4.10, CLOCK_F)
-    # sae_f turns onto the centre line under the tail stack, so that it passes dn and dp alike.
-    draw.lane(4.10, CLOCK_F, SAE_F_TURN)
-    draw.box("met1", CENTRE - LANE / 2, SAE_F_TURN - LANE / 2, 4.10 + LANE / 2, SAE_F_TURN + LANE / 2)
-    draw.lane(CENTRE, SAE_F_TURN, CE_BAR)
-    draw.mcon_pad(CENTRE, CE_BAR)
-    draw.mcon_pad(2.05, CLOCK_B, vertical=False)
-    draw.box("met1", 2.05, CLOCK_B - 0.115, 2.62, CLOCK_B + 0.115)
-    draw.lane(2.55, CLOCK_B, TOP_CONTACT_Y)
-    # OUTP and OUTN pass down to the output latch.
-    for x in (1.52, mirrored(1.52)):
-        draw.lane(x, OUT_Y, P2_TOP - 1.15)
-
     draw.rail(VSS_D, "p")
     for x in (0.75, 3.45, 5.6):
         draw.stack(x, VSS_D)
+
+    # VDD down the right edge to VDD_K and on to VDD_C, VSS down the left edge
+    draw.lane(mirrored(STATIC_LANE), VDD_JOG, VDD_TOP)
+    draw.via_up(mirrored(STATIC_LANE), VDD_TOP)
+    for x in (mirrored(STATIC_LANE), mirrored(CLOCK_SHIELD)):
+        draw.via_up(x, VDD_JOG)
+    draw.box("met2", mirrored(CLOCK_SHIELD) - 0.13, VDD_JOG - 0.13, mirrored(STATIC_LANE) + 0.13, VDD_JOG + 0.13)
+    draw.lane(6.255, VDD_C, VDD_K)
+    draw.via_up(6.255, VDD_K)
+    draw.via_up(6.255, VDD_C)
+    draw.lane(0.20, VSS_D, VSS_B)
+    for y in (VSS_D, VSS_K, VSS_B):
+        draw.via_up(0.20, y)
+
+
+def clock_block(draw):
+    """The three SAE inverters and the first-stage reset PMOS under the first stage, and the VDD and VSS rails under them."""
+    # src | gate | out; (left edge, P width, N width, threshold of the PMOS)
+    inverters = {"saet": (1.53, 0.84, 0.65, ""), "saef": (2.63, 1.30, 0.65, "hvtp"), "saeb": (3.73, 1.00, 0.50, "")}
+    for left, p_width, n_width, threshold in inverters.values():
+        p_top, n_top = CLOCK_PB + p_width, CLOCK_N + n_width
+        draw.box("diff", left, CLOCK_PB, left + 0.75, p_top)
+        draw.box("diff", left, CLOCK_N, left + 0.75, n_top)
+        draw.gather("psdm", left - 0.125, CLOCK_PB - 0.125, left + 0.875, p_top + 0.125)
+        if threshold:
+            draw.gather("hvtp", left - 0.18, CLOCK_PB - 0.18, left + 0.93, p_top + 0.18)
+        draw.box("poly", left + 0.30, CLOCK_PB - 0.13, left + 0.45, n_top + 0.13)
+        source, out = left + 0.15, left + 0.60
+        low, _ = draw.contacts(out, CLOCK_N, n_top)
+        _, high = draw.contacts(out, CLOCK_PB, p_top)
+        draw.box("li", out - 0.085, high, out + 0.085, low)
+        _, high = draw.contacts(source, CLOCK_N, n_top)
+        draw.box("li", source - 0.085, high, source + 0.085, VSS_B)
+        low, _ = draw.contacts(source, CLOCK_PB, p_top)
+        draw.box("li", source - 0.085, VDD_K, source + 0.085, low)
+    draw.gather("nsdm", 0, CLOCK_N - 0.125, WIDTH, CLOCK_N + 0.775)
+
+    # RSTN and RSTP: VDD | SAE | dn, mirrored, their drains on the drain lanes
+    rst_top = CLOCK_PB + 0.42
+    draw.both("diff", 0.285, CLOCK_PB, 1.26, rst_top)
+    # psdm runs out to the edge and merges with the mirrored neighbour's, which sits 0.32 away otherwise.
+    for x1, x2 in ((0, 1.385), (mirrored(1.385), WIDTH)):
+        draw.gather("psdm", x1, CLOCK_PB - 0.125, x2, rst_top + 0.125)
+    draw.both("poly", 0.57, CLOCK_PB - 0.13, 0.72, CLOCK_F)
+    for side in (lambda x: x, mirrored):
+        low, _ = draw.contacts(side(0.43), CLOCK_PB, rst_top)
+        draw.box("li", side(0.43) - 0.085, VDD_K, side(0.43) + 0.085, low)
+        draw.contacts(side(1.115), CLOCK_PB, rst_top)
+        draw.mcon_pad(side(1.115), CLOCK_PB + 0.21)
+        draw.pc(side(0.645), CLOCK_F)
+        draw.mcon(side(0.645), CLOCK_F)
+        draw.via_up(side(0.645), CLOCK_F)
+
+    # SAE track with its stubs, SAE onto SAEB from the left
+    draw.box("met2", 0, CLOCK_F - 0.13, WIDTH, CLOCK_F + 0.13)
+    draw.connector(4.03, 3.66, CLOCK_F)
+    draw.pc(3.66, CLOCK_F)
+    draw.mcon(3.66, CLOCK_F)
+    draw.via_up(3.66, CLOCK_F)
+    # sae_b onto SAEF, sae_f onto SAET, both under the next inverter's output
+    draw.connector(3.08, 3.57, CLOCK_B)
+    draw.pc(3.57, CLOCK_B)
+    draw.box("li", 3.485, CLOCK_B - 0.085, 4.415, CLOCK_B + 0.085)
+    draw.connector(1.98, 2.47, CLOCK_F)
+    draw.pc(2.47, CLOCK_F)
+    draw.box("li", 2.385, CLOCK_F - 0.085, 3.315, CLOCK_F + 0.085)
+    # sae_f up the centre line to the tail, so that it passes dn and dp alike
+    sae_f_y = CLOCK_N + 0.325
+    draw.mcon_pad(CENTRE, sae_f_y)
+    draw.lane(CENTRE, sae_f_y, CE_BAR)
+    draw.mcon_pad(CENTRE, CE_BAR)
+    # sae_t down to TOP
+    sae_t_y = CLOCK_PB + 0.30
+    draw.mcon_pad(2.13, sae_t_y)
+    draw.box("met1", 2.13, sae_t_y - 0.115, 2.62, sae_t_y + 0.115)
+    draw.lane(2.55, TOP_CONTACT_Y, sae_t_y)
+
+    # Supply lanes beside the drain lanes through the band, VSS inside dn and VDD inside dp
+    draw.lane(CLOCK_SHIELD, VSS_K, VSS_B)
+    for y in (VSS_B, VSS_K):
+        draw.via_up(CLOCK_SHIELD, y)
+    draw.lane(mirrored(CLOCK_SHIELD), VDD_K, VDD_JOG)
+    draw.via_up(mirrored(CLOCK_SHIELD), VDD_K)
+
+    draw.box("nwell", 0, VDD_K - 0.33, WIDTH, CLOCK_PB + 1.48)
+    draw.rail(VDD_K, "n")
+    draw.stack(4.0, VDD_K)
+    draw.rail(VSS_K, "p")
+    draw.stack(4.0, VSS_K)
 
 
 def output_latch(draw):
     """The SR latch on outp and outn, as two mirrored halves, and the VDD rail under it."""
     n_bottom = N4_BOTTOM
-    # N: VSS | hold | hold_b | outp | sran, and sran | BYPASS_N | VSS
-    # P: hold_b | hold | sra | outp | VDD, and VDD | BYPASS_N | sra
+    # Each half is drawn with its cross-coupled gate and its output inside,
+    # so that hold and hold_b cross the centre line only.
+    # N: sran | outp | hold_b | hold | VSS, and VSS | BYPASS_N | sran
+    # P: VDD | outp | sra | hold | hold_b, and sra | BYPASS_N | VDD
     p_top = P4_TOP
-    draw.both("diff", 0.18, n_bottom, 1.54, n_bottom + 0.42)
-    draw.both("diff", 1.81, n_bottom, 2.56, n_bottom + 0.84)
-    draw.both("diff", 0.18, p_top - 0.84, 1.54, p_top)
-    draw.both("diff", 1.81, p_top - 0.42, 2.56, p_top)
+    for side in HALVES:
+        draw.box("diff", side(0.18), n_bottom, side(1.54), n_bottom + 0.42)
+        draw.box("diff", side(1.81), n_bottom, side(2.56), n_bottom + 0.84)
+        draw.box("diff", side(0.18), p_top - 0.84, side(1.54), p_top)
+        draw.box("diff", side(1.81), p_top - 0.42, side(2.56), p_top)
+        for x1, x2 in ((0.48, 0.63), (1.09, 1.24), (2.11, 2.26)):
+            draw.box("poly", side(x1), p_top - 0.97, side(x2), n_bottom + 0.97 if x1 > 2 else n_bottom + 0.55)
     draw.gather("nsdm", 0, n_bottom - 0.125, WIDTH, n_bottom + 0.965)
     draw.gather("psdm", 0, p_top - 0.965, WIDTH, p_top + 0.125)
-    for x1, x2 in ((0.48, 0.63), (1.09, 1.24), (2.11, 2.26)):
-        draw.both("poly", x1, p_top - 0.97, x2, n_bottom + 0.97 if x1 > 2 else n_bottom + 0.55)
-    for side in (lambda x: x, mirrored):
+    for side in HALVES:
         # VSS up, VDD down
         for x, top in ((0.33, n_bottom + 0.42), (2.41, n_bottom + 0.84)):
             _, high = draw.contacts(side(x), n_bottom, top)
@@ -529,18 +575,19 @@ def output_latch(draw):
         for x, top in ((1.39, n_bottom + 0.42), (1.96, n_bottom + 0.84)):
             _, high = draw.contacts(side(x), n_bottom, top)
             draw.box("li", side(x) - 0.085, high, side(x) + 0.085, VSS_D - 0.255)
-        draw.box("li", min(side(1.305), side(2.045)), VSS_D - 0.425, max(side(1.305), side(2.045)), VSS_D - 0.255)
+        draw.box("li", side(1.305), VSS_D - 0.425, side(2.045), VSS_D - 0.255)
         draw.contacts(side(0.86), p_top - 0.84, p_top)
         draw.contacts(side(2.41), p_top - 0.42, p_top)
         sra_y = p_top - 0.21
         draw.mcon_pad(side(0.86), sra_y, vertical=False)
         draw.mcon_pad(side(2.41), sra_y, vertical=False)
-        draw.box("met1", min(side(0.86), side(2.41)), sra_y - 0.115, max(side(0.86), side(2.41)), sra_y + 0.115)
+        draw.box("met1", side(0.86), sra_y - 0.115, side(2.41), sra_y + 0.115)
         # hold_b: N and P joined, and down to the load
         draw.contacts(side(0.92), n_bottom, n_bottom + 0.42)
         draw.mcon_pad(side(0.92), n_bottom + 0.21)
         draw.box("met1", side(0.92) - 0.115, LATCH_J - 0.115, side(0.92) + 0.115, n_bottom + 0.21)
-        draw.box("met1", min(side(0.33), side(0.92)) - 0.115, LATCH_J - 0.115, max(side(0.33), side(0.92)) + 0.115, LATCH_J + 0.115)
+        joint = sorted((side(0.33), side(0.92)))
+        draw.box("met1", joint[0] - 0.115, LATCH_J - 0.115, joint[1] + 0.115, LATCH_J + 0.115)
         draw.contacts(side(0.33), p_top - 0.84, p_top)
         draw.mcon_pad(side(0.33), p_top - 0.42)
         draw.lane(side(0.33), LOAD_N_TOP - 0.42, LATCH_J)
@@ -548,22 +595,22 @@ def output_latch(draw):
         draw.connector(side(1.24), side(1.39), LATCH_1)
         draw.pc(side(1.39), LATCH_1)
         draw.mcon_pad(side(1.39), LATCH_1)
-        draw.box("met1", min(side(1.39), side(1.52)) - 0.07, LATCH_1, max(side(1.39), side(1.52)) + 0.07, LATCH_1 + 0.145)
         draw.connector(side(2.26), side(2.41), LATCH_B)
         draw.pc(side(2.41), LATCH_B)
         draw.stack(side(2.41), LATCH_B)
     # Cross-coupling: hold onto the left gate, hold_b onto the right one
-    draw.pc(0.52, LATCH_1)
-    draw.mcon(0.52, LATCH_1)
-    draw.via_up(0.52, LATCH_1)
-    draw.via_up(mirrored(0.92), LATCH_1)
-    draw.box("met2", 0.39, LATCH_1 - 0.13, mirrored(0.92) + 0.13, LATCH_1 + 0.13)
-    draw.pc(mirrored(0.52), LATCH_2)
-    draw.mcon(mirrored(0.52), LATCH_2)
-    draw.via_up(mirrored(0.52), LATCH_2)
-    draw.via_up(0.92, LATCH_2)
-    draw.box("met2", 0.79, LATCH_2 - 0.13, mirrored(0.52) + 0.13, LATCH_2 + 0.13)
-    for x in (1.52, mirrored(1.52)):
+    left, right = HALVES
+    draw.pc(left(0.52), LATCH_1)
+    draw.mcon(left(0.52), LATCH_1)
+    draw.via_up(left(0.52), LATCH_1)
+    draw.via_up(right(0.92), LATCH_1)
+    draw.box("met2", left(0.52) - 0.13, LATCH_1 - 0.13, right(0.92) + 0.13, LATCH_1 + 0.13)
+    draw.pc(right(0.52), LATCH_2)
+    draw.mcon(right(0.52), LATCH_2)
+    draw.via_up(right(0.52), LATCH_2)
+    draw.via_up(left(0.92), LATCH_2)
+    draw.box("met2", left(0.92) - 0.13, LATCH_2 - 0.13, right(0.52) + 0.13, LATCH_2 + 0.13)
+    for x in (OUT_LANE, mirrored(OUT_LANE)):
         draw.lane(x, LATCH_1, OUT_Y)
     draw.box("met2", 0, LATCH_B - 0.13, WIDTH, LATCH_B + 0.13)
     draw.box("nwell", 0, LOAD_P_TOP - 1.48, WIDTH, p_top + 0.18)
@@ -587,24 +634,23 @@ def write_bitlines(draw):
     draw.box("met1", WBLB_PIN, WRITE_VIA_Y, WBLB_X + 0.07, 0)
     for x in (WBL_X, WBLB_X):
         draw.write_stack(x, WRITE_VIA_Y)
-    # WBL onto LSD, WBLB onto LRD beside the hold lane
+    # WBL onto LSD, WBLB onto LRD
     draw.box("met3", WBL_X - 0.15, LOAD_D, WBL_X + 0.15, WRITE_VIA_Y)
-    draw.box("met3", WBL_X - 0.15, LOAD_D - 0.165, 1.965, LOAD_D + 0.165)
-    draw.write_stack(1.80, LOAD_D)
-    draw.box("met3", WBLB_X - 0.15, LOAD_DB, WBLB_X + 0.15, WRITE_VIA_Y)
-    draw.box("met3", 5.535, LOAD_DB - 0.165, WBLB_X + 0.15, LOAD_DB + 0.165)
-    draw.write_stack(5.70, LOAD_DB)
+    draw.box("met3", WBLB_X - 0.15, LOAD_D, WBLB_X + 0.15, WRITE_VIA_Y)
+    draw.box("met3", WBL_X - 0.15, LOAD_D - 0.165, WRITE_X, LOAD_D + 0.165)
+    draw.box("met3", mirrored(WRITE_X), LOAD_D - 0.165, WBLB_X + 0.15, LOAD_D + 0.165)
+    for x in (WRITE_X, mirrored(WRITE_X)):
+        draw.write_stack(x, LOAD_D)
 
 
 def load_block(draw):
-    """Write-through load and the Q driver, and the bottom VSS rail."""
+    """Write-through load under hold_b and hold, the Q driver between them, and the bottom VSS rail."""
     n_top, p_top = LOAD_N_TOP, LOAD_P_TOP
-    # N: hold_b | WBL | lset | LOAD | VSS, mirrored with hold and WBLB
-    draw.both("diff", 0.18, n_top - 0.84, 1.35, n_top)
-    draw.box("poly", 0.48, n_top - 0.97, 0.63, LOAD_D + 0.165)
-    draw.box("poly", mirrored(0.63), n_top - 0.97, mirrored(0.48), LOAD_H + 0.165)
-    draw.both("poly", 0.90, n_top - 0.97, 1.05, n_top + 0.13)
-    for side in (lambda x: x, mirrored):
+    # N: VSS | LOAD | lset | WBL | hold_b, mirrored with hold and WBLB
+    for side in HALVES:
+        draw.box("diff", side(0.18), n_top - 0.84, side(1.35), n_top)
+        draw.box("poly", side(0.48), n_top - 0.97, side(0.63), LOAD_D + 0.165)
+        draw.box("poly", side(0.90), n_top - 0.97, side(1.05), n_top + 0.13)
         draw.contacts(side(0.33), n_top - 0.84, n_top)
         draw.mcon_pad(side(0.33), n_top - 0.42)
         _, high = draw.contacts(side(1.20), n_top - 0.84, n_top)
@@ -613,43 +659,38 @@ def load_block(draw):
         draw.pc(side(1.10), LOAD_L)
         draw.stack(side(1.10), LOAD_L)
         draw.box("poly", side(0.90), LOAD_L, side(1.05), n_top)
+        # WBL and WBLB gates from their stacks
+        stack_x = WRITE_X if side is HALVES[0] else mirrored(WRITE_X)
+        draw.pc(side(0.555), LOAD_D)
+        draw.box("li", side(0.555), LOAD_D - 0.085, stack_x + math.copysign(0.085, stack_x - side(0.555)), LOAD_D + 0.085)
+        draw.mcon(stack_x, LOAD_D)
     draw.box("met2", 0, LOAD_L - 0.13, WIDTH, LOAD_L + 0.13)
     # Q driver: out | gate | supply
-    for left, p_width, n_width in ((3.80, 1.30, 0.65),):
-        draw.box("diff", left, p_top - p_width, left + 0.75, p_top)
-        draw.box("diff", left, n_top - n_width, left + 0.75, n_top)
-        draw.box("poly", left + 0.30, n_top - n_width - 0.13, left + 0.45, p_top + 0.13)
-        out, supply = left + 0.60, left + 0.15
-        if left > 2:
-            out, supply = left + 0.15, left + 0.60
-        _, high = draw.contacts(out, n_top - n_width, n_top)
-        low, _ = draw.contacts(out, p_top - p_width, p_top)
-        draw.box("li", out - 0.085, high, out + 0.085, low)
-        low, _ = draw.contacts(supply, p_top - p_width, p_top)
-        draw.box("li", supply - 0.085, VDD_E, supply + 0.085, low)
-        _, high = draw.contacts(supply, n_top - n_width, n_top)
-        draw.box("li", supply - 0.085, high, supply + 0.085, VSS_F)
-    draw.gather("psdm", 3.675, p_top - 1.425, 4.675, p_top + 0.125)
+    left, p_width, n_width = Q_X - 0.15, 1.30, 0.65
+    supply = left + 0.60
+    draw.box("diff", left, p_top - p_width, left + 0.75, p_top)
+    draw.box("diff", left, n_top - n_width, left + 0.75, n_top)
+    draw.box("poly", left + 0.30, n_top - n_width - 0.13, left + 0.45, p_top + 0.13)
+    _, high = draw.contacts(Q_X, n_top - n_width, n_top)
+    low, _ = draw.contacts(Q_X, p_top - p_width, p_top)
+    draw.box("li", Q_X - 0.085, high, Q_X + 0.085, low)
+    low, _ = draw.contacts(supply, p_top - p_width, p_top)
+    draw.box("li", supply - 0.085, VDD_E, supply + 0.085, low)
+    _, high = draw.contacts(supply, n_top - n_width, n_top)
+    draw.box("li", supply - 0.085, high, supply + 0.085, VSS_F)
+    draw.gather("psdm", left - 0.125, p_top - 1.425, left + 0.875, p_top + 0.125)
     draw.gather("nsdm", 0, n_top - 0.965, WIDTH, n_top + 0.125)
-    # WBL onto LSD, WBLB onto LRD
-    draw.pc(0.555, LOAD_D)
-    draw.box("li", 0.555, LOAD_D - 0.085, 1.885, LOAD_D + 0.085)
-    draw.mcon(1.80, LOAD_D)
-    draw.pc(5.78, LOAD_H)
-    draw.mcon_pad(5.78, LOAD_H)
-    draw.box("met1", 5.665, LOAD_DB, 5.895, LOAD_H)
-    # hold_b onto the Q driver
-    draw.connector(4.25, 4.40, LOAD_H)
-    draw.pc(4.40, LOAD_H)
-    draw.stack(4.40, LOAD_H)
-    draw.via_up(0.33, LOAD_H)
-    draw.box("met2", 0.20, LOAD_H - 0.13, 4.56, LOAD_H + 0.13)
+    # hold_b from its lane onto the Q driver's gate
+    draw.connector(left + 0.30, Q_GATE_X, LOAD_H)
+    draw.pc(Q_GATE_X, LOAD_H)
+    draw.mcon_pad(Q_GATE_X, LOAD_H)
+    draw.box("met1", HALVES[0](0.33) - 0.07, LOAD_H - 0.115, Q_GATE_X, LOAD_H + 0.115)
     # Q down to the bottom edge
     draw.mcon_pad(Q_X, n_top - 0.325)
     draw.lane(Q_X, BOTTOM, n_top - 0.325)
 
     draw.rail(VSS_F, "p")
-    for x in (0.8, 2.6, 5.0):
+    for x in (0.8, 2.0, 5.0):
         draw.stack(x, VSS_F)
     draw.lane(3.45, VSS_F, VSS_D)
     draw.via_up(3.45, VSS_F)
@@ -668,8 +709,8 @@ def labels(draw):
     contacted = PAIR_BOTTOM + 0.375
     inner = {"dn": (2.16, contacted), "dp": (mirrored(2.16), contacted), "tail": (CENTRE, contacted),
              "outp": (1.49, N2_TOP - 0.42), "outn": (mirrored(1.49), N2_TOP - 0.42), "top": (2.295, P2_TOP - 0.42),
-             "sae_b": (4.5, CLOCK_B), "sae_f": (3.9, CLOCK_F), "sae_t": (2.05, (CLOCK_B + CLOCK_F) / 2),
-             "hold_b": (0.92, N4_BOTTOM + 0.21), "hold": (mirrored(0.92), N4_BOTTOM + 0.21)}
+             "sae_b": (4.0, CLOCK_B), "sae_f": (2.9, CLOCK_F), "sae_t": (2.13, (CLOCK_B + CLOCK_F) / 2),
+             "hold_b": (HALVES[0](0.92), N4_BOTTOM + 0.21), "hold": (HALVES[1](0.92), N4_BOTTOM + 0.21)}
     for name, (x, y) in inner.items():
         draw.label("li_label", name, x, y)
 

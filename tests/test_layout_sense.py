@@ -91,7 +91,7 @@ def test_rbl_metal_stays_above_the_tracks():
     height = -rf_sense.BOTTOM
     met1 = rbl_net_region(layout, top, "met1")
     assert not met1.is_empty()
-    assert met1.bbox().bottom * layout.dbu > height + rf_sense.SAE_Y + 0.13
+    assert met1.bbox().bottom * layout.dbu > height + rf_sense.SHIELD_Y + 0.13
     assert rbl_net_region(layout, top, "met2").is_empty()
 
 

@@ -26,7 +26,8 @@ is `doc/datasheet.rst`.
 +---v----------------------------------------------+               |
 | rf_ctrl  clock stages, input latches, precharge, |               |
 |          gated read clock, self-timed write pulse|               |
-|          replica write wordline for WEN          |               |
+|          replica write wordline for WEN,         |               |
+|          write-through compare and load pulse    |               |
 +---+-------+---------+----+-------+------+--------+               |
     | WCLK  | WAL     |WEN | DL    | RCLK | RAL          PRE_N     |
 +---v-------v---+     |    |   +---v------+--------+  +------------v---+
@@ -41,8 +42,8 @@ is `doc/datasheet.rst`.
 +------+---------+   +--------v------------------+            |
 | rf_wdrv x16    |   | rf_sense x16: precharge,  |<-----------+
 | parks both     |   | rf_latch, SR latch,       |<-- VREF (2 pF on chip)
-| bitlines high  |   | Q driver                  |
-+----------------+   +------------+--------------+
+| bitlines high  |   | Q driver, drawn           |<-- BYPASS_N, LOAD
++----------------+   +------------+--------------+    (rf_ctrl), WBL, WBLB
                                   | Q[15:0]
 ```
 
@@ -68,10 +69,42 @@ of the SAE edge.
 | BIST_DONE, BIST_FAIL, BIST_ADDR[3:0] | out | BIST done, a read differed, and the first failing address, held until RST_N |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-A read of the row that is written in the same cycle returns undefined data.
-The least CLK high time is 4.5 ns. After TM falls the host keeps WE and RE
+A read of the row that is written in the same cycle returns the new data
+(write-through). rf_ctrl compares the latched read and write addresses, and
+on a match with WE and RE high it latches the match while CLK is high and
+holds it until the next rising edge. The match drives BYPASS_N low, which
+cuts the sense latch's outputs off the output SR latch for that whole time,
+since they stay up for up to 3 ns after the falling edge at the slow corner
+and would otherwise overwrite the result. The write pulse, gated by the
+unlatched match, loads the column's write bitlines into the SR latch. They
+carry the latched data only during the write pulse and are parked high
+otherwise, so the sense columns take no load from the data latches, whose
+outputs follow the pins while CLK is low. The least CLK high time is 4.5 ns. After TM falls the host keeps WE and RE
 low for two rising edges of CLK, since the BIST may still issue two
 operations.
+
+## Views
+
+| View | Files | Contents |
+|---|---|---|
+| SPICE | `circuits/` | one hand-written subcircuit a block, with `regfile.spice` the level above |
+| Layout | `layout/rf_array.py`, `layout/rf_sense.py` | the array and the sense column, written as GDS into `build/layout/` by each script (GDS is not kept in the repository) |
+| Behavioural | `rtl/regfile_model.sv` | the register file as SystemVerilog, with the datasheet's pin timing and write-through |
+| BIST | `rtl/rf_bist.sv`, `rtl/welkin_regfile.sv` | the March C- controller with its input mux, and the IP's top level with the register file as a black box |
+
+`rtl/regfile_model.sv` is the behavioural view of the register file for
+integrators, module `regfile` with the black box's pins, which a simulation
+selects by defining WELKIN_REGFILE_MODEL. It samples the inputs at the rising
+edge of CLK, drives Q to X 0.3 ns after the edge of a read and to the word
+2.5 ns after it (the worst read access, 2.215 ns, rounded up), and holds Q
+while RE is low. A read of the row written in the same cycle returns the new
+data. It checks the setup of 1.0 ns, the hold of 0.3 ns and the least CLK
+high time of 4.5 ns, reports and counts each violation, and takes a violating
+input as X, so that the write or read that it feeds leaves X. An input that
+changes after the edge in the edge's own time step, as from a zero-delay
+flop, is not a violation. `tb/run_model.sh` tests the view alone (row
+regfile_view), and the BIST's RTL bench runs against it, with its faults
+injected from `tb/regfile_faults.sv`.
 
 ## Results
 
@@ -341,6 +374,42 @@ closer, in every run of the script).
 
 ![A corner of the array with the bottom tap row](doc/layout_corner.png)
 
+### Sense column
+
+The sense column is drawn by `layout/rf_sense.py` at the cell's 6.455 um
+pitch, so that sixteen columns, mirrored as the array's columns are, abut
+under the array with RBL, WBL and WBLB on the array's metal-1 lines. From
+the top, the column holds the precharge device and the latch's input pair,
+the local clock inverters and the first-stage reset, the second stage, and
+the output latch with the write-through loads and the Q driver at the
+bottom edge. The input pair is drawn symmetrically about the column's
+centre line with a dummy gate at each end, RBL and VREF reach their gates
+as mirror images under one VDD shield, and the first stage's drain lanes
+are mirrored, because the first drawing, with dn and dp loaded unequally
+and 0.27 fF between RBL and dn, put the mean offset at -17 to -31 mV
+(Design failures, Systematic offset of the first drawn sense column).
+VREF, SAE, PRE_N, BYPASS_N and LOAD run across the row on metal-2 tracks.
+The column signs off alone in `signoff/rf_sense.toml` (DRC, LVS, and the
+offset of 40 seeded samples of its extracted netlist in the bench
+sense_offset).
+
+| Figure | Value |
+|---|---|
+| Column | 6.455 x 28.175 um, 181.9 um2, 40 devices |
+| Largest distance from a gate to a tap of its own well or strip | 4.27 um |
+| Input capacitance at VDD - 0.3 V, latch idle, tt / ss / ff (bench sense_input_cap, run `sense_cap2`) | RBL 5.61 / 5.64 / 5.61 fF, VREF 5.84 / 5.86 / 5.87 fF |
+| RBL's wiring in the column (extraction) | to dn 0.027, sae_f 0.030, tail 0.021, WBL 0.017, WBLB 0.011, VREF 0.048, PRE_N 0.047 fF |
+
+The whole-circuit benches and the model's read path still run the
+schematic column in CI. On the drawn column's extraction the power row
+reads 1.109 mW at tt (run `ds2_full_tt`), over the specification's 1.0 mW,
+and the pending row sense_layout_power keeps it with its three attempts
+(Design failures, Power of the drawn sense column). `make drawn_sense`
+runs any bench on the drawn column through a configuration that adds its
+layout key to `signoff/regfile.toml`.
+
+![Sense columns under the array's lower corner](doc/layout_sense.png)
+
 ## Power by block
 
 The power_blocks bench (`make power`) runs the rw_full pattern at tt, 1.8 V,
@@ -420,8 +489,8 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 | `regfile/measure/` | read errors, storage check and access time (`rw.py`), the write bitlines' release after the wordline (`release.py`), butterfly noise margin (`butterfly.py`) |
 | `regfile/model/` | the read-margin model: its two benches (`bench.py` for the swing, `margin.py` for the margins, the 256-bit scan and the trim code), the block simulations and the offset row's samples (`simulate.py`), the column cut from the extracted array (`column.py`), the fit data (`fits.py`), the equations (`equations.py`), its tables (`report.py`), the decision margin (`decision.py`) and the offset comparison (`agreement.py`) |
 | `regfile/plots.py` | the datasheet's curves, each from one named run |
-| `rtl/` | `rf_bist.sv`, the March C- controller with the functional input mux, and `welkin_regfile.sv`, the IP's top level with the register file as a black box |
-| `tb/` | the BIST's Icarus bench with its model of the register file and its fault cases (`run_rtl.sh`), the reset test (`run_reset.sh`), the co-simulation wrapper for `make bist` with its result reader (`bist_result.py`), and the capture bench of its tests (`tb_capture.sv`) |
+| `rtl/` | `rf_bist.sv`, the March C- controller with the functional input mux, `welkin_regfile.sv`, the IP's top level with the register file as a black box, and `regfile_model.sv`, the register file's behavioural view |
+| `tb/` | the BIST's Icarus bench on the behavioural view with its fault cases (`regfile_faults.sv`, `run_rtl.sh`), the view's own test (`run_model.sh`), the reset test (`run_reset.sh`), the co-simulation wrapper for `make bist` with its result reader (`bist_result.py`), and the capture bench of its tests (`tb_capture.sv`) |
 | `flow/` | the BIST through the stock OpenROAD flow: `config.mk`, the SDC, `run.sh`, which prints the slacks, the route violations and the power in normal use, and `image.py`, which writes `doc/bist_routed.png` |
 | `signoff/` | the two sign-off configurations (`regfile.toml` with the locked table, `rf_array.toml` for the drawn array) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -213,16 +213,15 @@ XLDG WCLK MATCH_NOW LOAD_B VDD VSS rf_ctrl_nand2 wn=0.84 wp=0.84
 XLDD LOAD_B LOAD VDD VSS rf_ctrl_inv wn=1.0 wp=2.0
 
 * Wire estimates until drawn: clock spines along 31 latches and across 16 columns
+* The drawn sense column carries about 4 fF of PRE_N a column on its own
+* track, so these estimates hold only while the whole circuit runs the
+* schematic column.
 CW_CK1B CK1B VSS 20f
 CW_CK2 CK2 VSS 20f
+CW_PRE PRE_N VSS 15f
 CW_RCLK RCLK VSS 10f
 CW_WCLK WCLK VSS 20f
 CW_WEN WEN VSS 20f
-
-* PRE_N, BYPASS_N and LOAD cross the sense row on its own tracks, which the
-* drawn sense column's extraction carries, so only the spine from this block
-* to the row's end is estimated here.
-CW_PRE PRE_N VSS 3f
-CW_BYPASS BYPASS_N VSS 3f
-CW_LOAD LOAD VSS 3f
+CW_BYPASS BYPASS_N VSS 15f
+CW_LOAD LOAD VSS 15f
 .ends

@@ -154,9 +154,10 @@ XSA1 DETB SAEB VDD VSS rf_replica_inv wn=3.0 wp=2.0
 * edge, because each reset counts as off only at SAE's 90 % point, which must
 * come before the tail's clock.
 XSA2 SAEB SAE VDD VSS rf_replica_inv wn=4.0 wp=18.0
-* SAE crosses the sense row on the drawn columns' own track, so only the run
-* from this driver to the row's end is estimated.
-CW_SAE SAE VSS 3f
+* Wire estimate along the sense row while the whole circuit runs the
+* schematic sense column. The drawn column carries about 2.3 fF of SAE a
+* column on its own track.
+CW_SAE SAE VSS 12f
 
 * Read wordline cut
 * DETB pulls the selected read wordline down at its decoder row while the

@@ -513,7 +513,8 @@ Power of the drawn sense column
 With the drawn sense column's extraction in the whole register file, the
 power row read 1.109 mW at tt (runs ``ds_full_tt`` and ``ds2_full_tt``,
 rw_full), against the specification's 1.0 mW and 0.905 mW with the
-schematic column. The power_blocks bench (run ``ds_power``) put the sense
+schematic column. Those runs kept the schematic's 27 fF of wire estimate
+on SAE and PRE_N beside the drawn tracks, about 0.009 mW. The power_blocks bench (run ``ds_power``) put the sense
 columns at 4.67 pJ a cycle against 3.33 pJ, the control block at 2.59 pJ
 against 2.16 pJ and the replica at 1.70 pJ against 1.42 pJ. One column on
 its own supply took 0.2906 pJ a cycle on the bench sense_energy, against

@@ -312,6 +312,16 @@ def licon9_violations(layout, cell):
     return (inside + contacts.interacting(near.first_edges())).merged()
 
 
+def write_checked(layout, out, licon9, distance):
+    """Writes the GDS only when no poly contact breaks licon.9 and every device has its tap."""
+    if licon9:
+        raise SystemExit(f"{licon9} poly contacts inside psdm or within {LICON9_SPACE} um of it (licon.9), no GDS written")
+    if not math.isfinite(distance):
+        raise SystemExit("a well or substrate strip with devices has no tap, no GDS written")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "layout" / "rf_array.gds")
@@ -332,12 +342,7 @@ def main():
     print(f"largest_tap_distance_um = {distance:.2f}")
     print(f"poly_contacts = {poly_contacts(layout, top).count()}")
     print(f"licon9_violations = {licon9}")
-    if licon9:
-        raise SystemExit(f"{licon9} poly contacts inside psdm or within {LICON9_SPACE} um of it (licon.9), no GDS written")
-    if not math.isfinite(distance):
-        raise SystemExit("a well or substrate strip with devices has no tap, no GDS written")
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.out))
+    write_checked(layout, args.out, licon9, distance)
 
 
 if __name__ == "__main__":

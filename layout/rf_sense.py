@@ -6,7 +6,7 @@ import pathlib
 
 import klayout.db as db
 
-from rf_array import LAYERS, PG_Q, PG_QB, READ, WIDTH, Painter, centre, largest_tap_distance, licon9_violations, poly_contacts
+from rf_array import LAYERS, PG_Q, PG_QB, READ, WIDTH, Painter, centre, largest_tap_distance, licon9_violations, poly_contacts, write_checked
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYERS = LAYERS | {"lvtn": (125, 44), "via2": (69, 44), "met3": (70, 20)}
@@ -775,12 +775,7 @@ def main():
     print(f"largest_tap_distance_um = {distance:.2f}")
     print(f"poly_contacts = {poly_contacts(layout, top).count()}")
     print(f"licon9_violations = {licon9}")
-    if licon9:
-        raise SystemExit(f"{licon9} poly contacts inside psdm or within 0.11 um of it (licon.9), no GDS written")
-    if not math.isfinite(distance):
-        raise SystemExit("a well or substrate strip with devices has no tap, no GDS written")
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.out))
+    write_checked(layout, args.out, licon9, distance)
 
 
 if __name__ == "__main__":

@@ -170,8 +170,11 @@ Timing
        1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``,
        before this change, which did not touch the write)
    * - Read access, CLK to Q, code 4
-     - 2.215 ns at ss, 1.62 V, -40 C
+     - 2.371 ns at ss, 1.62 V, -40 C
      - row read_access, extracted array (run ``ci``)
+   * - Write-through read, CLK to Q
+     - 1.651 ns at ss, 1.62 V, -40 C
+     - row write_through_access, extracted array (run ``ci``)
 
 .. image:: access.png
 
@@ -179,7 +182,7 @@ Read access against supply and temperature at the slow process corner, on
 the whole register file with the extracted array, code 4, from the design
 before the wordline cut and the new latch (run ``access_ss``, and
 ``access_ss_hot_high`` for 1.98 V and 85 C). The worst was 2.04 ns at
-1.62 V and -40 C, and the current design reads in 2.215 ns there
+1.62 V and -40 C, and the current design reads in 2.371 ns there
 (run ``ci``). The curve was not run again.
 
 Specification
@@ -196,12 +199,12 @@ Specification
      - Source
    * - read_access: Read access, CLK to Q, code 4
      - at most 4.0 ns
-     - 2.215 ns
+     - 2.371 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_access_stretch: Read access, stretch
      - at most 3.0 ns at ss
-     - 2.215 ns
+     - 2.371 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
@@ -216,7 +219,7 @@ Specification
      - schematic latch on the drawn column's load
    * - read_margin: Read margin, distance less 4 sigma (goal)
      - at least 100 mV
-     - 263.1 mV
+     - 263.2 mV
      - worst distance and worst sigma
      - extracted array and schematic latch
    * - hold_snm: Hold noise margin, mean less 3 sigma, 1.62 V
@@ -241,7 +244,7 @@ Specification
      - extracted array
    * - power: Power, a write and a read every cycle
      - at most 1.0 mW
-     - 0.905 mW
+     - 0.939 mW
      - tt, 1.8 V, 27 C
      - extracted array
    * - function_full: Read errors, whole pattern
@@ -256,7 +259,7 @@ Specification
      - extracted array
    * - model_swing: Model's RBL swing against the column's
      - at most 15 %
-     - 7.54 %
+     - 7.55 %
      - ss, 1.62 V, -40 C
      - model against the extracted column
    * - bist_bench: BIST RTL bench, failures
@@ -288,18 +291,22 @@ Specification
 The project adds rows of its own: no storage node may differ from the
 expected words after any cycle (0 errors in rw_short, 0 errors in rw_full),
 a bitline reading 0 reaches the level that the latch compares at most 15 ps
-after SAE (-9.8 ps at the latest) and changes by at most 25 mV from
-SAE to the tail's turn-on (17.2 mV at the most), the first-stage
-reset is off before the tail conducts (18.8 ps at the least), the
-read wordline falls within 150 ps of SAE (from 38.9 ps before it to
-0.9 ps after), the write bitlines are released after the wordline
-(190.9 ps at the least), every trim code is slower than the one
-below (9.5 ps a code at the least), no storage node leaves its
+after SAE (-8.5 ps at the latest) and changes by at most 25 mV from
+SAE to the tail's turn-on (17.0 mV at the most), the first-stage
+reset is off before the tail conducts (19.6 ps at the least), the
+read wordline falls within 150 ps of SAE (from 38.8 ps before it to
+1.0 ps after), the write bitlines are released after the wordline
+(192.4 ps at the least), every trim code is slower than the one
+below (9.6 ps a code at the least), no storage node leaves its
 rail in the leakage run, the trim scan finds a code with its guard step within
 0 to 7 at every corner (code 3 at the most), and the BIST takes at
 most 0.05 mW of its own in normal use (0.046 mW) and 0.06 mW with the
-register file's input pins (0.0557 mW). The drawn array's own
-configuration holds its read-bitline capacitance to 15 fF (10.39 fF).
+register file's input pins (0.0557 mW). A write-through read returns the
+written word with no wrong bit at every corner and settles Q within 4 ns
+(1.651 ns at the most), and the behavioural view passes its own test. The
+drawn array's own configuration holds its read-bitline capacitance to
+15 fF (10.39 fF), and the drawn sense column's holds its latch's offset to
+20 mV of sigma (12.11 mV) and its mean within 10 mV (7.28 mV).
 
 Read margin and trim
 --------------------
@@ -310,8 +317,50 @@ rows, less 4 sigma of latch offset. The replica's detector cuts the read
 wordline two stages before SAE, so a bitline reading 0 has stopped when SAE
 rises, and the latch, whose first stage integrates only after SAE, decides
 on the bitline of the SAE edge. From SAE's midpoint to the moment the
-latch's tail conducts such a bitline changes by at most 18.7 mV at any
+latch's tail conducts such a bitline changes by at most 17.0 mV at any
 corner (row sample_shift, run ``ci``).
+
+The sense column is drawn, and CI runs the whole register file with its
+schematic, since its extraction takes the power row over the
+specification's 1.0 mW (Power and leakage). On the drawn column the read
+distance and the model's margins at code 4 are these (``make drawn_sense
+BENCHES="sense margin"``, run ``drawn_sense``, extracted array and sense
+column, with the offset row's 40 samples of the schematic latch):
+
+.. list-table:: Read distance and margin on the drawn sense column
+   :header-rows: 1
+   :widths: 22 20 22 22 14
+
+   * - Corner
+     - Distance at SAE
+     - Weakest bit's margin, code 4
+     - Weakest bit's margin, code 0
+     - Code programmed
+   * - tt, 1.8 V, 27 C
+     - 307.2 mV
+     - 279.4 mV
+     - 68.9 mV
+     - 2
+   * - ss, 1.62 V, -40 C
+     - 304.0 mV
+     - 277.2 mV
+     - 47.7 mV
+     - 2
+   * - ff, 1.98 V, 85 C
+     - 312.7 mV
+     - 271.5 mV
+     - 83.4 mV
+     - 2
+   * - sf, 1.62 V, -40 C
+     - 308.5 mV
+     - 268.4 mV
+     - -9.4 mV
+     - 3
+   * - fs, 1.62 V, 85 C
+     - 305.8 mV
+     - 276.7 mV
+     - 3.2 mV
+     - 3
 
 The decision bench (``make decision``, read path with the extracted column)
 finds the VREF shift at which each read of the critical column flips, beside
@@ -460,7 +509,7 @@ Power and leakage
      - 0.904 mW
      - the same
    * - Register file, row power
-     - 0.905 mW
+     - 0.939 mW
      - rw_full, extracted array (run ``ci``)
    * - BIST in normal use (TM low, D toggling every cycle) with the charge
        of the register file's input pins that its mux drives
@@ -468,8 +517,12 @@ Power and leakage
      - routed block's power report, typical corner (``flow/run.sh``, row
        bist_supply_power, run ``ci``); 0.046 mW of its own (row bist_power)
    * - IP in normal use
-     - 0.961 mW
+     - 0.994 mW
      - goal ip_power_mw (run ``ci``)
+   * - Register file on the drawn sense column, row power
+     - 1.109 mW, over the limit
+     - rw_full with the drawn column's extraction (run ``ds2_full_tt``),
+       pending row sense_layout_power
 
 Each input pin of the register file (WE, RE, WA, RA, D) ends in one
 transmission-gate input latch of rf_ctrl, about 2 fF, which the host's
@@ -502,12 +555,20 @@ Area
      - 103.28 x 32.04 um of cells and tap rows, 0.00331 mm2, and 103.88 um
        wide as drawn, where the N+ implant and the edge columns' wordline
        contacts reach past the outer cells
+   * - Sense column
+     - 6.455 x 28.175 um, 181.9 um2, 40 devices, so the row of 16 is
+       103.28 x 28.18 um (``layout/rf_sense.py``)
    * - BIST, routed on sky130_fd_sc_hd
      - 80 x 80 um die, 241 standard cells of 1763 um2 (``flow/run.sh``)
 
 .. image:: layout_cell.png
 
 The drawn cell (``layout/rf_array.py``).
+
+.. image:: layout_sense.png
+
+Three sense columns under the array's lower corner (``layout/rf_sense.py``,
+``layout/plot_layout.py``).
 
 BIST
 ----

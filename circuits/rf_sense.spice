@@ -35,9 +35,9 @@ XSSBP hold hold_b ssa VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.0882 ad
 * write-through load, the write bitlines onto the SR latch while LOAD is high
 * The write bitlines carry the data only during the write pulse and are
 * parked high otherwise, so the column takes no load from the data latches,
-* whose outputs follow the pins while CLK is low. Both stacks conduct for
-* the 100 to 200 ps in which the driver pulls one bitline down, and the
-* one on the high bitline then sets the latch.
+* whose outputs follow the pins while CLK is low. Both stacks conduct
+* until the driver has pulled one bitline down, and the one on the high
+* bitline then sets the latch.
 * Two 0.84 um in series overcome the 0.84 um high-threshold pull-up pair.
 XLSD hold_b WBL lset VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLSL lset LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

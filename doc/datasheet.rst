@@ -483,30 +483,30 @@ Power and leakage
      - Power
      - Source
    * - rf_ctrl: clock tree, input latches, write pulse, replica write
-       wordline
-     - 0.216 mW
-     - ``make power``, extracted array, four trim steps always on (run
-       ``power``)
+       wordline, write-through compare
+     - 0.234 mW
+     - ``make power``, extracted array, schematic sense column (run
+       ``power_final``)
    * - rf_decoder, write
-     - 0.044 mW
+     - 0.045 mW
      - the same
    * - rf_decoder, read, with the wordline cuts
-     - 0.051 mW
+     - 0.052 mW
      - the same
    * - rf_wdrv x16 with the write bitlines
-     - 0.105 mW
+     - 0.107 mW
      - the same
    * - rf_array
      - 0.013 mW
      - the same
    * - rf_sense x16 with the read-bitline precharge
-     - 0.333 mW
+     - 0.345 mW
      - the same
    * - rf_replica with the read wordline clock and the cut's driver
-     - 0.142 mW
+     - 0.144 mW
      - the same
    * - Register file, the sum
-     - 0.904 mW
+     - 0.939 mW
      - the same
    * - Register file, row power
      - 0.939 mW

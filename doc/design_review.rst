@@ -607,4 +607,4 @@ Review of the read path that samples at SAE
        edge with the write.
      - rw_short's write-through reads at every corner, each followed by
        a cycle with RE low and then a read of another row, and the crossing
-       run at ff, 1.98 V, -40 C.
+       run at ff, 1.98 V, -40 C (run ``wb2_ffm40``, 0 errors).

@@ -168,15 +168,17 @@ same pattern, and read 0 wrong bits at every corner (run `ci`). The normal
 reads at ss take 2.29 to 2.37 ns (run `wt2`), against 2.215 ns at the worst
 before write-through, since the cut-off device sits in series with the
 sense latch's output in the output latch's pull-down. The slowest is the
-read after the RE-low cycle that writes the row that RA points at. The crossings ran once outside CI on the
-first cut of write-through, whose load took the data latches' outputs in
-place of the write bitlines:
+read after the RE-low cycle that writes the row that RA points at. The crossings ran once outside CI, three on the first
+cut of write-through, whose load took the data latches' outputs in place of
+the write bitlines, and the one that bounds the match latch's race on the
+final design:
 
-| Condition | Read and storage errors, write-through errors | Access, write-through access | Run |
-|---|---|---|---|
-| ff, 1.98 V, -40 C | 0, 0 | 1.062, 0.769 ns | `wt_ffm40` |
-| ss, 1.62 V, 85 C | 0, 0 | 2.306, 1.519 ns | `wt_ss85` |
-| ff, 1.62 V, 85 C | 0, 0 | 1.552, 1.100 ns | `wt_ff162` |
+| Condition | Design | Read and storage errors, write-through errors | Access, write-through access | Run |
+|---|---|---|---|---|
+| ff, 1.98 V, -40 C | final | 0, 0 | 1.062, 0.776 ns | `wb2_ffm40` |
+| ff, 1.98 V, -40 C | first cut | 0, 0 | 1.062, 0.769 ns | `wt_ffm40` |
+| ss, 1.62 V, 85 C | first cut | 0, 0 | 2.306, 1.519 ns | `wt_ss85` |
+| ff, 1.62 V, 85 C | first cut | 0, 0 | 1.552, 1.100 ns | `wt_ff162` |
 
 The mean offsets over the 40 samples are 4.1, 5.0, 2.2, 8.1 and 8.6 mV at
 tt, ss, ff, sf and fs, within the plan's 10 mV, and the floating RBL moves by

@@ -312,8 +312,14 @@ def licon9_violations(layout, cell):
     return (inside + contacts.interacting(near.first_edges())).merged()
 
 
-def write_checked(layout, out, licon9, distance):
-    """Writes the GDS only when no poly contact breaks licon.9 and every device has its tap."""
+def write_checked(layout, top, out):
+    """Prints the tap and licon.9 checks, then writes the GDS only when no poly
+    contact breaks licon.9 and every device has its tap."""
+    distance = largest_tap_distance(layout, top)
+    licon9 = licon9_violations(layout, top).count()
+    print(f"largest_tap_distance_um = {distance:.2f}")
+    print(f"poly_contacts = {poly_contacts(layout, top).count()}")
+    print(f"licon9_violations = {licon9}")
     if licon9:
         raise SystemExit(f"{licon9} poly contacts inside psdm or within {LICON9_SPACE} um of it (licon.9), no GDS written")
     if not math.isfinite(distance):
@@ -330,8 +336,6 @@ def main():
     args.out.unlink(missing_ok=True)
 
     box = top.dbbox()
-    distance = largest_tap_distance(layout, top)
-    licon9 = licon9_violations(layout, top).count()
     print(f"cell_width_um = {WIDTH:.3f}")
     print(f"cell_height_um = {HEIGHT:.3f}")
     print(f"cell_area_um2 = {WIDTH * HEIGHT:.3f}")
@@ -339,10 +343,7 @@ def main():
     print(f"array_height_um = {ROWS * HEIGHT + 3 * TAP_HEIGHT:.3f}")
     print(f"array_area_mm2 = {COLUMNS * WIDTH * (ROWS * HEIGHT + 3 * TAP_HEIGHT) * 1e-6:.5f}")
     print(f"drawn_extent_um = {box.width():.3f} x {box.height():.3f}")
-    print(f"largest_tap_distance_um = {distance:.2f}")
-    print(f"poly_contacts = {poly_contacts(layout, top).count()}")
-    print(f"licon9_violations = {licon9}")
-    write_checked(layout, args.out, licon9, distance)
+    write_checked(layout, top, args.out)
 
 
 if __name__ == "__main__":

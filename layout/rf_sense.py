@@ -767,15 +767,10 @@ def main():
     layout, top = build()
     args.out.unlink(missing_ok=True)
     box = top.dbbox()
-    distance = largest_tap_distance(layout, top)
-    licon9 = licon9_violations(layout, top).count()
     print(f"column_width_um = {WIDTH:.3f}")
     print(f"column_height_um = {-BOTTOM:.3f}")
     print(f"drawn_extent_um = {box.width():.3f} x {box.height():.3f}")
-    print(f"largest_tap_distance_um = {distance:.2f}")
-    print(f"poly_contacts = {poly_contacts(layout, top).count()}")
-    print(f"licon9_violations = {licon9}")
-    write_checked(layout, args.out, licon9, distance)
+    write_checked(layout, top, args.out)
 
 
 if __name__ == "__main__":

@@ -462,3 +462,11 @@ def test_offset_from_samples(linear):
     assert fit["offset"]["mean"] == pytest.approx(0.012, abs=1e-12)
     assert fit["offset"]["sigma"] == pytest.approx(0.002 * math.sqrt(2), abs=1e-12)
     assert fits.load(fit) == fit
+
+
+def test_distance_spread_of_a_linear_fall(linear):
+    # A stored 0 falls 480 mV times its factor 1 + 0.05 z by code 4, so its distance is 180 mV with 24 mV of sigma
+    linear["cell_sigma_rel"] = 0.05
+    mean, sigma = equations.distance_spread(linear)
+    assert mean == pytest.approx(0.180, abs=1e-5)
+    assert sigma == pytest.approx(0.024, abs=1e-5)

@@ -38,8 +38,13 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran q_zero find v(qa) at=3.35n
   meas tran q_one find v(qb) at=3.35n
   echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high t_rwl_fall $&t_rwl_fall t_rwl_fall_high $&t_rwl_fall_high t_rwl_fall_low $&t_rwl_fall_low rwl_peak $&rwl_peak v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref q_zero $&q_zero q_one $&q_one"
+  * Code 4's wordline drives the sampled cells of the spread bench
   if $code eq 4
+    set wr_singlescale
+    set wr_vecnames
     wrdata readpath_code4.txt v(rwl5) v(sae) v(rbla) v(rblb) v(vref)
+    unset wr_singlescale
+    unset wr_vecnames
   end
 end
 .endc

@@ -251,6 +251,25 @@ def draw_bit_factors(cell_sigma_rel, seed=CELL_DRAW_SEED):
     return factors
 
 
+def distance_spread(fit, code=DEFAULT_CODE, nodes=41):
+    """Mean and sigma of a stored 0's distance over the cell's mismatch, the critical column's bit at a code.
+
+    The read-current factor 1 + r z is integrated over z by Gauss-Hermite
+    quadrature.
+    """
+    fit = fitdata.load(fit)
+    _, times = sae_times(fit)
+    zero, _, capacitance = _tables(fit)
+    z, weights = numpy.polynomial.hermite_e.hermegauss(nodes)
+    weights = weights / weights.sum()
+    factors = numpy.clip(1.0 + fit["cell_sigma_rel"] * z, 0.0, None)
+    v_zero = bitline_voltages(times[code:code + 1], fit["precharge"], zero, capacitance, 0.0,
+                              wordlines(fit)[code], factors)[:, 0]
+    d0 = fit["vref"] - v_zero
+    mean = float(numpy.sum(weights * d0))
+    return mean, float(numpy.sqrt(numpy.sum(weights * (d0 - mean) ** 2)))
+
+
 def sae_times(fit):
     """The fitted replica line and t_sae at every code, after the wordline starts to rise."""
     line = fitdata.delay_line(fit["codes"], fit["sae_delay"])

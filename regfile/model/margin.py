@@ -1,6 +1,7 @@
 """The margin bench: the read path's fits, the offset row's samples, margins against code, the bit scan and the trim."""
 
 import json
+import statistics
 
 from regfile.model import bench, equations, fits, simulate
 
@@ -10,12 +11,32 @@ WEAKEST_SHOWN = 8
 def fit_data(run):
     """The model bench's fits with the latch's: the offset row's samples, the noise and the cell's sigma."""
     fit, codes = bench.path_fits(run)
+    fit["spread_samples_v"] = simulate.cell_spread(run, codes[equations.DEFAULT_CODE], fit["capacitance"])
     fit["noise_rms"] = simulate.noise(run)
     fit["cell_sigma_rel"] = simulate.cell_sigma(run)
     samples = simulate.offset_samples(run)
     mean, sigma = fits.offset_statistics(samples)
     fit["offset"] = {"samples_mv": samples, "mean": mean / 1000, "sigma": sigma / 1000}
     return fit, codes
+
+
+def spread_lines(distances, model_mean, model_sigma):
+    """The sampled cells' distances beside the model's mean and sigma for the same bit, as figures.
+
+    The error is the model's sigma against the samples', in % of theirs.
+    """
+    if len(distances) < 2:
+        raise ValueError(f"the spread needs at least two samples, not {len(distances)}")
+    mean, sigma = statistics.fmean(distances), statistics.stdev(distances)
+    if not sigma > 0:
+        raise ValueError(f"the sampled distances have a sigma of {sigma}")
+    return [f"spread_samples = {len(distances)}",
+            f"spread_mean_mv = {1000 * mean:.1f}",
+            f"spread_sigma_mv = {1000 * sigma:.2f}",
+            f"spread_least_mv = {1000 * min(distances):.1f}",
+            f"model_spread_mean_mv = {1000 * model_mean:.1f}",
+            f"model_spread_sigma_mv = {1000 * model_sigma:.2f}",
+            f"spread_error_pct = {100 * abs(model_sigma - sigma) / sigma:.2f}"]
 
 
 def weakest_lines(result, count=WEAKEST_SHOWN):
@@ -41,6 +62,11 @@ def main():
     print(f"offset_sigma_mv = {1000 * result['offset_sigma']:.6f}")
     print(f"noise_mv = {1000 * result['noise_rms']:.3f}")
     print(f"cell_sigma_pct = {100 * result['cell_sigma_rel']:.2f}")
+    # The sampled cells' distance against the model's for the same bit
+    read = codes[equations.DEFAULT_CODE]
+    print(f"spread_column_d0_mv = {1000 * (read['v_ref'] - read['v_zero']):.1f}")
+    distances = [read["v_ref"] - v for v in fit["spread_samples_v"]]
+    print("\n".join(spread_lines(distances, *equations.distance_spread(fit))))
 
     # Read decisions of the transient, each code
     wrong = sum((codes[c]["q_zero"] > run.vdd / 2) + (codes[c]["q_one"] < run.vdd / 2) for c in range(8))

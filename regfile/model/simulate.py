@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 
+from regfile.measure import waves
 from regfile.model import column
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -16,6 +17,10 @@ OFFSET_DECK = ROOT / "benches" / "offset.sp"
 OFFSET_SAMPLES = 40
 ROW = 5
 COLUMN = 15
+# Cells of the spread bench, all in one deck under one seed
+SPREAD_SAMPLES = 200
+SPREAD_SEED = 1
+SPREAD_WAVE = "readpath_code4.txt"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -492,3 +497,66 @@ def noise(run, integration=150e-12, low=1e5):
                 raise SimulationError(f"noise gave {value}")
             return value
     raise SimulationError("noise run printed no total")
+
+
+def _pwl(times, values):
+    pairs = " ".join(f"{t:.5e} {v:.5f}" for t, v in zip(times, values))
+    return f"pwl({pairs})"
+
+
+def spread_deck(header, netlist, wordline, read, capacitance, vdd, samples):
+    """The spread bench's deck: sampled cells storing 0, each on its own copy of the column's load.
+
+    wordline is (times, volts) of the read path's RWL, read the code's row
+    of readpath figures (t_sae, v_pre) and capacitance the column's C(V)
+    as capacitance() gives it.
+    """
+    volts, farads = capacitance["v"], capacitance["c"]
+    # Held flat past the table's ends, as the model holds it
+    table = [(-1.0, farads[0])] + list(zip(volts, farads)) + [(vdd + 1.0, farads[-1])]
+    curve = ", ".join(f"{v:.4f}, {c:.5e}" for v, c in table)
+    lines = [f".include {header}", f".include {netlist}",
+             f"Vdd vdd 0 {vdd}",
+             f"Vrwl rwl 0 {_pwl(*wordline)}",
+             "* The column's read-bitline capacitance with its sense column, as the model's ramp measured it",
+             ".subckt spread_load RBL",
+             f"CL RBL 0 C = 'pwl(v(RBL), {curve})'",
+             ".ends spread_load"]
+    for k in range(samples):
+        lines += [f"XCELL{k} 0 rwl vdd vdd rbl{k} q{k} qb{k} vdd 0 rf_bitcell",
+                  f"XLOAD{k} rbl{k} spread_load",
+                  f".ic v(rbl{k})={read['v_pre']:.5f} v(q{k})=0 v(qb{k})={vdd}"]
+    lines += [".control", f"tran 2p {read['t_sae'] + 20e-12:.5e}"]
+    for k in range(samples):
+        lines += [f"meas tran rbl_{k} find v(rbl{k}) at={read['t_sae']:.5e}",
+                  f"echo spread {k} $&rbl_{k}"]
+    lines.append(".endc")
+    return lines
+
+
+def cell_spread(run, read, capacitance, samples=SPREAD_SAMPLES, seed=SPREAD_SEED):
+    """Bitline of each mismatch sample of a cell storing 0 at the code's SAE, V.
+
+    The cells are the schematic rf_bitcell with the kit's mismatch, one
+    seed for the whole deck. Each drives its own bitline, loaded as the
+    column is, from the read path's wordline at the code whose waveform
+    the read path wrote.
+    """
+    wave = waves.read_wrdata(run.folder / SPREAD_WAVE)
+    times = wave.time
+    rwl = wave.column(lambda name: name.lower() == "v(rwl5)", "RWL5")
+    header = run.folder / "spread_header.spice"
+    header.write_text(mismatch_header(run.header.read_text(), seed))
+    lines = spread_deck(header, run.netlist, (times, rwl), read, capacitance, run.vdd, samples)
+    path = run.folder / "spread.sp"
+    path.write_text("\n".join(["spread: cells with mismatch on the read path's wordline"] + lines
+                               + [".end", ""]))
+    text = run.ngspice(path)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["spread"] and len(words) == 3:
+            found[int(words[1])] = float(words[2])
+    if sorted(found) != list(range(samples)):
+        raise SimulationError(f"spread run gave {len(found)} of {samples} samples")
+    return [found[k] for k in range(samples)]

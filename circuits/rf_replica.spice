@@ -126,10 +126,12 @@ XPRE RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=
 XT0 TRIM0 TRIM0B VDD VSS rf_replica_inv
 XT1 TRIM1 TRIM1B VDD VSS rf_replica_inv
 XT2 TRIM2 TRIM2B VDD VSS rf_replica_inv
-* Five steps always on, so that code 0 behaves as code 5 would without them.
+* Six steps always on, so that code 0 behaves as code 6 would without them.
 * The wordline cut stops a bitline reading 0 where the latch compares it,
 * and without them the stored 0 had not yet passed VREF at code 3 at ss and
-* fs. With four, sf and fs still needed code 3 and programmed code 4.
+* fs. With five, cells with the kit's mismatch kept only 39 mV of read
+* margin at code 4 at sf.
+XF5 RBLR VDD VSS VDD VSS rf_replica_step
 XF4 RBLR VDD VSS VDD VSS rf_replica_step
 XF0 RBLR VDD VSS VDD VSS rf_replica_step
 XF1 RBLR VDD VSS VDD VSS rf_replica_step

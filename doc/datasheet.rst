@@ -402,62 +402,71 @@ is the conservative figure, and for the value that binds it lies 7.8 to
 The model (``make model``) predicts the margin for every trim code at each
 corner from block simulations of the read path at that corner, with the
 offset row's own 40 samples of the latch, a noise estimate from ``.noise``
-and a read-current factor for each of the 256 bits drawn with a fixed seed.
-Its bitline swing at code 4 agrees with the extracted column's transient
-within 7.54 % (row model_swing, run ``model5``).
+and threshold shifts of the two read devices for each of the 256 bits,
+drawn with a fixed seed from the read devices' sigma of 55 to 57 mV. Each
+bit's current is read under the cut wordline itself, where a threshold
+shift moves it most. Its bitline swing at code 4 agrees with the extracted
+column's transient within 7.06 %, and its spread of a stored 0's distance
+with 200 cells of the kit's mismatch on the read path within 13.4 % (rows
+model_swing and read_spread, run ``model``).
 
-.. list-table:: Model, weakest of the 256 bits (run ``model5``, extracted column)
+.. list-table:: Model, weakest of the 256 bits (run ``model``, extracted column)
    :header-rows: 1
-   :widths: 18 46 16 10 10
+   :widths: 18 40 14 12 16
 
    * - Corner
      - Read margin at codes 0 to 7
      - Less the mean offset at code 4
-     - Offset mean, sigma
+     - Error of a read at code 4
      - Code programmed
    * - ss, 1.62 V, -40 C
-     - 67, 161, 254, 289, 289, 289, 289, 289 mV
+     - 56, 155, 254, 289, 289, 289, 289, 289 mV
      - 284 mV
-     - 5.0, 10.9 mV
+     - 6.8e-15
      - 2
    * - tt, 1.8 V, 27 C
-     - 84, 174, 266, 298, 298, 298, 298, 298 mV
+     - 57, 149, 243, 298, 298, 298, 298, 298 mV
      - 294 mV
-     - 4.1, 11.0 mV
+     - 3.7e-19
      - 2
    * - ff, 1.98 V, 85 C
-     - 80, 161, 246, 301, 301, 301, 301, 301 mV
+     - 38, 120, 206, 295, 301, 301, 301, 301 mV
      - 299 mV
-     - 2.2, 11.6 mV
+     - 9.8e-20
      - 2
    * - sf, 1.62 V, -40 C
-     - 7, 94, 185, 281, 281, 281, 281, 281 mV
-     - 273 mV
-     - 8.1, 12.8 mV
+     - -68, 18, 110, 207, 282, 282, 282, 282 mV
+     - 274 mV
+     - 1.3e-11
      - 3
    * - fs, 1.62 V, 85 C
-     - 14, 88, 161, 233, 301, 301, 301, 301 mV
+     - 21, 99, 178, 253, 301, 301, 301, 301 mV
      - 292 mV
-     - 8.6, 10.0 mV
+     - 8.5e-14
      - 3
 
 Code 0 fails at every corner, so the scan has a boundary to find, and the
 default code 4 keeps at least one guard step above the programmed code. No
-bit fails at code 4, and the error probability of one read there is below
-1e-140 at every corner. At code 0 the weakest bit, row 12 of column 1 with
-a read-current factor of 0.77 at fs, keeps 14 mV of margin where a nominal
-cell keeps 122 mV.
+bit of the seeded draw fails at code 4, and its weakest bit, row 15 of
+column 2, has RA 142 to 145 mV weak. The error of a read is the chance that
+a read of a random cell errs, over the cell's mismatch, the latch's offset
+and its noise. Of the 200 sampled cells the weakest keeps 121 mV of margin
+at code 4 at sf and 157 mV at fs. The model's stored 0 sits 40 to 86 mV
+above the samples' mean at code 4, so its weakest bits are optimistic by
+about as much.
 
 .. image:: margin.png
 
-The weakest bit's read margin and the error probability of one read against
-trim code at ss, tt and ff, from the model (run ``model5``).
+The weakest bit's read margin and the error probability of a read against
+trim code at the five corners, from the model (run ``model``).
 
 ``make trimscan CORNER=ss`` steps the code at 1.62 V on the read path with
 the extracted critical column, takes the fastest code at which every bit
 keeps 100 mV of margin, adds one guard step and prints the code to program.
-At 1.62 V it programs code 2 at ss and tt and code 3 at ff, sf and fs
-(runs ``model5`` and ``trimscan162``).
+At 1.62 V it programs code 2 at ss, code 3 at tt, sf and fs, and code 4 at
+ff (runs ``model``, ``trimscan/tt`` and ``trimscan/ff``). At ff, 1.62 V,
+85 C the weakest of the 200 sampled cells keeps 82 mV of margin at that code
+(run ``xb_ff162``), and the case stays on the pending list.
 
 Cell stability
 --------------
@@ -486,7 +495,7 @@ Power and leakage
        wordline, write-through compare
      - 0.234 mW
      - ``make power``, extracted array, schematic sense column (run
-       ``power_final``)
+       ``power6``)
    * - rf_decoder, write
      - 0.045 mW
      - the same
@@ -500,13 +509,13 @@ Power and leakage
      - 0.013 mW
      - the same
    * - rf_sense x16 with the read-bitline precharge
-     - 0.345 mW
+     - 0.342 mW
      - the same
    * - rf_replica with the read wordline clock and the cut's driver
-     - 0.144 mW
+     - 0.146 mW
      - the same
    * - Register file, the sum
-     - 0.939 mW
+     - 0.938 mW
      - the same
    * - Register file, row power
      - 0.939 mW

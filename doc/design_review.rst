@@ -460,13 +460,13 @@ layout's implants and CI's times.
    * - 27
      - The 256-bit scan repeated one figure a column.
      - Fixed
-     - Each bit draws its own read-current factor from the cell's mismatch
-       (seed 1), the scan lists the weakest bits first, and the model
-       prints the fraction of failing bits for that draw apart from the
-       error probability of one read.
+     - Each bit draws its own threshold shifts of RA and RD (seed 1), the
+       scan lists the weakest bits first, and the model prints the fraction
+       of failing bits for that draw apart from the error probability of a
+       read.
      - A model test in which one weak bit heads the list, and the weakest
-       bits of ``make model``: row 12 of column 1 and row 1 of column 8, with
-       factors of 0.77 at ss and fs (run ``model5``).
+       bit of ``make model``, row 15 of column 2 with RA 142 to 145 mV weak
+       (run ``model``).
    * - 28
      - The model's offset sigma came from a sensitivity sum, 9 to 18 % low.
      - Fixed
@@ -608,3 +608,10 @@ Review of the read path that samples at SAE
      - rw_short's write-through reads at every corner, each followed by
        a cycle with RE low and then a read of another row, and the crossing
        run at ff, 1.98 V, -40 C (run ``wb2_ffm40``, 0 errors).
+   * - 45
+     - The model spread each bit's read current as at a full wordline,
+       while the cut wordline spreads it twice as far.
+     - Fixed
+     - Threshold shifts read through the cut wordline, and a sixth trim
+       step always on.
+     - Row read_spread (run ``model``).

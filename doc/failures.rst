@@ -551,3 +551,63 @@ on the output latch's rise, whose high-threshold series pull-up charges
 4 fF of wire on hold_b. The write-through cut-off's series device had
 already cost the normal reads about 85 ps at ss (2.30 against 2.215 ns,
 run ``wt2``). Both stay inside the 3.0 ns stretch and the 4.0 ns limit.
+
+The cells' read spread under the cut wordline
+---------------------------------------------
+
+The model gave each bit a read-current factor 1 + r z, with r taken by
+moving each read device's gate by its threshold sigma while both gates sat
+at VDD and RBL at VDD - 0.3 V (6.5 % at sf). A read never gets there. The
+replica cuts the read wordline on its rising edge, at 1.36 to 1.39 V of
+1.62 V at sf and code 4, and lower on its edges, where a threshold shift
+moves the stack's current far more. The spread bench, 200 schematic cells
+with the kit's mismatch on the read path's own code-4 wordline, each on the
+column's load, put the sigma of a stored 0's distance at SAE at 123.8,
+115.9 and 101.3 mV at ss, sf and fs, against the model's 81.0, 54.7 and
+66.2 mV (runs ``sp1_ss``, ``sp1_sf`` and ``sp1_fs``).
+
+The model now gives each bit a threshold shift of RA and of RD, drawn from
+the read devices' own sigma (56 mV, from 1000 devices of their size), and
+reads the stack's current from a table against RBL, RWL and RD's gate, so
+that RA's shift lowers the wordline that the stack sees at every moment of
+the cut read and RD's lowers QB. The table is the lone stack's current plus
+the column's leakage, which must give the column's own current at a full
+wordline within 1 %. A cell of the critical column is also integrated over
+a grid of shifts, for the spread of its distance and for the chance that a
+read of a random cell errs.
+
+The read path that the model simulates also read a larger distance than the
+whole register file, 521 mV at sf (run ``sp1_sf``) against 456 mV in the
+sense bench (run ``s_sf``). It hung 14/15 of the wire outside the cut column
+on each wordline, 1.6 fF short of the drawn 27.2 fF, so its wordline rose
+7 ps earlier against the replica and the cut stopped it higher, and its
+other fourteen cells sat on a quiet bitline. With the whole wire and
+fourteen bitlines that fall as a word of zeros does, it reads 462 mV there
+(run ``sp3``), and the model's sigma came within 5.8 to 12.8 % of the
+samples' at the five corners.
+
+The samples then showed the circuit short of the specification's margin.
+At sf the weakest of the 200 cells kept 90.2 mV of distance at code 4, which
+is 39 mV of read margin after four sigma of latch offset, and at fs
+136.0 mV, or 96 mV of margin (run ``sp3``). The model's own weakest bit,
+drawn with seed 1, kept 203 mV of margin at sf, because its stored 0 sits
+about 55 mV above the column's transient there (swing error 5.9 %) and its
+draw holds no cell as weak as the samples' weakest. A row driver and cut of
+twice their width lifted the wordline to 1.61 V before the cut but fired
+SAE 63 ps later, since the sixteen cuts load DETB (a read-path deck at sf,
+``rp_A``). A sixth trim step always on, so that code 4 takes the delay of
+the former code 5, fires SAE 17 ps later at sf and 28 ps later at ss. The
+weakest of the 200 cells then keeps 172.4 mV at sf and 197.5 mV at fs, 121
+and 158 mV of margin (run ``model``), read access at ss is 2.395 ns (run
+``b_rw_ss``), and the scan programs code 2 or 3 again.
+
+The read path's own check of its reads
+--------------------------------------
+
+At ss, 1.62 V, 85 C the margin bench counted three wrong reads among the
+sixteen of its read path (run ``xb_ss85``), although both latches had
+decided right at every code. It took Q 2.3 ns after the clock edge, and at
+that crossing the output latch's high-threshold pull-up brings Q later, at
+code 3 about 2.4 ns after the edge. The read path now counts the latches'
+own decisions, and Q's timing is the read-access row's on the whole
+register file.

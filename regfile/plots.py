@@ -61,8 +61,8 @@ def access(run, out, more=()):
     fig.savefig(out, dpi=110)
 
 
-def margin(run, out, corners=("ss", "tt", "ff")):
-    """Weakest bit's read margin and the error probability of one read against trim code, from the margin runs."""
+def margin(run, out, corners=("tt", "ss", "ff", "sf", "fs")):
+    """Weakest bit's read margin and the error probability of a read against trim code, from the margin runs."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.0), sharex=True)
     for corner in corners:
         path = pathlib.Path(run, "spec", "margin", corner, "fits.json")
@@ -77,7 +77,7 @@ def margin(run, out, corners=("ss", "tt", "ff")):
     top.set_title(f"Model on the extracted column (run {pathlib.Path(run).name})", fontsize=9)
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    bottom.set_ylabel("log10 error of one read")
+    bottom.set_ylabel("log10 error, read of a random cell")
     bottom.set_xlabel("trim code")
     bottom.grid(alpha=0.3)
     fig.tight_layout()

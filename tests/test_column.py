@@ -71,3 +71,15 @@ def test_garbled_netlists_fail():
     short = "\n".join(line for line in array().splitlines() if not line.startswith("X5 "))
     with pytest.raises(ValueError, match="127 devices"):
         column.cut(short, 0)
+
+
+def test_wordline_loads_leave_the_whole_line():
+    # RWL3 has 16 fF to VSS outside every column and 0.2 fF to each column's storage node: the harness's
+    # two copies of column 7 carry 0.4 fF, so it adds 16 + 14 x 0.2 fF
+    extra = [f"CQ{c} RWL3 q_3_{c} 2e-16" for c in range(16)] + ["CW WWL3 VSS 3e-15"]
+    text, outside = column.cut(array(extra), 7)
+    assert column.attached(text, "RWL3") == pytest.approx(2e-16)
+    rwl, wwl = column.wordline_loads(text, outside, 3)
+    assert rwl == pytest.approx(16e-15 + 14 * 2e-16)
+    assert wwl == pytest.approx(3e-15)
+    assert 2 * column.attached(text, "RWL3") + rwl == pytest.approx(16e-15 + 16 * 2e-16)

@@ -6,7 +6,9 @@ import math
 import statistics
 from pathlib import Path
 
+import numpy
 import pytest
+from scipy.integrate import dblquad
 
 from regfile.model import equations, fits, report
 
@@ -245,7 +247,7 @@ def test_linear_fit_per_code():
         assert entry["least_margin"] == pytest.approx(entry["margin"], abs=1e-9)
         assert entry["least_margin_less_mean"] == pytest.approx(0.041 + 0.02 * code, abs=1e-4)
         assert entry["least_margin_column"] in range(1, 16)
-        assert entry["least_margin_factor"] == 1.0
+        assert entry["least_margin_shift"] == [0.0, 0.0]
         assert entry["failing_bits"] == (240 if code < 3 else 0)
         assert entry["fail_fraction"] == entry["failing_bits"] / 256
     assert result["trim_code"] == 4
@@ -253,12 +255,15 @@ def test_linear_fit_per_code():
 
 
 def test_linear_fit_error_rates():
-    # At code 4, (-d0 - mu) / s = -(0.180 - 0.011) / 0.013 = -13, and column 0 is far safer
+    # At code 4, (-d0 - mu) / s = -(0.180 - 0.011) / 0.013 = -13 in the critical column, and the stored 1
+    # adds nothing
     code4 = equations.evaluate(LINEAR)["codes"][4]
     bit = math.log10(6.1172e-39 / 2)
     assert code4["sigma"] == pytest.approx(0.013)
-    assert code4["log10_read_error"] == pytest.approx(bit + math.log10(15 / 16), abs=1e-3)
-    assert code4["log10_word_error"] == pytest.approx(bit + math.log10(15), abs=1e-3)
+    assert code4["spread"] == 0.0
+    assert code4["log10_zero_error"] == pytest.approx(math.log10(6.1172e-39), abs=1e-3)
+    assert code4["log10_read_error"] == pytest.approx(bit, abs=1e-3)
+    assert code4["log10_word_error"] == pytest.approx(bit + math.log10(16), abs=1e-3)
 
 
 def test_linear_fit_bits():
@@ -270,7 +275,7 @@ def test_linear_fit_bits():
     assert {(bit["row"], bit["column"]) for bit in bits} == {(r, c) for r in range(16) for c in range(16)}
     assert [bit["margin"] for bit in bits] == sorted(bit["margin"] for bit in bits)
     for bit in bits:
-        assert bit["factor"] == 1.0
+        assert bit["shift"] == [0.0, 0.0]
         assert bit["margin"] == pytest.approx(bit["distance"] - 0.048, abs=1e-9)
         if bit["column"] == 0:
             assert bit["d0"] == pytest.approx(0.300, abs=1e-4)
@@ -283,65 +288,123 @@ def test_linear_fit_bits():
     assert {bit["column"] for bit in bits[-16:]} == {0}
 
 
-def test_cell_sigma_draws_each_bit(linear):
-    # 256 seeded draws of 5 %: a stored 0 at code 4 falls 480 mV times its factor
-    linear["cell_sigma_rel"] = 0.05
+def stack_table(data):
+    """The linear fit with a read stack whose current is 20 uA (RWL / 1.8 V) (QB / 1.8 V).
+
+    A threshold shift of RA or RD by x then scales the current by 1 - x / 1.8 V,
+    and the tables are exact for it, since it is linear in each level.
+    """
+    levels = [0.0, 3.6]
+    data["read_current"].update(
+        rwl=levels, qb=levels,
+        i_zero=[[[20e-6 * (rwl / 1.8) * (qb / 1.8)] * 5 for rwl in levels] for qb in levels],
+        i_one=[[1e-6] * 5 for _ in levels])
+    return data
+
+
+def test_shifts_scale_the_stack_current(linear):
+    # RA 0.18 V weak leaves 0.9 of the current, RD 0.36 V strong 1.2 of it
+    stack_table(linear)
+    zero, _, _ = equations._tables(fits.load(linear))
+    assert equations.stack_current(zero, 0.7, 1.8 - 0.18, 1.8) == pytest.approx(18e-6)
+    assert equations.stack_current(zero, 0.7, 1.8, 1.8 + 0.36) == pytest.approx(24e-6)
+    volts = equations.bitline_voltages([240 * PS], 1.8, zero, ([0.0, 1.8], [10 * FF, 10 * FF]),
+                                       wordline=(1.8, 0.0), rwl_shift=[0.0, 0.18, 0.0], gate_shift=[0.0, 0.0, -0.36])
+    assert volts[:, 0] == pytest.approx([1.8 - 0.48, 1.8 - 0.432, 1.8 - 0.576], abs=1e-5)
+
+
+def test_read_sigma_draws_each_bit(linear):
+    # 256 seeded draws of 90 mV on each device: a stored 0 at code 4 falls 480 mV (1 - a)(1 - d)
+    stack_table(linear)
+    linear["read_sigma"] = {"ra": 0.09, "rd": 0.09}
     result = equations.evaluate(linear)
-    factors = [factor for row in result["bit_factors"] for factor in row]
+    shifts = numpy.array(result["bit_shifts"])
     assert result["cell_draw_seed"] == equations.CELL_DRAW_SEED
-    assert result["bit_factors"] == equations.draw_bit_factors(0.05).tolist()
-    assert statistics.fmean(factors) == pytest.approx(1.0, abs=0.01)
-    assert statistics.stdev(factors) == pytest.approx(0.05, rel=0.15)
-    assert len(set(factors)) == 256
+    assert shifts.tolist() == equations.draw_bit_shifts({"ra": 0.09, "rd": 0.09}).tolist()
+    for device in range(2):
+        assert statistics.fmean(shifts[:, :, device].ravel()) == pytest.approx(0.0, abs=0.012)
+        assert statistics.stdev(shifts[:, :, device].ravel()) == pytest.approx(0.09, rel=0.15)
+    assert len(set(shifts.ravel())) == 512
     # Column 0's 8 fF fall 2.5 mV a picosecond, the others' 10 fF 2 mV
     for bit in result["bits"]:
-        swing = (0.6 if bit["column"] == 0 else 0.48) * bit["factor"]
+        ra, rd = bit["shift"]
+        swing = (0.6 if bit["column"] == 0 else 0.48) * (1 - ra / 1.8) * (1 - rd / 1.8)
         assert bit["d0"] == pytest.approx(swing - 0.3, abs=1e-4)
-    # The cells' spread is in the draw, so it no longer widens the read's Gaussian
+    # The cells' spread is in the draw, so it does not widen a bit's own Gaussian
     code4 = result["codes"][4]
     assert code4["sigma"] == pytest.approx(0.013)
     assert code4["least_margin"] < code4["margin"]
     assert equations.evaluate(linear)["bits"] == result["bits"]
 
 
+def test_spread_over_the_cells(linear):
+    # With a = x_ra / 1.8 V and d = x_rd / 1.8 V both of sigma 0.05, d0 = 0.48 (1 - a)(1 - d) - 0.3
+    # has a mean of 180 mV and a variance of 0.48^2 (0.05^2 + 0.05^2 + 0.05^4)
+    stack_table(linear)
+    linear["read_sigma"] = {"ra": 0.09, "rd": 0.09}
+    code4 = equations.evaluate(linear)["codes"][4]
+    assert code4["spread_mean"] == pytest.approx(0.180, abs=1e-5)
+    assert code4["spread"] == pytest.approx(0.48 * math.sqrt(2 * 0.05 ** 2 + 0.05 ** 4), rel=1e-4)
+    # A stored 0 misreads over the cells, the latch's offset (-11 mV) and its 13 mV
+    def integrand(d, a):
+        d0 = 0.48 * (1 - 0.05 * a) * (1 - 0.05 * d) - 0.3
+        return (statistics.NormalDist().pdf(a) * statistics.NormalDist().pdf(d)
+                * statistics.NormalDist().cdf((-d0 + 0.011) / 0.013))
+    expected, _ = dblquad(integrand, -6, 10, -6, 10, epsabs=1e-14, epsrel=1e-6)
+    assert 10 ** code4["log10_zero_error"] == pytest.approx(expected, rel=0.02)
+    assert 1e-7 < expected < 1e-5
+
+
+def test_spread_grows_with_the_sigma(linear):
+    stack_table(linear)
+    spreads = []
+    for sigma in (0.0, 0.03, 0.09):
+        linear["read_sigma"] = {"ra": sigma, "rd": sigma}
+        spreads.append(equations.evaluate(linear)["codes"][4]["spread"])
+    assert spreads[0] == 0.0
+    assert spreads[1] == pytest.approx(0.48 * math.sqrt(2 * (1 / 60) ** 2 + (1 / 60) ** 4), rel=1e-4)
+    assert spreads[1] < spreads[2]
+
+
 def test_weak_bit_heads_the_scan(linear, capsys, tmp_path):
-    # A bit at 0.6 of the read current falls 288 mV by code 4's SAE, 12 mV short of VREF
-    factors = [[1.0] * 16 for _ in range(16)]
-    factors[9][6] = 0.6
-    factors[3][11] = 0.9
-    linear["bit_factors"] = factors
+    # RA 0.72 V weak leaves 0.6 of the read current, which falls 288 mV by code 4's SAE, 12 mV short of VREF
+    stack_table(linear)
+    shifts = [[[0.0, 0.0] for _ in range(16)] for _ in range(16)]
+    shifts[9][6] = [0.72, 0.0]
+    shifts[3][11] = [0.0, 0.18]
+    linear["bit_shifts"] = shifts
     result = equations.evaluate(linear)
     weakest = result["bits"][0]
-    assert (weakest["row"], weakest["column"], weakest["factor"]) == (9, 6, 0.6)
+    assert (weakest["row"], weakest["column"], weakest["shift"]) == (9, 6, [0.72, 0.0])
     assert weakest["d0"] == pytest.approx(-0.012, abs=1e-4)
     assert weakest["margin"] == pytest.approx(-0.060, abs=1e-4)
     assert (result["bits"][1]["row"], result["bits"][1]["column"]) == (3, 11)
     assert result["bits"][1]["d0"] == pytest.approx(0.132, abs=1e-4)
     code4 = result["codes"][4]
     assert (code4["least_margin_row"], code4["least_margin_column"]) == (9, 6)
+    assert code4["least_margin_shift"] == [0.72, 0.0]
     assert code4["least_margin"] == pytest.approx(-0.060, abs=1e-4)
     assert code4["failing_bits"] == 2
     assert code4["fail_fraction"] == 2 / 256
     assert result["cell_draw_seed"] is None
-    # A stored 0 in the weak bit reads wrong unless the offset and noise exceed (0.012 + 0.011) / 0.013
-    # sigma, and the other 255 bits add nothing to the mean over the bits
+    # A stored 0 in the weak bit reads wrong unless the offset and noise exceed (0.012 + 0.011) / 0.013 sigma
     wrong = statistics.NormalDist().cdf(0.023 / 0.013)
-    assert code4["log10_read_error"] == pytest.approx(math.log10(wrong / 2 / 256), abs=1e-4)
+    assert weakest["log10_error"] == pytest.approx(math.log10(wrong / 2), abs=1e-4)
 
     path = tmp_path / "fits.json"
     path.write_text(json.dumps(linear))
     assert report.main([str(path)]) == 0
     out = capsys.readouterr().out
     scan = out.split("weakest first")[1].strip().splitlines()[2:]
-    assert scan[0].split()[:4] == ["1", "9", "6", "0.600"]
-    assert scan[1].split()[:4] == ["2", "3", "11", "0.900"]
+    assert scan[0].split()[:5] == ["1", "9", "6", "720.0", "0.0"]
+    assert scan[1].split()[:5] == ["2", "3", "11", "0.0", "180.0"]
 
 
 def test_report_prints_each_table(capsys):
     assert report.main([str(LINEAR)]) == 0
     out = capsys.readouterr().out
     assert "chooses code 4" in out
-    assert "own read-current factor, drawn with seed 1" in out
+    assert "own threshold shifts of RA and RD, drawn with seed 1" in out
     scan = out.split("weakest first")[1].strip().splitlines()[2:]
     assert len(scan) == 256
     assert scan[0].split()[2] != "0"
@@ -401,10 +464,16 @@ GARBLED = [
      r"wordline_fall\[7\] is 0.0"),
     ("negative fall time", lambda d: d.update(wordline_fall=[100e-12] * 8, wordline_fall_time=-1e-12),
      "wordline_fall_time is -1e-12, negative"),
-    ("negative bit factor", lambda d: d.update(bit_factors=[[1.0] * 16 for _ in range(16)])
-     or _set(d, -0.1, "bit_factors", 2, 3), r"bit_factors\[2\]\[3\] is -0.1, not positive"),
-    ("fifteen rows of factors", lambda d: d.update(bit_factors=[[1.0] * 16 for _ in range(15)]),
-     "bit_factors must be 16 rows"),
+    ("NaN bit shift", lambda d: d.update(bit_shifts=[[[0.0, 0.0]] * 16 for _ in range(16)])
+     or _set(d, [0.0, math.nan], "bit_shifts", 2, 3), r"bit_shifts\[2\]\[3\]\[1\] is nan"),
+    ("fifteen rows of shifts", lambda d: d.update(bit_shifts=[[[0.0, 0.0]] * 16 for _ in range(15)]),
+     "bit_shifts must be 16 rows"),
+    ("one shift of a bit", lambda d: d.update(bit_shifts=[[[0.0]] * 16 for _ in range(16)]),
+     r"bit_shifts\[0\]\[0\] has 1 values, not 2"),
+    ("negative read sigma", lambda d: d.update(read_sigma={"ra": 0.05, "rd": -0.01}), "read_sigma.rd is -0.01"),
+    ("read sigma without RD", lambda d: d.update(read_sigma={"ra": 0.05}), "missing key read_sigma.rd"),
+    ("gate levels without wordline levels", lambda d: _set(d, [1.7, 1.9], "read_current", "qb"),
+     "read_current.qb needs read_current.rwl"),
     ("one offset sample", lambda d: _set(d, {"samples_mv": [1.2]}, "offset"), "fewer than 2"),
     ("NaN offset sample", lambda d: _set(d, {"samples_mv": [1.2, 3.4, math.nan]}, "offset"),
      r"offset.samples_mv\[2\] is nan"),
@@ -435,11 +504,11 @@ def test_truncated_file_raises():
         fits.load(CASES / "model_truncated.json")
 
 
-def test_load_keeps_the_data_and_defaults_only_the_cell_sigma(linear):
+def test_load_keeps_the_data_and_defaults_only_the_read_sigma(linear):
     before = copy.deepcopy(linear)
     fit = fits.load(linear)
     assert linear == before
-    assert fit["cell_sigma_rel"] == 0.0
+    assert fit["read_sigma"] == {"ra": 0.0, "rd": 0.0}
     assert fit["critical"] == 15
     assert fits.load(fit) == fit
 
@@ -463,10 +532,3 @@ def test_offset_from_samples(linear):
     assert fit["offset"]["sigma"] == pytest.approx(0.002 * math.sqrt(2), abs=1e-12)
     assert fits.load(fit) == fit
 
-
-def test_distance_spread_of_a_linear_fall(linear):
-    # A stored 0 falls 480 mV times its factor 1 + 0.05 z by code 4, so its distance is 180 mV with 24 mV of sigma
-    linear["cell_sigma_rel"] = 0.05
-    mean, sigma = equations.distance_spread(linear)
-    assert mean == pytest.approx(0.180, abs=1e-5)
-    assert sigma == pytest.approx(0.024, abs=1e-5)

@@ -107,3 +107,44 @@ def test_cell_spread_needs_the_wordline(tmp_path):
     (tmp_path / simulate.SPREAD_WAVE).write_text(WAVE.replace("v(rwl5)", "v(rwl4)"))
     with pytest.raises(Exception, match="no column for RWL5"):
         simulate.cell_spread(run, READ, CAPACITANCE, samples=3)
+
+
+# The current tables
+
+def test_levels_hold_vdd_and_reach_past_it():
+    levels = simulate.wordline_levels(1.62, 0.1)
+    assert levels[0] == 0.0
+    assert min(abs(level - 1.62) for level in levels) < 1e-12
+    assert levels[-1] >= 1.72 > levels[-2]
+    assert max(b - a for a, b in zip(levels, levels[1:])) <= 0.05
+    assert simulate.gate_levels(1.8, 0.1, 0.05) == pytest.approx([1.7, 1.75, 1.8, 1.85])
+    assert 1.8 in simulate.gate_levels(1.8, 0.1, 0.05)
+
+
+def composed_case():
+    # The stack draws 10 uA a volt of RWL and gate above 1 V, the column leaks 1 nA more than the stack
+    volts, levels, gates = [0.0, 0.9, 1.9], [0.0, 0.9, 1.8], [1.7, 1.8]
+    stack = [[[max(rwl - 1.0, 0.0) * gate * 1e-5 + 1e-12] * 3 for rwl in levels] for gate in gates + [0.0]]
+    column = {(0, 0.0): [1e-9 + 1e-12] * 3, (1, 0.0): [2e-9 + 1e-12] * 3,
+              (0, 1.8): [0.8 * 1.8e-5 + 1e-9 + 1e-12] * 3, (1, 1.8): [2e-9 + 1e-12] * 3}
+    return volts, column, levels, gates, stack
+
+
+def test_composed_tables_add_the_columns_leakage():
+    table = simulate.compose_current(*composed_case(), 1.8)
+    assert table["qb"] == [1.7, 1.8]
+    assert table["rwl"] == [0.0, 0.9, 1.8]
+    assert table["i_zero"][1][2] == pytest.approx([0.8 * 1.8e-5 + 1e-9 + 1e-12] * 3)
+    assert table["i_zero"][0][2] == pytest.approx([0.8 * 1.7e-5 + 1e-9 + 1e-12] * 3)
+    assert table["i_zero"][1][0] == pytest.approx([1e-9 + 1e-12] * 3)
+    assert table["i_one"][2] == pytest.approx([2e-9 + 1e-12] * 3)
+
+
+def test_composed_tables_must_meet_the_columns_own_current():
+    volts, column, levels, gates, stack = composed_case()
+    column[0, 1.8] = [1.1 * value for value in column[0, 1.8]]
+    with pytest.raises(simulate.SimulationError, match="stored 0"):
+        simulate.compose_current(volts, column, levels, gates, stack, 1.8)
+    volts, column, levels, gates, stack = composed_case()
+    with pytest.raises(simulate.SimulationError, match="must hold 0 V and VDD"):
+        simulate.compose_current(volts, column, [0.0, 0.9, 1.7], gates, stack, 1.8)

@@ -1,7 +1,8 @@
 * Read path: controller, read decoder, replica and two extracted columns with their sense latches
 * The model's bench writes the deck that includes this file after the kit
 * header, the cells, the cut column (rf_column) and these parameters:
-*   rwl_wire  wire capacitance of each RWL outside the two columns, F
+*   rwl_wire  wire of each RWL that the two columns do not carry, so that
+*             with them it carries the array's whole wordline, F
 *   wwl_wire  the same for each WWL
 
 * Supplies
@@ -75,7 +76,7 @@ XCOLB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd vdd rblb vdd 0 rf_column
 
-* The other fourteen columns of every read wordline: wire from the extraction
+* The rest of each wordline's wire, from the extraction
 CRWL0 rwl0 0 {rwl_wire}
 CRWL1 rwl1 0 {rwl_wire}
 CRWL2 rwl2 0 {rwl_wire}
@@ -93,51 +94,50 @@ CRWL13 rwl13 0 {rwl_wire}
 CRWL14 rwl14 0 {rwl_wire}
 CRWL15 rwl15 0 {rwl_wire}
 
-* and their read stacks in the selected row, each storing 0 so that every
-* gate is in inversion. Their drains sit on a quiet precharged line.
-Vrblo rblo 0 {vdd}
+* and their read stacks in the selected row, each storing 0 on its own
+* bitline, which falls as a column reading 0 does and pulls on the
+* wordline through the stack's gate. The whole word reads 0, so that the
+* wordline carries the most of that pull.
 .subckt readpath_stack RBL RWL VSS
 XRA RBL RWL MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0882 ad=0.1218 ps=1.26 pd=1.42
 XRD MID RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.0882 ps=1.42 pd=1.26
 .ends
-XST0 rblo rwl5 0 readpath_stack
-XST1 rblo rwl5 0 readpath_stack
-XST2 rblo rwl5 0 readpath_stack
-XST3 rblo rwl5 0 readpath_stack
-XST4 rblo rwl5 0 readpath_stack
-XST5 rblo rwl5 0 readpath_stack
-XST6 rblo rwl5 0 readpath_stack
-XST7 rblo rwl5 0 readpath_stack
-XST8 rblo rwl5 0 readpath_stack
-XST9 rblo rwl5 0 readpath_stack
-XST10 rblo rwl5 0 readpath_stack
-XST11 rblo rwl5 0 readpath_stack
-XST12 rblo rwl5 0 readpath_stack
-XST13 rblo rwl5 0 readpath_stack
+XST0 rbl0 rwl5 0 readpath_stack
+XST1 rbl1 rwl5 0 readpath_stack
+XST2 rbl2 rwl5 0 readpath_stack
+XST3 rbl3 rwl5 0 readpath_stack
+XST4 rbl4 rwl5 0 readpath_stack
+XST5 rbl5 rwl5 0 readpath_stack
+XST6 rbl6 rwl5 0 readpath_stack
+XST7 rbl7 rwl5 0 readpath_stack
+XST8 rbl8 rwl5 0 readpath_stack
+XST9 rbl9 rwl5 0 readpath_stack
+XST10 rbl10 rwl5 0 readpath_stack
+XST11 rbl11 rwl5 0 readpath_stack
+XST12 rbl12 rwl5 0 readpath_stack
+XST13 rbl13 rwl5 0 readpath_stack
 
 * Sense columns of the two columns under test
 XSA rbla vref sae pre_n vdd 0 vdd vdd qa vdd 0 rf_sense
 XSB rblb vref sae pre_n vdd 0 vdd vdd qb vdd 0 rf_sense
 
-* The other fourteen latches on SAE and VREF, their bitlines at a stored 0
-* and a stored 1 in turn through 1 kOhm
-Vrhi rhi_src 0 {vdd}
-Vrlo rlo_src 0 {vdd-0.6}
-.subckt readpath_latch SRC VREF SAE PRE_N VDD VSS
-R1 SRC RBL 1k
+* The other fourteen columns' sense columns on SAE and VREF, each with the
+* rest of its bitline, the array's read-bitline capacitance at ss (rbl_cap)
+.subckt readpath_latch RBL VREF SAE PRE_N VDD VSS
+CW_RBL RBL VSS 10.4f
 XS RBL VREF SAE PRE_N VDD VSS VDD VDD Q VDD VSS rf_sense
 .ends
-XL0 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL1 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL2 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL3 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL4 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL5 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL6 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL7 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL8 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL9 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL10 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL11 rlo_src vref sae pre_n vdd 0 readpath_latch
-XL12 rhi_src vref sae pre_n vdd 0 readpath_latch
-XL13 rlo_src vref sae pre_n vdd 0 readpath_latch
+XL0 rbl0 vref sae pre_n vdd 0 readpath_latch
+XL1 rbl1 vref sae pre_n vdd 0 readpath_latch
+XL2 rbl2 vref sae pre_n vdd 0 readpath_latch
+XL3 rbl3 vref sae pre_n vdd 0 readpath_latch
+XL4 rbl4 vref sae pre_n vdd 0 readpath_latch
+XL5 rbl5 vref sae pre_n vdd 0 readpath_latch
+XL6 rbl6 vref sae pre_n vdd 0 readpath_latch
+XL7 rbl7 vref sae pre_n vdd 0 readpath_latch
+XL8 rbl8 vref sae pre_n vdd 0 readpath_latch
+XL9 rbl9 vref sae pre_n vdd 0 readpath_latch
+XL10 rbl10 vref sae pre_n vdd 0 readpath_latch
+XL11 rbl11 vref sae pre_n vdd 0 readpath_latch
+XL12 rbl12 vref sae pre_n vdd 0 readpath_latch
+XL13 rbl13 vref sae pre_n vdd 0 readpath_latch

@@ -1,5 +1,6 @@
 * Read path at every trim code: SAE time, both bitlines and VREF at SAE, and both decisions
-.save v(vdd) v(clk) v(rclk) v(pre_n) v(rwl5) v(sae) v(rbla) v(rblb) v(vref) v(qa) v(qb) v(xrep.rblr)
+.save v(vdd) v(clk) v(rclk) v(pre_n) v(rwl5) v(sae) v(rbla) v(rblb) v(vref) v(xrep.rblr)
+.save v(xsa.outp) v(xsa.outn) v(xsb.outp) v(xsb.outn)
 .control
 foreach code 0 1 2 3 4 5 6 7
   alterparam code=$code
@@ -35,9 +36,15 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran v_zero find v(rbla) at=$&t_sae
   meas tran v_one find v(rblb) at=$&t_sae
   meas tran v_ref find v(vref) at=$&t_sae
-  meas tran q_zero find v(qa) at=3.35n
-  meas tran q_one find v(qb) at=3.35n
-  echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high t_rwl_fall $&t_rwl_fall t_rwl_fall_high $&t_rwl_fall_high t_rwl_fall_low $&t_rwl_fall_low rwl_peak $&rwl_peak v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref q_zero $&q_zero q_one $&q_one"
+  * Each latch's decision, positive for a 1. Q itself settles after this
+  * moment at ss, 85 C, still well within the access limit.
+  meas tran zero_outp find v(xsa.outp) at=3.35n
+  meas tran zero_outn find v(xsa.outn) at=3.35n
+  meas tran one_outp find v(xsb.outp) at=3.35n
+  meas tran one_outn find v(xsb.outn) at=3.35n
+  let decision_zero = zero_outp - zero_outn
+  let decision_one = one_outp - one_outn
+  echo "readpath code $code t_clk $&t_clk t_rclk $&t_rclk t_rwl $&t_rwl t_sae $&t_sae t_rwl_low $&t_rwl_low t_rwl_high $&t_rwl_high t_rwl_fall $&t_rwl_fall t_rwl_fall_high $&t_rwl_fall_high t_rwl_fall_low $&t_rwl_fall_low rwl_peak $&rwl_peak v_pre $&v_pre v_pre_one $&v_pre_one v_zero $&v_zero v_one $&v_one v_ref $&v_ref decision_zero $&decision_zero decision_one $&decision_one"
   * Code 4's wordline drives the sampled cells of the spread bench
   if $code eq 4
     set wr_singlescale

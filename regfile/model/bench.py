@@ -7,8 +7,12 @@ from regfile.model import equations, simulate
 DEFAULT_CODE = equations.DEFAULT_CODE
 
 
-def path_fits(run):
-    """Simulate the read path's blocks and collect the fits that the bitline model reads."""
+def path_fits(run, current=None):
+    """Simulate the read path's blocks and collect the fits that the bitline model reads.
+
+    current is the column's current table when the caller has taken it
+    already, as the margin bench does over the cells' mismatch.
+    """
     codes = simulate.readpath(run)
     default = codes[DEFAULT_CODE]
     fit = {
@@ -24,7 +28,7 @@ def path_fits(run):
         "wordline_peak": [codes[c]["rwl_peak"] for c in range(8)],
         "codes": list(range(8)),
         "sae_delay": [codes[c]["t_sae"] - codes[c]["t_rwl"] for c in range(8)],
-        "read_current": simulate.read_current(run),
+        "read_current": current or simulate.read_current(run),
         "capacitance": simulate.capacitance(run),
         "wire": simulate.wires(run),
         "critical": simulate.COLUMN,

@@ -101,6 +101,27 @@ def cut(text, column, name="rf_column"):
     return "\n".join(body) + "\n", outside
 
 
+def attached(text, net):
+    """Total capacitance of the capacitor lines of a netlist that touch net, F."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and net in words[1:3]:
+            total += float(words[3])
+    return total
+
+
+def wordline_loads(text, outside, row):
+    """Wire of RWL and WWL of a row that a bench with two copies of the cut column must add, F.
+
+    text and outside are what cut gave. The second copy brings its own
+    share of each wordline a second time, so that share comes off the load
+    outside, and the two copies with the load then carry the array's whole
+    wordline.
+    """
+    return tuple(outside[f"{kind}{row}"] - attached(text, f"{kind}{row}") for kind in ("RWL", "WWL"))
+
+
 def main():
     import argparse
     parser = argparse.ArgumentParser(description=__doc__)

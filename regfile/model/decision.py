@@ -60,10 +60,9 @@ def search(lines, node, positive, label, window):
 
 def main():
     run = simulate.Run()
-    outside = run.column()
+    rwl, wwl = run.wordline_loads()
     lines = [f".include {run.folder / 'column.spice'}",
-             f".param rwl_wire={outside[f'RWL{simulate.ROW}'] * 14 / 15:.4e}"
-             f" wwl_wire={outside[f'WWL{simulate.ROW}'] * 14 / 15:.4e}",
+             f".param rwl_wire={rwl:.4e} wwl_wire={wwl:.4e}",
              f".include {simulate.BENCHES / 'readpath.spice'}"]
     lines += simulate.storage(simulate.ROW, run.vdd)
     lines += [".save v(vdd) v(qa) v(qb) v(sae) v(rbla) v(rblb) v(vref)", ".control"]

@@ -2,8 +2,11 @@
 
 import math
 
+from typing import NamedTuple
+
 import numpy
 from scipy.integrate import solve_ivp
+from scipy.interpolate import RectBivariateSpline
 from scipy.special import log_ndtr, logsumexp
 
 from regfile.model import fits as fitdata
@@ -14,8 +17,14 @@ MARGIN_LIMIT = 0.100
 GUARD_STEPS = 1
 OFFSET_SIGMAS = 4
 PICOSECOND = 1e-12
-# Seed of the draw that gives every bit its own read-current factor
+# Seed of the draw that gives every bit its own read-device thresholds
 CELL_DRAW_SEED = 1
+# Threshold shifts of RA and RD in sigmas, on which a cell of the critical
+# column is integrated for its spread and its error probability. A weak cell
+# (a positive shift) fails far out in the tail, so the grid reaches further
+# on that side, and a cell beyond it counts as failing.
+SHIFT_GRID = numpy.arange(-6.0, 10.0 + 1e-9, 0.5)
+FINE_STEP = 0.02
 
 # A hundred times tighter than the 0.1 mV asked for, since one state variable integrates in milliseconds
 RELATIVE_TOLERANCE = 1e-8
@@ -43,53 +52,89 @@ def wordline_voltage(t, vdd, rise, fall_at=None, fall_time=0.0, peak=None):
     return min(level, float(numpy.clip(0.5 * vdd - 0.8 * top * (t - fall_at) / fall_time, 0.0, top)))
 
 
-def read_current_at(v, rwl, current):
-    """I(V, RWL) from the table, linear in both, held at the table's ends.
+class CurrentTable(NamedTuple):
+    """I(V, RWL, gate) on a grid, the gate being RD's (QB), with its level in a read."""
 
-    v is one voltage or an array of them. current is (v, i) for a wordline
-    held at VDD, or (v, i, levels) where i[k] is the current against V with
-    the wordline at levels[k]. rwl None stands for a wordline held at VDD,
-    the table's top level.
+    v: numpy.ndarray
+    rwl: numpy.ndarray
+    gate: numpy.ndarray
+    current: numpy.ndarray
+    nominal_gate: float
+
+
+def current_table(current, nominal_gate=0.0):
+    """A CurrentTable from (v, i), (v, i, levels) or (v, i, levels, gates).
+
+    i is against v, or one row against v for each RWL level, or one such
+    table for each gate level. A table without an axis holds its current
+    at every level of it.
     """
-    if len(current) == 2:
-        return numpy.interp(v, current[0], current[1])
-    volts, table, levels = current
-    if rwl is None or rwl >= levels[-1]:
-        return numpy.interp(v, volts, table[-1])
-    if rwl <= levels[0]:
-        return numpy.interp(v, volts, table[0])
-    k = int(numpy.searchsorted(levels, rwl, side="right")) - 1
-    weight = (rwl - levels[k]) / (levels[k + 1] - levels[k])
-    return ((1 - weight) * numpy.interp(v, volts, table[k])
-            + weight * numpy.interp(v, volts, table[k + 1]))
+    if isinstance(current, CurrentTable):
+        return current
+    volts = numpy.asarray(current[0], dtype=float)
+    table = numpy.asarray(current[1], dtype=float)
+    levels = numpy.asarray(current[2], dtype=float) if len(current) > 2 else numpy.array([0.0])
+    gates = numpy.asarray(current[3], dtype=float) if len(current) > 3 else numpy.array([nominal_gate])
+    table = table.reshape(len(gates), len(levels), len(volts))
+    return CurrentTable(volts, levels, gates, table, float(nominal_gate))
 
 
-def bitline_voltages(t, precharge, current, capacitance, added_capacitance=0.0, wordline=None, factor=1.0):
-    """V(t) of several bitlines at once, C(V) dV/dt = -factor * I(V, RWL(t)).
+def _locate(grid, x):
+    """Lower and upper indices and the weight of the upper one, x held at the grid's ends."""
+    x = numpy.clip(x, grid[0], grid[-1])
+    if len(grid) == 1:
+        zero = numpy.zeros(numpy.shape(x), dtype=int)
+        return zero, zero, numpy.zeros(numpy.shape(x))
+    lower = numpy.clip(numpy.searchsorted(grid, x, side="right") - 1, 0, len(grid) - 2)
+    return lower, lower + 1, (x - grid[lower]) / (grid[lower + 1] - grid[lower])
 
-    precharge, added_capacitance and factor are each one number or one a
-    bitline. current, capacitance and wordline are as bitline_voltage takes
-    them, and wordline may add the cut's (fall_at, fall_time) as
-    wordline_voltage takes them. The answer has one row a bitline and one
-    column a time in t.
+
+def stack_current(table, v, rwl, gate):
+    """I(V, RWL, gate), linear in each, held at the table's ends; v, rwl and gate broadcast together."""
+    v, rwl, gate = numpy.broadcast_arrays(*(numpy.asarray(a, dtype=float) for a in (v, rwl, gate)))
+    g0, g1, wg = _locate(table.gate, gate)
+    r0, r1, wr = _locate(table.rwl, rwl)
+    v0, v1, wv = _locate(table.v, v)
+    i = table.current
+
+    def plane(g):
+        low = i[g, r0, v0] * (1 - wv) + i[g, r0, v1] * wv
+        high = i[g, r1, v0] * (1 - wv) + i[g, r1, v1] * wv
+        return low * (1 - wr) + high * wr
+
+    return plane(g0) * (1 - wg) + plane(g1) * wg
+
+
+def bitline_voltages(t, precharge, current, capacitance, added_capacitance=0.0, wordline=None,
+                     rwl_shift=0.0, gate_shift=0.0):
+    """V(t) of several bitlines at once, C(V) dV/dt = -I(V, RWL(t) - rwl_shift, gate - gate_shift).
+
+    precharge, added_capacitance and the two shifts are each one number or
+    one a bitline. The shifts are the read devices' threshold shifts, RA's
+    acting as a lower wordline and RD's as a lower QB. current, capacitance
+    and wordline are as bitline_voltage takes them, and wordline may add the
+    cut's (fall_at, fall_time) as wordline_voltage takes them. The answer
+    has one row a bitline and one column a time in t.
     """
+    table = current_table(current)
     cap_v, cap_c = (numpy.asarray(a, dtype=float) for a in capacitance)
     times = numpy.atleast_1d(numpy.asarray(t, dtype=float))
-    start_volts, added, factor = (numpy.array(a, dtype=float) for a in numpy.broadcast_arrays(
-        numpy.atleast_1d(precharge), numpy.atleast_1d(added_capacitance), numpy.atleast_1d(factor)))
+    start_volts, added, rwl_shift, gate_shift = (numpy.array(a, dtype=float) for a in numpy.broadcast_arrays(
+        numpy.atleast_1d(precharge), numpy.atleast_1d(added_capacitance), numpy.atleast_1d(rwl_shift),
+        numpy.atleast_1d(gate_shift)))
     if numpy.any(cap_c.min() + added <= 0):
         raise ValueError("bitline_voltage: the capacitance is not positive")
-    if numpy.any(factor < 0):
-        raise ValueError("bitline_voltage: a current factor is negative")
     if wordline is None:
         start = 0.0
     else:
         start = fitdata.wordline_start(wordline[1])
+    gate = table.nominal_gate - gate_shift
 
     # Integrate in picoseconds so that the step control sees numbers near 1
     def volts_per_ps(time_ps, v):
-        rwl = None if wordline is None else wordline_voltage(time_ps * PICOSECOND, *wordline)
-        return -PICOSECOND * factor * read_current_at(v, rwl, current) / (numpy.interp(v, cap_v, cap_c) + added)
+        rwl = table.rwl[-1] if wordline is None else wordline_voltage(time_ps * PICOSECOND, *wordline)
+        return (-PICOSECOND * stack_current(table, v, rwl - rwl_shift, gate)
+                / (numpy.interp(v, cap_v, cap_c) + added))
 
     voltages = numpy.repeat(start_volts[:, None], len(times), axis=1)
     order = [i for i in numpy.argsort(times, kind="stable") if times[i] > start]
@@ -107,7 +152,7 @@ def bitline_voltages(t, precharge, current, capacitance, added_capacitance=0.0, 
 def bitline_voltage(t, precharge, current, capacitance, added_capacitance=0.0, wordline=None):
     """V(t) from C(V) dV/dt = -I(V, RWL(t)), V = precharge while RWL is low.
 
-    current is (v, i) or (v, i, levels), see read_current_at, and capacitance
+    current is a table as current_table takes it, and capacitance
     is (v, c), both interpolated linearly and held at their end values
     outside the tables. added_capacitance is added to every C(V). wordline is
     (vdd, rise) for a ramped RWL through VDD/2 at t = 0, or None for a
@@ -205,8 +250,11 @@ def added_capacitance(fit, column):
 def _tables(fit):
     table = fit["read_current"]
     levels = (table["rwl"],) if "rwl" in table else ()
+    gates = (table["qb"],) if "qb" in table else ()
     capacitance = (fit["capacitance"]["v"], fit["capacitance"]["c"])
-    return (table["v"], table["i_zero"]) + levels, (table["v"], table["i_one"]) + levels, capacitance
+    zero = current_table((table["v"], table["i_zero"]) + levels + gates, fit["vdd"])
+    one = current_table((table["v"], table["i_one"]) + levels, fit["vdd"])
+    return zero, one, capacitance
 
 
 def wordlines(fit):
@@ -216,7 +264,7 @@ def wordlines(fit):
         peaks = fit.get("wordline_peak", [None] * len(fit["wordline_fall"]))
         return [(fit["vdd"], rise, fall, fit["wordline_fall_time"], peak)
                 for fall, peak in zip(fit["wordline_fall"], peaks)]
-    return [(fit["vdd"], rise) if rise > 0 else None] * len(fit["codes"])
+    return [(fit["vdd"], rise)] * len(fit["codes"])
 
 
 def at_codes(fit, times, solve):
@@ -242,32 +290,38 @@ def column_reads(fit, column, times):
     return v_zero, v_one
 
 
-def draw_bit_factors(cell_sigma_rel, seed=CELL_DRAW_SEED):
-    """Read-current factor of every bit, rows by columns, 1 + r_cell * z with z drawn from a seeded normal."""
-    draw = numpy.random.default_rng(seed).standard_normal((fitdata.ROWS, fitdata.COLUMNS))
-    factors = 1.0 + cell_sigma_rel * draw
-    if numpy.any(factors <= 0):
-        raise ValueError(f"a cell sigma of {cell_sigma_rel} draws a read-current factor at or below zero")
-    return factors
+def draw_bit_shifts(sigma, seed=CELL_DRAW_SEED):
+    """Threshold shifts of RA and RD of every bit, rows by columns by the two, drawn from a seeded normal."""
+    draw = numpy.random.default_rng(seed).standard_normal((fitdata.ROWS, fitdata.COLUMNS, 2))
+    return draw * numpy.array([sigma["ra"], sigma["rd"]])
 
 
-def distance_spread(fit, code=DEFAULT_CODE, nodes=41):
-    """Mean and sigma of a stored 0's distance over the cell's mismatch, the critical column's bit at a code.
+def _log_normal(z):
+    return -0.5 * z ** 2 - 0.5 * math.log(2 * math.pi)
 
-    The read-current factor 1 + r z is integrated over z by Gauss-Hermite
-    quadrature.
+
+def over_cells(grid_d0, offset_mean, sigma, varies=True):
+    """A cell's distance over its mismatch: mean, sigma and log10 of the chance that a stored 0 reads 1.
+
+    grid_d0 is the stored 0's distance on SHIFT_GRID, RA's shift by rows and
+    RD's by columns, in sigmas of each. A cubic through it is integrated on
+    a fine grid against both normals and the latch's offset and noise. A
+    cell beyond the grid's weak edge counts as failing. Without mismatch
+    (varies false) every point of the grid is the nominal cell.
     """
-    fit = fitdata.load(fit)
-    _, times = sae_times(fit)
-    zero, _, capacitance = _tables(fit)
-    z, weights = numpy.polynomial.hermite_e.hermegauss(nodes)
-    weights = weights / weights.sum()
-    factors = numpy.clip(1.0 + fit["cell_sigma_rel"] * z, 0.0, None)
-    v_zero = bitline_voltages(times[code:code + 1], fit["precharge"], zero, capacitance, 0.0,
-                              wordlines(fit)[code], factors)[:, 0]
-    d0 = fit["vref"] - v_zero
-    mean = float(numpy.sum(weights * d0))
-    return mean, float(numpy.sqrt(numpy.sum(weights * (d0 - mean) ** 2)))
+    if not varies:
+        d0 = float(grid_d0[0, 0])
+        return d0, 0.0, log10_error_zero(d0, offset_mean, sigma)
+    fine = numpy.arange(SHIFT_GRID[0], SHIFT_GRID[-1] + 1e-9, FINE_STEP)
+    d0 = RectBivariateSpline(SHIFT_GRID, SHIFT_GRID, grid_d0)(fine, fine)
+    log_weight = _log_normal(fine)[:, None] + _log_normal(fine)[None, :]
+    log_weight -= logsumexp(log_weight)
+    weight = numpy.exp(log_weight)
+    mean = float(numpy.sum(weight * d0))
+    spread = float(numpy.sqrt(numpy.sum(weight * (d0 - mean) ** 2)))
+    log_zero = logsumexp(log_weight + log_ndtr((-d0 - offset_mean) / sigma))
+    beyond = math.log(2.0) + float(log_ndtr(-SHIFT_GRID[-1]))
+    return mean, spread, float(numpy.logaddexp(log_zero, beyond)) / LN10
 
 
 def sae_times(fit):
@@ -305,31 +359,40 @@ def evaluate(source):
     """Every figure of the model for one corner, as plain dicts, lists and numbers.
 
     source is fit data as fits.load takes it. SAE fires at the fitted
-    t_sae(code). Every bit has its own read-current factor, from the fit
-    data's bit_factors or else drawn with CELL_DRAW_SEED from the cell's
-    relative sigma, and its own bitline reading 0. A column's bits share its
-    bitline reading 1, whose current is the other cells' leakage.
+    t_sae(code). Every bit has its own threshold shifts of RA and RD, from
+    the fit data's bit_shifts or else drawn with CELL_DRAW_SEED from the
+    read devices' sigmas, and its own bitline reading 0. A column's bits
+    share its bitline reading 1, whose current is the other cells' leakage.
+    A cell of the critical column is also taken over its whole mismatch on
+    SHIFT_GRID, for the spread of its distance and the error probability of
+    a read.
     """
     fit = fitdata.load(source)
     line, times = sae_times(fit)
     rows, columns = fitdata.ROWS, fitdata.COLUMNS
-    given = "bit_factors" in fit
-    factors = numpy.array(fit["bit_factors"]) if given else draw_bit_factors(fit["cell_sigma_rel"])
+    given = "bit_shifts" in fit
+    shifts = numpy.array(fit["bit_shifts"]) if given else draw_bit_shifts(fit["read_sigma"])
+    varies = fit["read_sigma"]["ra"] > 0 or fit["read_sigma"]["rd"] > 0
+    grid_ra, grid_rd = (numpy.ravel(axis) for axis in numpy.meshgrid(
+        SHIFT_GRID * fit["read_sigma"]["ra"], SHIFT_GRID * fit["read_sigma"]["rd"], indexing="ij"))
 
-    # Every bit reading 0, then each column's nominal cell, in one integration a wordline
+    # Every bit reading 0, each column's nominal cell, then the critical column's cell on the grid
     zero, one, capacitance = _tables(fit)
     added = numpy.array([added_capacitance(fit, column) for column in range(columns)])
+    bitlines = numpy.concatenate([numpy.tile(added, rows), added, numpy.zeros(len(grid_ra))])
+    rwl_shift = numpy.concatenate([shifts[:, :, 0].ravel(), numpy.zeros(columns), grid_ra])
+    gate_shift = numpy.concatenate([shifts[:, :, 1].ravel(), numpy.zeros(columns), grid_rd])
     v_zero = at_codes(fit, times, lambda line, at: bitline_voltages(
-        at, fit["precharge"], zero, capacitance, numpy.concatenate([numpy.tile(added, rows), added]),
-        line, numpy.concatenate([factors.ravel(), numpy.ones(columns)])))
+        at, fit["precharge"], zero, capacitance, bitlines, line, rwl_shift, gate_shift))
     bit_zero = v_zero[:rows * columns].reshape(rows, columns, len(times))
-    column_zero = v_zero[rows * columns:]
+    column_zero = v_zero[rows * columns:rows * columns + columns]
+    grid_zero = v_zero[rows * columns + columns:].reshape(len(SHIFT_GRID), len(SHIFT_GRID), len(times))
     column_one = at_codes(fit, times, lambda line, at: bitline_voltages(
         at, fit["precharge_one"], one, capacitance, added, line))
 
     mean = fit["offset"]["mean"]
     sigma_offset = fit["offset"]["sigma"]
-    # The cells' mismatch is drawn bit by bit, so only the latch and its noise spread a read
+    # The cells' mismatch is drawn bit by bit, so only the latch and its noise spread a read of one bit
     sigma = math.hypot(sigma_offset, fit["noise_rms"])
     critical = fit["critical"]
     codes = []
@@ -342,11 +405,14 @@ def evaluate(source):
         log10_p0 = log_ndtr((-d0 - mean) / sigma) / LN10
         log10_p1 = numpy.broadcast_to(log_ndtr((mean - d1) / sigma) / LN10, d0.shape)
         log10_error = (logsumexp(numpy.stack([log10_p0, log10_p1]) * LN10, axis=0) - math.log(2)) / LN10
-        words = [log10_any_error(log10_error[row]) for row in range(rows)]
         # Where the stored 1 binds, the bits of a column tie, and the weaker cell comes first
         order = numpy.lexsort((d0.ravel(), margin.ravel()))
         weakest = numpy.unravel_index(int(order[0]), margin.shape)
         failing = int(numpy.sum(margin < MARGIN_LIMIT))
+
+        # A cell of the critical column over its mismatch, and its read of either value
+        spread_mean, spread, log10_zero = over_cells(fit["vref"] - grid_zero[:, :, k], mean, sigma, varies)
+        log10_read = log10_bit_error(log10_zero, log10_error_one(float(d1[critical]), mean, sigma))
 
         # The critical column's nominal cell, which the model bench checks against the transient
         nominal_d0, nominal_d1 = distances(fit["vref"], float(column_zero[critical, k]),
@@ -360,21 +426,25 @@ def evaluate(source):
             "d1": nominal_d1,
             "margin": read_margin(nominal_d0, nominal_d1, sigma_offset),
             "sigma": sigma,
+            "spread_mean": spread_mean,
+            "spread": spread,
             "least_margin": float(margin[weakest]),
             "least_margin_less_mean": conservative_margin(float(distance[weakest]), float(distance[weakest]),
                                                           mean, sigma_offset),
             "least_margin_row": int(weakest[0]),
             "least_margin_column": int(weakest[1]),
-            "least_margin_factor": float(factors[weakest]),
+            "least_margin_shift": [float(value) for value in shifts[weakest]],
             "failing_bits": failing,
             "fail_fraction": failing / (rows * columns),
-            "log10_read_error": log10_mean(log10_error.ravel()),
-            "log10_word_error": log10_mean(words),
+            "log10_zero_error": log10_zero,
+            "log10_read_error": log10_read,
+            "log10_word_error": log10_any_error([log10_read] * columns),
         })
         if code == DEFAULT_CODE:
             for row in range(rows):
                 for column in range(columns):
-                    bits.append({"row": row, "column": column, "factor": float(factors[row, column]),
+                    bits.append({"row": row, "column": column,
+                                 "shift": [float(value) for value in shifts[row, column]],
                                  "d0": float(d0[row, column]), "d1": float(d1[column]),
                                  "distance": float(distance[row, column]),
                                  "margin": float(margin[row, column]),
@@ -392,13 +462,13 @@ def evaluate(source):
         "offset_sigma": sigma_offset,
         "offset_samples": len(fit["offset"].get("samples_mv", [])),
         "noise_rms": fit["noise_rms"],
-        "cell_sigma_rel": fit["cell_sigma_rel"],
+        "read_sigma": fit["read_sigma"],
         "cell_draw_seed": None if given else CELL_DRAW_SEED,
         "current_top": fit["read_current"]["v"][-1],
         "delay_line": line._asdict(),
         "codes": codes,
         "default_code": DEFAULT_CODE,
         "bits": bits,
-        "bit_factors": factors.tolist(),
+        "bit_shifts": shifts.tolist(),
         "trim_code": trim_scan([entry["least_margin"] for entry in codes]),
     }

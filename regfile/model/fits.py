@@ -108,6 +108,23 @@ def _table(data, key, columns):
     return table
 
 
+def _current_rows(rows, where, levels, v):
+    """One current row against v, or one for each wordline level when levels are given."""
+    if levels is None:
+        rows = [rows]
+    elif not isinstance(rows, list) or len(rows) != len(levels):
+        raise ValueError(f"{where} must have one row for each of the {len(levels)} wordline levels")
+    checked = []
+    for k, row in enumerate(rows):
+        place = where + (f"[{k}]" if levels is not None else "")
+        values = _numbers(row, place, length=len(v))
+        negative = [i for i, value in enumerate(values) if value < 0]
+        if negative:
+            raise ValueError(f"{place}[{negative[0]}] is {values[negative[0]]}, negative (the current is out of RBL)")
+        checked.append(values)
+    return checked if levels is not None else checked[0]
+
+
 def _require(data, key):
     if key not in data:
         raise ValueError(f"missing key {key}")
@@ -130,7 +147,7 @@ def load(source, latch=True):
     """Read and check the fit data of one corner, from a JSON file or a dict.
 
     Returns a new dict with every number a float, the lists as lists and
-    cell_sigma_rel set to 0 when it is absent. Any other missing, malformed or
+    read_sigma set to 0 when it is absent. Any other missing, malformed or
     non-physical entry raises ValueError naming the key. Keys outside the
     format are ignored. With latch false only the read path's fits are read
     (the model bench's, which has no offset, noise or cell mismatch).
@@ -176,26 +193,28 @@ def _check(data):
     if v[0] > COVER_TOLERANCE or v[-1] < fit["vdd"] - COVER_TOLERANCE:
         raise ValueError(f"read_current.v runs from {v[0]} to {v[-1]} V, not over 0 to vdd {fit['vdd']} V")
     current = {"v": v}
-    # Optional wordline levels, with one current row per level
+    # Optional wordline levels, with one current row per level, and RD's gate
+    # levels, with one such table per level for the stored 0
     levels = None
     if "rwl" in table:
         levels = _numbers(table["rwl"], "read_current.rwl", least=2)
         _ascending(levels, "read_current.rwl")
         current["rwl"] = levels
-    for key in ("i_zero", "i_one"):
-        rows = table[key] if levels is not None else [table[key]]
-        if levels is not None and (not isinstance(rows, list) or len(rows) != len(levels)):
-            raise ValueError(f"read_current.{key} must have one row for each of the {len(levels)} wordline levels")
-        checked = []
-        for k, row in enumerate(rows):
-            where = f"read_current.{key}" + (f"[{k}]" if levels is not None else "")
-            values = _numbers(row, where, length=len(v))
-            negative = [i for i, value in enumerate(values) if value < 0]
-            if negative:
-                raise ValueError(f"{where}[{negative[0]}] is {values[negative[0]]}, "
-                                 "negative (the current is out of RBL)")
-            checked.append(values)
-        current[key] = checked if levels is not None else checked[0]
+    gates = None
+    if "qb" in table:
+        if levels is None:
+            raise ValueError("read_current.qb needs read_current.rwl")
+        gates = _numbers(table["qb"], "read_current.qb", least=2)
+        _ascending(gates, "read_current.qb")
+        current["qb"] = gates
+    if gates is None:
+        current["i_zero"] = _current_rows(table["i_zero"], "read_current.i_zero", levels, v)
+    else:
+        if not isinstance(table["i_zero"], list) or len(table["i_zero"]) != len(gates):
+            raise ValueError(f"read_current.i_zero must have one table for each of the {len(gates)} gate levels")
+        current["i_zero"] = [_current_rows(rows, f"read_current.i_zero[{g}]", levels, v)
+                             for g, rows in enumerate(table["i_zero"])]
+    current["i_one"] = _current_rows(table["i_one"], "read_current.i_one", levels, v)
     fit["read_current"] = current
 
     # Optional wordline ramp and the stored 1's own start level
@@ -288,19 +307,25 @@ def _check_latch(data):
     fit["noise_rms"] = _number(_require(data, "noise_rms"), "noise_rms")
     if fit["noise_rms"] < 0:
         raise ValueError(f"noise_rms is {fit['noise_rms']}, negative")
-    fit["cell_sigma_rel"] = _number(data.get("cell_sigma_rel", 0.0), "cell_sigma_rel")
-    if fit["cell_sigma_rel"] < 0:
-        raise ValueError(f"cell_sigma_rel is {fit['cell_sigma_rel']}, negative")
 
-    # Optional read-current factor of every bit, rows then columns
-    if "bit_factors" in data:
-        rows = data["bit_factors"]
+    # Threshold sigma of the read devices RA and RD, none when absent
+    fit["read_sigma"] = {"ra": 0.0, "rd": 0.0}
+    if "read_sigma" in data:
+        sigma = _table(data, "read_sigma", ("ra", "rd"))
+        for device in ("ra", "rd"):
+            fit["read_sigma"][device] = _number(sigma[device], f"read_sigma.{device}")
+            if fit["read_sigma"][device] < 0:
+                raise ValueError(f"read_sigma.{device} is {fit['read_sigma'][device]}, negative")
+
+    # Optional threshold shifts of RA and RD of every bit, rows then columns, V
+    if "bit_shifts" in data:
+        rows = data["bit_shifts"]
         if not isinstance(rows, list) or len(rows) != ROWS:
-            raise ValueError(f"bit_factors must be {ROWS} rows of {COLUMNS} factors")
-        factors = [_numbers(row, f"bit_factors[{r}]", length=COLUMNS) for r, row in enumerate(rows)]
-        for r, row in enumerate(factors):
-            for c, value in enumerate(row):
-                if value <= 0:
-                    raise ValueError(f"bit_factors[{r}][{c}] is {value}, not positive")
-        fit["bit_factors"] = factors
+            raise ValueError(f"bit_shifts must be {ROWS} rows of {COLUMNS} pairs")
+        shifts = []
+        for r, row in enumerate(rows):
+            if not isinstance(row, list) or len(row) != COLUMNS:
+                raise ValueError(f"bit_shifts[{r}] must have {COLUMNS} pairs")
+            shifts.append([_numbers(pair, f"bit_shifts[{r}][{c}]", length=2) for c, pair in enumerate(row)])
+        fit["bit_shifts"] = shifts
     return fit

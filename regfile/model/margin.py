@@ -9,11 +9,17 @@ WEAKEST_SHOWN = 8
 
 
 def fit_data(run):
-    """The model bench's fits with the latch's: the offset row's samples, the noise and the cell's sigma."""
-    fit, codes = bench.path_fits(run)
+    """The model bench's fits with the latch's and the cells': the offset row's samples, the noise,
+    the read devices' threshold sigma and the sampled cells' bitlines."""
+    sigma = simulate.read_sigma(run)
+    # The current tables reach as far as the grid of shifts on which the model takes a cell
+    widest = max(sigma["ra"], sigma["rd"])
+    current = simulate.read_current(run, reach=(0.5 - equations.SHIFT_GRID[0]) * widest,
+                                    below=(0.5 + equations.SHIFT_GRID[-1]) * sigma["rd"])
+    fit, codes = bench.path_fits(run, current)
+    fit["read_sigma"] = sigma
     fit["spread_samples_v"] = simulate.cell_spread(run, codes[equations.DEFAULT_CODE], fit["capacitance"])
     fit["noise_rms"] = simulate.noise(run)
-    fit["cell_sigma_rel"] = simulate.cell_sigma(run)
     samples = simulate.offset_samples(run)
     mean, sigma = fits.offset_statistics(samples)
     fit["offset"] = {"samples_mv": samples, "mean": mean / 1000, "sigma": sigma / 1000}
@@ -41,10 +47,11 @@ def spread_lines(distances, model_mean, model_sigma):
 
 def weakest_lines(result, count=WEAKEST_SHOWN):
     """The weakest bits at the default code as text lines, with no figure for signoff to read."""
-    lines = [f"Weakest bits at code {result['default_code']}: rank, row, column, read-current factor, "
-             "d0, d1 and margin in mV"]
+    lines = [f"Weakest bits at code {result['default_code']}: rank, row, column, threshold shifts of RA "
+             "and RD, d0, d1 and margin in mV"]
     for rank, bit in enumerate(result["bits"][:count], start=1):
-        lines.append(f"  {rank:2d}  row {bit['row']:2d}  column {bit['column']:2d}  factor {bit['factor']:.3f}"
+        ra, rd = (1000 * shift for shift in bit["shift"])
+        lines.append(f"  {rank:2d}  row {bit['row']:2d}  column {bit['column']:2d}  RA {ra:+.1f}  RD {rd:+.1f}"
                      f"  d0 {1000 * bit['d0']:.1f}  d1 {1000 * bit['d1']:.1f}  margin {1000 * bit['margin']:.1f}")
     return lines
 
@@ -61,15 +68,18 @@ def main():
     print(f"offset_mean_mv = {1000 * result['offset_mean']:.6f}")
     print(f"offset_sigma_mv = {1000 * result['offset_sigma']:.6f}")
     print(f"noise_mv = {1000 * result['noise_rms']:.3f}")
-    print(f"cell_sigma_pct = {100 * result['cell_sigma_rel']:.2f}")
+    print(f"read_sigma_ra_mv = {1000 * result['read_sigma']['ra']:.2f}")
+    print(f"read_sigma_rd_mv = {1000 * result['read_sigma']['rd']:.2f}")
+
     # The sampled cells' distance against the model's for the same bit
     read = codes[equations.DEFAULT_CODE]
+    entry = result["codes"][equations.DEFAULT_CODE]
     print(f"spread_column_d0_mv = {1000 * (read['v_ref'] - read['v_zero']):.1f}")
     distances = [read["v_ref"] - v for v in fit["spread_samples_v"]]
-    print("\n".join(spread_lines(distances, *equations.distance_spread(fit))))
+    print("\n".join(spread_lines(distances, entry["spread_mean"], entry["spread"])))
 
-    # Read decisions of the transient, each code
-    wrong = sum((codes[c]["q_zero"] > run.vdd / 2) + (codes[c]["q_one"] < run.vdd / 2) for c in range(8))
+    # The latches' decisions in the transient, each code
+    wrong = sum((codes[c]["decision_zero"] > 0) + (codes[c]["decision_one"] < 0) for c in range(8))
     print(f"column_read_errors = {wrong}")
 
     # Weakest bit's margin and the failing bits against code
@@ -84,6 +94,7 @@ def main():
     print(f"margin_less_mean_mv = {1000 * entry['least_margin_less_mean']:.1f}")
     print(f"nominal_margin_mv = {1000 * entry['margin']:.1f}")
     print(f"fail_fraction = {entry['fail_fraction']:.4f}")
+    print(f"log10_zero_error = {entry['log10_zero_error']:.2f}")
     print(f"log10_read_error = {entry['log10_read_error']:.2f}")
     print(f"log10_word_error = {entry['log10_word_error']:.2f}")
     print("\n".join(weakest_lines(result)))

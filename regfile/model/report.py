@@ -60,8 +60,8 @@ def heading(result):
         "SAE fires at the fitted time.",
         f"The latch offset{samples} has a mean of {_millivolts(result['offset_mean'])} mV and a sigma of "
         f"{_millivolts(result['offset_sigma'])} mV, and the noise is {_millivolts(result['noise_rms'])} mV rms.",
-        f"Each bit has its own read-current factor, {draw} from the cell's relative sigma of "
-        f"{result['cell_sigma_rel'] * 100:.1f} %.",
+        f"Each bit has its own threshold shifts of RA and RD, {draw} from the read devices' sigma of "
+        f"{_millivolts(result['read_sigma']['ra'])} and {_millivolts(result['read_sigma']['rd'])} mV.",
     ]
     if result["precharge"] > result["current_top"]:
         text.append(f"The read current above {result['current_top']:.4f} V, the top of its table, "
@@ -72,8 +72,8 @@ def heading(result):
 def margin_table(result):
     """Margins, failing bits and read errors against the eight trim codes."""
     headers = ["Code", "t_sae fit ps", "t_sae sim ps", "Swing mV", "d0 mV", "d1 mV", "Margin mV",
-               "Weakest bit mV", "Less mean mV", "Row", "Column", "Factor", "Failing bits",
-               "Read error", "Word error"]
+               "d0 sigma mV", "Weakest bit mV", "Less mean mV", "Row", "Column", "RA mV", "RD mV",
+               "Failing bits", "Read error", "Word error"]
     rows = []
     for entry in result["codes"]:
         rows.append([
@@ -84,29 +84,34 @@ def margin_table(result):
             _millivolts(entry["d0"]),
             _millivolts(entry["d1"]),
             _millivolts(entry["margin"]),
+            _millivolts(entry["spread"]),
             _millivolts(entry["least_margin"]),
             _millivolts(entry["least_margin_less_mean"]),
             entry["least_margin_row"],
             entry["least_margin_column"],
-            f"{entry['least_margin_factor']:.3f}",
+            _millivolts(entry["least_margin_shift"][0]),
+            _millivolts(entry["least_margin_shift"][1]),
             entry["failing_bits"],
             format_rate(entry["log10_read_error"]),
             format_rate(entry["log10_word_error"]),
         ])
     limit = _millivolts(equations.MARGIN_LIMIT)
-    notes = (f"Swing, distances and the margin are those of a nominal cell in column {result['critical']}. "
+    notes = (f"Swing, distances and the margin are those of a nominal cell in column {result['critical']}, "
+             "and d0 sigma is the spread of its stored 0's distance over the cell's mismatch. "
              "The weakest bit's margin is the smallest over the 256 bits, then less the mean offset's "
-             f"magnitude, with its row, column and read-current factor. Failing bits have less than {limit} mV "
-             "of margin, for this one draw of the cells. The read error is the chance that one read errs, "
-             "over the latch's offset and noise, averaged over the 256 bits, and the word error the same for "
-             "a 16-bit word averaged over the 16 rows.")
+             "magnitude, with its row, column and the threshold shifts of its RA and RD. Failing bits have "
+             f"less than {limit} mV of margin, for this one draw of the cells. The read error is the chance "
+             f"that a read of a random cell in column {result['critical']} errs, over the cell's mismatch, "
+             "the latch's offset and its noise, and the word error the same for any bit of a 16-bit word.")
     return _table(headers, rows) + "\n\n" + notes
 
 
 def bit_scan(result):
     """The 256 bits at the default code, weakest first."""
-    headers = ["Rank", "Row", "Column", "Factor", "d0 mV", "d1 mV", "Distance mV", "Margin mV", "Read error"]
-    rows = [[rank, bit["row"], bit["column"], f"{bit['factor']:.3f}", _millivolts(bit["d0"]),
+    headers = ["Rank", "Row", "Column", "RA mV", "RD mV", "d0 mV", "d1 mV", "Distance mV", "Margin mV",
+               "Read error"]
+    rows = [[rank, bit["row"], bit["column"], _millivolts(bit["shift"][0]), _millivolts(bit["shift"][1]),
+             _millivolts(bit["d0"]),
              _millivolts(bit["d1"]), _millivolts(bit["distance"]), _millivolts(bit["margin"]),
              format_rate(bit["log10_error"])]
             for rank, bit in enumerate(result["bits"], start=1)]

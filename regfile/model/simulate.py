@@ -21,6 +21,9 @@ COLUMN = 15
 SPREAD_SAMPLES = 200
 SPREAD_SEED = 1
 SPREAD_WAVE = "readpath_code4.txt"
+# Devices of the read stack's size in the run that measures its threshold sigma
+READ_SIGMA_SAMPLES = 1000
+READ_SIGMA_SEED = 2
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -62,12 +65,18 @@ class Run:
         self._column = None
 
     def column(self):
-        """Cut the critical column from the extracted array once."""
+        """Cut the critical column from the extracted array once, and return the wordline loads outside it."""
         if self._column is None:
             text, outside = column.cut(self.netlist.read_text(), COLUMN)
             (self.folder / "column.spice").write_text(text)
             self._column = outside
+            self._text = text
         return self._column
+
+    def wordline_loads(self):
+        """RWL and WWL wire of the selected row that the read path's harness adds to its two columns, F."""
+        outside = self.column()
+        return column.wordline_loads(self._text, outside, ROW)
 
     def deck(self, name, lines):
         path = self.folder / f"{name}.sp"
@@ -102,9 +111,7 @@ def storage(row, vdd):
 
 def readpath(run):
     """SAE time and both bitlines at SAE for every code, from one deck."""
-    outside = run.column()
-    rwl = outside[f"RWL{ROW}"] * 14 / 15
-    wwl = outside[f"WWL{ROW}"] * 14 / 15
+    rwl, wwl = run.wordline_loads()
     lines = [f".include {run.folder / 'column.spice'}",
              f".param rwl_wire={rwl:.4e} wwl_wire={wwl:.4e}",
              f".include {BENCHES / 'readpath.spice'}"]
@@ -290,15 +297,34 @@ def wires(run):
     return found
 
 
-def read_current(run, step=0.02, levels=9):
-    """Current that the column draws from RBL against RBL and RWL voltage, stored 0 and stored 1.
+def _wrdata_rows(path):
+    """Number rows of a wrdata file without vector names."""
+    return [list(map(float, line.split())) for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip()[0].isalpha()]
 
-    Column a holds 0 in row 5 and 1 elsewhere, column b the opposite. RWL5
-    steps from 0 to VDD in levels steps and the other wordlines stay low.
+
+def wordline_levels(vdd, reach=0.0, step=0.05):
+    """RWL levels of the current tables, from 0 V to VDD plus reach in equal steps of about step, VDD among them."""
+    per_step = vdd / math.ceil(round(vdd / step, 6))
+    count = math.ceil(round((vdd + reach) / per_step, 6)) + 1
+    return [per_step * k for k in range(count)]
+
+
+def gate_levels(vdd, below=0.0, above=0.0, step=0.05):
+    """RD gate levels of the stored 0's table, from VDD less below to VDD plus above, VDD among them."""
+    low = math.ceil(round(below / step, 6))
+    high = math.ceil(round(above / step, 6))
+    return [vdd + step * k for k in range(-low, high + 1)]
+
+
+def column_current(run, step=0.02):
+    """Current that the column draws from RBL against RBL voltage, with RWL5 low and at VDD.
+
+    Column a holds 0 in row 5 and 1 elsewhere, column b the opposite.
+    Returns the swept voltages and {(stored, RWL5): currents}.
     """
     run.column()
     top = run.vdd + 0.1
-    rwl = [round(run.vdd * k / (levels - 1), 4) for k in range(levels)]
     lines = [f".include {run.folder / 'column.spice'}",
              f"Vdd vdd 0 {run.vdd}",
              f"Vrwl rwl 0 {run.vdd}",
@@ -311,7 +337,8 @@ def read_current(run, step=0.02, levels=9):
         lines.append(f".nodeset v(xcola.q_{row}_{COLUMN})={zero} v(xcola.qb_{row}_{COLUMN})={run.vdd - zero}")
         lines.append(f".nodeset v(xcolb.q_{row}_{COLUMN})={run.vdd - zero} v(xcolb.qb_{row}_{COLUMN})={zero}")
     lines.append(".control")
-    for k, level in enumerate(rwl):
+    levels = (0.0, run.vdd)
+    for k, level in enumerate(levels):
         lines += [f"alter Vrwl dc = {level}",
                   f"dc Vrbla 0 {top:.3f} {step}",
                   f"wrdata read_zero_{k}.txt -i(Vrbla) v(xcola.q_5_15) v(xcola.q_4_15)",
@@ -319,12 +346,11 @@ def read_current(run, step=0.02, levels=9):
                   f"wrdata read_one_{k}.txt -i(Vrblb) v(xcolb.q_5_15) v(xcolb.q_4_15)"]
     lines.append(".endc")
     run.ngspice(run.deck("read_current", lines))
-    tables = {0: [], 1: []}
+    currents = {}
     volts = None
-    for k in range(levels):
+    for k, level in enumerate(levels):
         for name, stored in ((f"read_zero_{k}.txt", 0), (f"read_one_{k}.txt", 1)):
-            rows = [list(map(float, line.split())) for line in (run.folder / name).read_text().splitlines()
-                    if line.strip() and not line.lstrip()[0].isalpha()]
+            rows = _wrdata_rows(run.folder / name)
             if len(rows) < 5:
                 raise SimulationError(f"{name} has {len(rows)} points")
             q_selected, q_other = rows[-1][3], rows[-1][5]
@@ -336,8 +362,108 @@ def read_current(run, step=0.02, levels=9):
                 volts = sweep
             elif sweep != volts:
                 raise SimulationError(f"{name} swept other voltages")
-            tables[stored].append([max(row[1], 0.0) for row in rows])
-    return {"v": volts, "rwl": rwl, "i_zero": tables[0], "i_one": tables[1]}
+            currents[stored, level] = [max(row[1], 0.0) for row in rows]
+    return volts, currents
+
+
+def read_stack(netlist):
+    """(model, w, l) of the read devices XRA and XRD of the bench's rf_bitcell."""
+    cell = _subckt(netlist, "rf_bitcell")
+    stack = {}
+    for line in cell[1:-1]:
+        words = line.split()
+        if words and words[0] in ("XRD", "XRA"):
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            stack[words[0]] = (words[5], float(params["w"]), float(params["l"]))
+    if sorted(stack) != ["XRA", "XRD"]:
+        raise SimulationError("rf_bitcell has no read stack XRD and XRA")
+    return stack
+
+
+def stack_current(run, levels, volts, gates):
+    """Current of the cell's read stack alone against RBL, RWL and RD's gate, [gate][rwl][v].
+
+    The stack is the two read devices of rf_bitcell with its sizes. RD's
+    gate stands for QB, so a level below VDD is RD's threshold raised by
+    that much.
+    """
+    stack = read_stack(run.netlist.read_text())
+    ra, rd = stack["XRA"], stack["XRD"]
+    step = round(volts[1] - volts[0], 6)
+    rwl_step = levels[1] - levels[0]
+    lines = ["Vrbl rbl 0 0", "Vrwl rwl 0 0", f"Vqb qb 0 {run.vdd}",
+             f"XRA rbl rwl mid 0 {ra[0]} w={ra[1]} l={ra[2]}",
+             f"XRD mid qb 0 0 {rd[0]} w={rd[1]} l={rd[2]}",
+             ".control"]
+    for g, gate in enumerate(gates):
+        lines += [f"alter Vqb dc = {gate}",
+                  f"dc Vrbl {volts[0]} {volts[-1] + step / 10:.5f} {step} Vrwl {levels[0]} "
+                  f"{levels[-1] + rwl_step / 10:.8f} {rwl_step:.8f}",
+                  f"wrdata stack_{g}.txt -i(Vrbl)"]
+    lines.append(".endc")
+    run.ngspice(run.deck("stack", lines))
+    table = []
+    for g in range(len(gates)):
+        name = f"stack_{g}.txt"
+        rows = _wrdata_rows(run.folder / name)
+        if len(rows) != len(levels) * len(volts):
+            raise SimulationError(f"{name} has {len(rows)} points, not {len(levels)} levels of {len(volts)}")
+        blocks = [rows[k * len(volts):(k + 1) * len(volts)] for k in range(len(levels))]
+        for block in blocks:
+            if any(abs(row[0] - v) > 1e-6 for row, v in zip(block, volts)):
+                raise SimulationError(f"{name} swept other voltages")
+        table.append([[row[1] for row in block] for block in blocks])
+    return table
+
+
+# The composed table must give the column's own current at a full wordline within this
+COMPOSE_TOLERANCE = 0.01
+
+
+def compose_current(volts, column, levels, gates, stack, vdd):
+    """The current tables from the stack's own and the column's with RWL5 low and at VDD.
+
+    column is {(stored, RWL5): currents} as column_current gives it, and
+    stack [gate][rwl][v] at gates and then at a gate of 0 V, the stored 1's.
+    Each table is the stack's current plus the column's with RWL5 low less
+    the stack's there, which is the other cells' leakage. At a full
+    wordline the sum must give the column's own current.
+    """
+    full = min(range(len(levels)), key=lambda k: abs(levels[k] - vdd))
+    if abs(levels[full] - vdd) > 1e-9 or abs(levels[0]) > 1e-9 or vdd not in gates:
+        raise SimulationError("the stack's levels must hold 0 V and VDD, and its gates VDD")
+
+    def composed(table, stored):
+        leak = [c - s for c, s in zip(column[stored, 0.0], table[0])]
+        return [[max(s + l, 0.0) for s, l in zip(row, leak)] for row in table]
+
+    i_zero = [composed(table, 0) for table in stack[:-1]]
+    i_one = composed(stack[-1], 1)
+    for stored, built in ((0, i_zero[gates.index(vdd)][full]), (1, i_one[full])):
+        measured = column[stored, vdd]
+        worst = max(abs(b - m) for b, m in zip(built, measured))
+        if worst > COMPOSE_TOLERANCE * max(max(measured), 1e-9):
+            raise SimulationError(f"the stack's current with the column's leakage misses the column's own "
+                                  f"by {worst:.3e} A at a full wordline, stored {stored}")
+    table = {"v": list(volts), "rwl": list(levels), "i_zero": i_zero, "i_one": i_one}
+    if len(gates) > 1:
+        table["qb"] = list(gates)
+    else:
+        table["i_zero"] = i_zero[0]
+    return table
+
+
+def read_current(run, reach=0.0, below=0.0):
+    """The column's current tables against RBL and RWL, the stored 0's also against RD's gate.
+
+    The RWL levels reach VDD plus reach, for cells whose RA threshold lies
+    that far low, and RD's gate runs from VDD less below to VDD plus reach.
+    """
+    volts, column = column_current(run)
+    levels = wordline_levels(run.vdd, reach)
+    gates = gate_levels(run.vdd, below, reach)
+    stack = stack_current(run, levels, volts, gates + [0.0])
+    return compose_current(volts, column, levels, gates, stack, run.vdd)
 
 
 def capacitance(run, points=(0.6, 0.9, 1.2, 1.5), slew=2e9):
@@ -381,64 +507,42 @@ def capacitance(run, points=(0.6, 0.9, 1.2, 1.5), slew=2e9):
     return {"v": volts, "c": [found[v] for v in volts]}
 
 
-def cell_sigma(run):
-    """Relative sigma of a cell's read current from the mismatch of its two read devices."""
-    cell = _subckt(run.netlist.read_text(), "rf_bitcell")
-    stack = {}
-    for line in cell[1:-1]:
-        words = line.split()
-        if words and words[0] in ("XRD", "XRA"):
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            stack[words[0]] = (words[5], float(params["w"]), float(params["l"]))
-    if sorted(stack) != ["XRA", "XRD"]:
-        raise SimulationError("rf_bitcell has no read stack XRD and XRA")
-    model, w, l = stack["XRD"]
-    sizes = {size: None for size in stack.values()}
-    lines = [".param MC_MM_SWITCH=1", f"Vdd vdd 0 {run.vdd}"]
-    samples = 40
+def read_sigma(run, samples=READ_SIGMA_SAMPLES, seed=READ_SIGMA_SEED):
+    """Threshold sigma of the read devices RA and RD, V, from the kit's mismatch.
+
+    Each sample is one device of the read stack's size, diode-connected at
+    a fixed current, and its gate's spread is the threshold's, since the
+    kit's mismatch moves only the threshold.
+    """
+    stack = read_stack(run.netlist.read_text())
+    sizes = list(dict.fromkeys(stack.values()))
+    header = run.folder / "read_sigma_header.spice"
+    header.write_text(mismatch_header(run.header.read_text(), seed))
+    lines = ["read_sigma: threshold spread of the read devices", f".include {header}",
+             f"Vdd vdd 0 {run.vdd}"]
     for k, (model, w, l) in enumerate(sizes):
         for i in range(samples):
             lines.append(f"I{k}_{i} vdd g{k}_{i} {0.5e-6 * w / l:.4e}")
             lines.append(f"X{k}_{i} g{k}_{i} g{k}_{i} 0 0 {model} w={w} l={l}")
     lines += [".control", "op"]
     lines += [f"echo mismatch {k} {i} $&v(g{k}_{i})" for k in range(len(sizes)) for i in range(samples)]
-    lines.append(".endc")
-    text = run.ngspice(run.deck("cell_mismatch", lines))
+    lines += [".endc", ".end", ""]
+    path = run.folder / "read_sigma.sp"
+    path.write_text("\n".join(lines))
+    text = run.ngspice(path)
     values = {}
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["mismatch"]:
             values.setdefault(int(words[1]), []).append(float(words[3]))
-    size_sigma = {}
+    sigma = {}
     for k, size in enumerate(sizes):
         found = values.get(k, [])
         if len(found) != samples:
-            raise SimulationError(f"cell mismatch run gave {len(found)} samples")
+            raise SimulationError(f"read device mismatch run gave {len(found)} of {samples} samples")
         mean = sum(found) / samples
-        size_sigma[size] = (sum((v - mean) ** 2 for v in found) / (samples - 1)) ** 0.5
-
-    # Read stack alone, RBL 0.3 V below VDD, each gate moved by its sigma in turn
-    rd, ra = stack["XRD"], stack["XRA"]
-    lines = [f"Vdd vdd 0 {run.vdd}", f"Vrbl rbl 0 {run.vdd - 0.3}",
-             ".param drd=0 dra=0",
-             "Vgd gd 0 {" + f"{run.vdd}" + "-drd}", "Vga ga 0 {" + f"{run.vdd}" + "-dra}",
-             f"XRA rbl ga mid 0 {ra[0]} w={ra[1]} l={ra[2]}",
-             f"XRD mid gd 0 0 {rd[0]} w={rd[1]} l={rd[2]}",
-             ".control", "op", "let base = -i(Vrbl)", "echo stack base $&base",
-             f"alterparam drd = {size_sigma[rd]:.6e}", "reset", "op", "let moved = -i(Vrbl)",
-             "echo stack rd $&moved", "alterparam drd = 0",
-             f"alterparam dra = {size_sigma[ra]:.6e}", "reset", "op", "let moved = -i(Vrbl)",
-             "echo stack ra $&moved", ".endc"]
-    text = run.ngspice(run.deck("cell_stack", lines))
-    currents = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["stack"]:
-            currents[words[1]] = float(words[2])
-    if sorted(currents) != ["base", "ra", "rd"] or currents["base"] <= 0:
-        raise SimulationError(f"read stack run gave {currents}")
-    base = currents["base"]
-    return (((currents["rd"] - base) / base) ** 2 + ((currents["ra"] - base) / base) ** 2) ** 0.5
+        sigma[size] = (sum((v - mean) ** 2 for v in found) / (samples - 1)) ** 0.5
+    return {"ra": sigma[stack["XRA"]], "rd": sigma[stack["XRD"]], "samples": samples}
 
 
 def noise(run, integration=150e-12, low=1e5):

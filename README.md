@@ -213,9 +213,9 @@ allows. There the latch's local clock sae_f rises about 160 ps after SAE,
 and the compensation pair on it lifts a floating bitline at VDD by about
 100 mV while the tail starts to conduct, before the input pair's own kick
 pulls it down again (run `p_ss4b`, a probe of the read path). With four trim
-steps always on, one fewer, the same spread was 32.1 mV (a run of `make decision`
-whose folder the current run replaced), but sf and fs then programmed
-code 4. The miss stays
+steps always on, two fewer than now, the same spread was 32.1 mV (a run of
+`make decision` whose folder the current run replaced), but sf and fs then
+programmed code 4. The miss stays
 on the pending list. The critical column at code 0 is a nominal cell, whose
 margin passes at ss, while the model's weakest bit fails there. A stored 0
 far below VREF flips only with VREF moved further than its distance, since
@@ -223,20 +223,21 @@ VREF moved down to its level leaves both inputs near the input pair's
 threshold at -40 C. It does not bind.
 
 The crossings of temperature and supply ran once outside CI for the blocks
-that this change touched (the sense latch, the replica, the decoder's cut
-and the model's read path): slow and hot, fast and cold at 1.98 V, and fast
-and hot at 1.62 V. The kit's resistor and capacitor corners replace only
-the kit's resistors and capacitors, which the register file does not use.
+that the last changes touched (the replica's sixth always-on step and the
+model's read path, and before them the sense latch and the decoder's cut):
+slow and hot, fast and cold at 1.98 V, and fast and hot at 1.62 V. The
+kit's resistor and capacitor corners replace only the kit's resistors and
+capacitors, which the register file does not use.
 
 | Bench | Condition | Figure | Run |
 |---|---|---|---|
 | offset | ss, 1.62 V, 85 C | 10.6 mV sigma, mean 9.6 mV | cross_ss_temp_85 |
 | offset | ff, 1.98 V, -40 C | 11.1 mV sigma, mean -4.8 mV | cross_ff_temp_m40 |
 | offset | ff, 1.62 V, 85 C | 10.4 mV sigma, mean 12.7 mV | cross_ff_vdd_1_62 |
-| replica | the same three | steps of 24.8, 8.6 and 12.8 ps or more | the same |
-| margin (read path, extracted column) | the same three | weakest bit at code 0 58.8, 55.0 and -31.6 mV, code 2, 2 and 3 programmed | xm_ss85, xm_ffm40, xm_ff162 |
-| rw_short | ss, 1.62 V, 85 C | 0 read and storage errors, access 2.170 ns, release 386.2 ps | xr_ss85 |
-| sense | the same three | 0 read errors, distance 315.6, 329.0 and 329.2 mV, sample shift 7.4, 19.7 and 11.5 mV, reset-tail gap 51.7, 14.7 and 27.1 ps, wordline 7.2, 18.1 and 15.0 ps before SAE | xs_ss85, xs_ffm40, xs_ff162 |
+| replica | the same three | steps of 24.8, 8.5 and 12.8 ps or more | xb_ss85, xb_ffm40, xb_ff162 |
+| margin (read path, extracted column) | the same three | weakest bit at code 0 62.8, -4.2 and -74.0 mV, code 2, 3 and 4 programmed, spread 13.2, 8.7 and 10.7 % from the samples', weakest of the 200 sampled cells 217, 209 and 82 mV of margin at code 4 | the same |
+| rw_short | ss, 1.62 V, 85 C | 0 read, storage and write-through errors, access 2.332 ns, write-through access 1.535 ns, release 388.6 ps | xb_rw_ss85 |
+| sense | the same three | 0 read errors, distance 314.8, 327.6 and 328.1 mV, sample shift 5.7, 16.3 and 9.9 mV, reset-tail gap 50.7, 16.2 and 28.9 ps, wordline 5.5, 15.5 and 13.3 ps before SAE | xb_ss85, xb_ffm40, xb_ff162 |
 
 The mean offset at fast and hot, 1.62 V, is 12.7 mV, over the plan's
 10 mV, and the pending list keeps it with the kick. The replica's wordline,
@@ -246,12 +247,12 @@ crossings (precharge_lead_ps of the replica bench), so the replica's
 precharge device still conducts at the start of its discharge. The replica
 bench, the model and the scan all include that.
 
-The least CLK high time, 4.5 ns, is set by the write, which this change
-did not touch, and `make timing` was not run again. A read at code 7 now
-fires SAE 75 ps later than at code 4 at ss, -40 C (the model's replica line,
-run `model5`), so its access is about 2.27 ns against 2.19 ns at code 4, an
+The least CLK high time, 4.5 ns, is set by the write, which the last
+changes did not touch, and `make timing` was not run again. A read at code 7
+fires SAE 74 ps later than at code 4 at ss, -40 C (run `model`), so its
+access is about 2.47 ns against 2.395 ns at code 4 (run `b_rw_ss`), an
 estimate from those two runs, well inside the 4.5 ns. The figures below are
-from the runs before this change.
+from the runs before the sixth always-on step.
 
 The least CLK high time follows from the write. At ss, 1.62 V, 85 C the
 selected write wordline falls through 10% of VDD 3.42 ns after the CLK pin
@@ -276,47 +277,77 @@ bitline and wordline voltage, the extracted critical column's capacitance
 with its latch input (taken on a ramp at a read's own slew, since the
 latch's tail node floats), and each code's wordline edge, peak and cut.
 Its bitline swing at code 4 is compared with the column's transient (row
-model_swing). The bench named margin adds the latch offset, from the offset
-row's own 40 seeded samples of the schematic latch, the input noise from
-`.noise`, which is an estimate since the latch is clocked, and the cell's
-read-current sigma, and gives every one of the 256 bits its own read-current
-factor drawn with a fixed seed (seed 1). It prints the margin of the weakest
-bit at each code, the bits that fail for that one draw, the error
-probability of one read averaged over the bits, the 256 bits weakest first,
-and the code that the scan programs (row trim_range). The read path is the
-controller, the read decoder, the replica and two copies of column 15 cut
-from the extracted array, with their sense columns and the other fourteen
-latches on SAE.
+model_swing). The read path is the controller, the read decoder, the
+replica and two copies of column 15 cut from the extracted array, with
+their sense columns, and the read stacks and sense columns of the other
+fourteen columns, whose bitlines fall as a word of zeros does. The two
+copies and the added wire carry exactly the drawn wordline's 27.2 fF.
+
+The bench named margin adds the latch offset, from the offset row's own 40
+seeded samples of the schematic latch, the input noise from `.noise`, which
+is an estimate since the latch is clocked, and the threshold sigma of the
+read devices, 55 to 57 mV from 1000 devices of their size. Every one of the
+256 bits draws its own threshold shifts of RA and RD with a fixed seed
+(seed 1). The cell's current is read from a table against RBL, RWL and QB,
+so that RA's shift lowers the wordline that the stack sees at every moment
+of the cut read, where the spread is largest, and RD's lowers QB. The
+bench prints the margin of the weakest bit at each code, the bits that fail
+for that one draw, the 256 bits weakest first, and the code that the scan
+programs (row trim_range). It also takes a cell of column 15 over its whole
+mismatch, for the spread of its distance and for the chance that a read of
+a random cell errs, over the cell's mismatch, the latch's offset and the
+noise. A cell beyond 10 sigma counts as failing, which puts a floor of
+about 1e-23 under that figure.
+
+The same bench checks that spread against transistors. Its spread bench
+takes 200 schematic cells with the kit's mismatch, each storing 0 on its
+own copy of the column's load, under the read path's own code-4 wordline,
+and sets the sigma of their distance at SAE beside the model's for the same
+bit (row read_spread, at most 15 % apart).
 
 The figures below are from `make model` on the current design (run
-`model5`, extracted column). The margin is the specification's (the
-distance less 4 sigma of offset) for the weakest of the 256 bits, and the
-next figure takes the mean offset's magnitude off too.
+`model`, extracted column). The margin is the specification's (the distance
+less 4 sigma of offset) for the weakest of the 256 bits, and the next
+figure takes the mean offset's magnitude off too.
 
-| Corner | Swing error | Weakest bit's margin at codes 0 to 7 (mV) | Less the mean at code 4 | Offset mean, sigma | Noise (estimate) | log10 error of one read at code 4 | Code programmed |
+| Corner | Swing error | Weakest bit's margin at codes 0 to 7 (mV) | Less the mean at code 4 | Offset mean, sigma | Noise (estimate) | log10 error of a read at code 4 | Code programmed |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 7.54 % | 67, 161, 254, 289, 289, 289, 289, 289 | 284 mV | 5.0, 10.9 mV | 0.96 mV | -197 | 2 |
-| tt, 1.8 V, 27 C | 4.70 % | 84, 174, 266, 298, 298, 298, 298, 298 | 294 mV | 4.1, 11.0 mV | 1.12 mV | -205 | 2 |
-| ff, 1.98 V, 85 C | 3.25 % | 80, 161, 246, 301, 301, 301, 301, 301 | 299 mV | 2.2, 11.6 mV | 1.28 mV | -191 | 2 |
-| sf, 1.62 V, -40 C | 6.57 % | 7, 94, 185, 281, 281, 281, 281, 281 | 273 mV | 8.1, 12.8 mV | 0.90 mV | -142 | 3 |
-| fs, 1.62 V, 85 C | 5.29 % | 14, 88, 161, 233, 301, 301, 301, 301 | 292 mV | 8.6, 10.0 mV | 1.48 mV | -236 | 3 |
+| ss, 1.62 V, -40 C | 7.06 % | 56, 155, 254, 289, 289, 289, 289, 289 | 284 mV | 5.0, 10.9 mV | 0.96 mV | -14.2 | 2 |
+| tt, 1.8 V, 27 C | 4.50 % | 57, 149, 243, 298, 298, 298, 298, 298 | 294 mV | 4.1, 11.0 mV | 1.12 mV | -18.4 | 2 |
+| ff, 1.98 V, 85 C | 3.13 % | 38, 120, 206, 295, 301, 301, 301, 301 | 299 mV | 2.2, 11.6 mV | 1.28 mV | -19.0 | 2 |
+| sf, 1.62 V, -40 C | 6.02 % | -68, 18, 110, 207, 282, 282, 282, 282 | 274 mV | 8.1, 12.8 mV | 0.90 mV | -10.9 | 3 |
+| fs, 1.62 V, 85 C | 5.08 % | 21, 99, 178, 253, 301, 301, 301, 301 | 292 mV | 8.6, 10.0 mV | 1.48 mV | -13.1 | 3 |
 
-Code 0 fails at every corner (67 mV at ss, where the specification's
+The spread of a stored 0's distance at code 4 against the 200 cells:
+
+| Corner | Samples' mean, sigma, least (mV) | Model's mean, sigma (mV) | Sigma apart | Least sample's margin |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 687.9, 130.1, 270.8 | 774.1, 116.4 | 10.6 % | 227 mV |
+| tt, 1.8 V, 27 C | 649.3, 104.7, 306.4 | 707.1, 92.7 | 11.5 % | 262 mV |
+| ff, 1.98 V, 85 C | 580.5, 88.1, 286.6 | 620.4, 76.5 | 13.1 % | 240 mV |
+| sf, 1.62 V, -40 C | 563.3, 121.4, 172.4 | 629.2, 113.4 | 6.6 % | 121 mV |
+| fs, 1.62 V, 85 C | 536.8, 107.0, 197.5 | 592.8, 92.7 | 13.4 % | 157 mV |
+
+Code 0 fails at every corner (56 mV at ss, where the specification's
 boundary must lie), and the scan programs code 2 or 3, so the default code 4
 keeps at least one guard step everywhere. From code 3 or 4 on the stored 1's
-distance binds and the margin stops rising. The weakest bits are the same
-at every corner, since the draw is fixed: row 12 of column 1 and row 1 of
-column 8 carry a read-current factor of 0.77 at ss and fs (the cell's
-relative sigma is 8.5 and 8.3 % there), and at code 0 at fs the weakest
-keeps 14 mV of margin while a nominal cell keeps 122 mV. At code 4 no bit
-fails at any corner. The model's offset equals the offset row's at every
-corner, since it reruns the same samples.
+distance binds and the margin stops rising. The weakest bit is the same at
+every corner, since the draw is fixed: row 15 of column 2, whose RA lies
+142 to 145 mV (about 2.5 sigma) weak. At code 4 no bit of the draw fails at
+any corner, and the weakest of the 200 sampled cells keeps 121 mV of
+margin at sf. The model's stored 0 sits 40 to 86 mV above the samples' mean
+at code 4, the swing error that row model_swing holds within 15 %, so its
+weakest bits are optimistic by about as much. The model's offset equals the
+offset row's at every corner, since it reruns the same samples.
 
 `make trimscan` takes the fastest code at which every bit keeps 100 mV of
 margin and adds one guard step. At 1.62 V, where the scan steps the code, it
-programs code 2 at ss and tt and code 3 at ff, sf and fs (run `model5` for
-ss, sf and fs, whose corners sit at 1.62 V already, and run `trimscan162`,
-`make trimscan` at 1.62 V, for tt at 27 C and ff at 85 C).
+programs code 2 at ss, code 3 at tt, sf and fs, and code 4 at ff (run
+`model` for ss, sf and fs, whose corners sit at 1.62 V already, and runs
+`trimscan/tt` and `trimscan/ff`, `make trimscan` at 1.62 V, for tt at 27 C
+and ff at 85 C). At ff, 1.62 V, 85 C the scan's code 4 leaves the weakest
+of the 200 sampled cells 82 mV of margin, and the pending list keeps that
+case (weakest_cell_ff162).
 
 ## BIST
 
@@ -355,7 +386,7 @@ or garbled.
 | Stock OpenROAD flow, sky130hd, 100 MHz, slow and fast corners, 5 % derate, every port timed from the CLK pin | setup slack 4.079 ns, hold slack 0.058 ns, 0 route violations | `flow/run.sh` (rows bist_setup, bist_hold, bist_route, run helper_bist_flow) |
 | Power in normal use (TM low, D toggling every cycle), typical | 0.046 mW of the block's own, 0.0557 mW with the charge of the register file's input pins that its mux drives | `flow/run.sh` (run helper_bist_flow) |
 | Result reader and capture | a passing, a failing, an unfinished and a garbled log, and Q at 0, 0.25, 0.35, 0.5 and 0.65 of VDD through the d_cosim bridges, of which the last three fail | `tests/test_bist_result.py` |
-| March C- on the transistor register file with the extracted array at TRIM=3, tt, on the circuits of commit 6ef3415 (four trim steps always on, one fewer than now) | BIST_DONE high, BIST_FAIL low, no failing address, 160 operations and 80 checks in each data background with no unresolved or mismatched Q, about 71 min with the two halves side by side on a loaded machine | `make bist TRIM=3` (run trim3) |
+| March C- on the transistor register file with the extracted array at TRIM=3, tt, on the circuits of commit 6ef3415 (four trim steps always on, two fewer than now) | BIST_DONE high, BIST_FAIL low, no failing address, 160 operations and 80 checks in each data background with no unresolved or mismatched Q, about 71 min with the two halves side by side on a loaded machine | `make bist TRIM=3` (run trim3) |
 
 ## Layout
 
@@ -442,23 +473,25 @@ The power_blocks bench (`make power`) runs the rw_full pattern at tt, 1.8 V,
 27 C on a copy of the top level with one supply a block, typed out by
 `benches/gen_metered.py`, and averages each supply over the same 31 cycles
 as the power row. The figures below are from the extracted array with the
-schematic sense column and write-through (run `power_final`), beside those
-of the previous design, before write-through and with four trim steps
-always on (run `power`), and on the drawn sense column (run `p3`, which CI
-does not run).
+schematic sense column, write-through and six trim steps always on (run
+`power6`), beside those of the previous design, before write-through and
+with four trim steps always on (run `power`), and on the drawn sense column
+with five steps (run `p3`, which CI does not run).
 
 | Block | Energy a cycle | Power | Share | Previous design | Drawn sense column |
 |---|---|---|---|---|---|
-| rf_ctrl: clock tree, input latches, write pulse, replica write wordline, write-through compare | 2.336 pJ | 0.234 mW | 24.9 % | 2.161 pJ | 2.471 pJ |
+| rf_ctrl: clock tree, input latches, write pulse, replica write wordline, write-through compare | 2.337 pJ | 0.234 mW | 24.9 % | 2.161 pJ | 2.471 pJ |
 | rf_decoder, write | 0.447 pJ | 0.045 mW | 4.8 % | 0.445 pJ | 0.447 pJ |
-| rf_decoder, read, with the wordline cuts | 0.517 pJ | 0.052 mW | 5.5 % | 0.514 pJ | 0.518 pJ |
-| rf_wdrv x16 with the write bitlines | 1.072 pJ | 0.107 mW | 11.4 % | 1.047 pJ | 1.281 pJ |
-| rf_array | 0.128 pJ | 0.013 mW | 1.4 % | 0.129 pJ | 0.126 pJ |
-| rf_sense x16 with the read-bitline precharge | 3.447 pJ | 0.345 mW | 36.7 % | 3.325 pJ | 4.600 pJ |
-| rf_replica with the read wordline clock and the cut's driver | 1.437 pJ | 0.144 mW | 15.3 % | 1.416 pJ | 1.668 pJ |
-| Total | 9.385 pJ | 0.939 mW | | 9.036 pJ | 11.111 pJ |
+| rf_decoder, read, with the wordline cuts | 0.521 pJ | 0.052 mW | 5.5 % | 0.514 pJ | 0.518 pJ |
+| rf_wdrv x16 with the write bitlines | 1.073 pJ | 0.107 mW | 11.4 % | 1.047 pJ | 1.281 pJ |
+| rf_array | 0.129 pJ | 0.013 mW | 1.4 % | 0.129 pJ | 0.126 pJ |
+| rf_sense x16 with the read-bitline precharge | 3.415 pJ | 0.342 mW | 36.4 % | 3.325 pJ | 4.600 pJ |
+| rf_replica with the read wordline clock and the cut's driver | 1.463 pJ | 0.146 mW | 15.6 % | 1.416 pJ | 1.668 pJ |
+| Total | 9.384 pJ | 0.938 mW | | 9.036 pJ | 11.111 pJ |
 
-Write-through and the fifth trim step cost 0.35 pJ a cycle. The address compare in the control
+Write-through and the fifth trim step cost 0.35 pJ a cycle. The sixth step
+adds 0.026 pJ to the replica, and the total stays within 0.001 pJ of the
+9.385 pJ before it (run `power_final`). The address compare in the control
 block follows the latched addresses, which move on every cycle of the
 pattern, and the sense columns and write drivers carry the cut-off and
 load devices. On the drawn sense column the columns' wire and their tracks

@@ -426,12 +426,13 @@ layout's implants and CI's times.
      - Fixed
      - The replica carries the extracted wire (``layout/coupling.py`` on
        the extracted array), has its own NOR one stage ahead of a decoder
-       row on its wordline, and four trim steps always on, so code 0
-       behaves as code 4 did before them.
+       row on its wordline, and six trim steps always on, so code 0
+       behaves as code 6 would without them.
      - The sense bench's timing and distance at every corner, the model's
-       swing error at every corner, 3.3 to 7.5 %, and the trim codes, 2 or 3 at
-       every corner at its own supply and at 1.62 V, with code 0 failing at
-       ss (runs ``model5`` and ``trimscan162``).
+       swing error at every corner, 3.1 to 7.1 %, and the trim codes, 2 or 3 at
+       every corner at its own supply, with code 0 failing at ss (run
+       ``model``), and 2 to 4 at 1.62 V (runs ``trimscan/tt`` and
+       ``trimscan/ff``).
    * - 24
      - The read wordline fell 347 to 412 ps after SAE.
      - Fixed

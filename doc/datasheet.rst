@@ -170,7 +170,7 @@ Timing
        1.62 V, 85 C, plus 1 ns before the latches reopen (``make timing``,
        before this change, which did not touch the write)
    * - Read access, CLK to Q, code 4
-     - 2.371 ns at ss, 1.62 V, -40 C
+     - 2.395 ns at ss, 1.62 V, -40 C
      - row read_access, extracted array (run ``ci``)
    * - Write-through read, CLK to Q
      - 1.651 ns at ss, 1.62 V, -40 C
@@ -182,7 +182,7 @@ Read access against supply and temperature at the slow process corner, on
 the whole register file with the extracted array, code 4, from the design
 before the wordline cut and the new latch (run ``access_ss``, and
 ``access_ss_hot_high`` for 1.98 V and 85 C). The worst was 2.04 ns at
-1.62 V and -40 C, and the current design reads in 2.371 ns there
+1.62 V and -40 C, and the current design reads in 2.395 ns there
 (run ``ci``). The curve was not run again.
 
 Specification
@@ -199,17 +199,17 @@ Specification
      - Source
    * - read_access: Read access, CLK to Q, code 4
      - at most 4.0 ns
-     - 2.371 ns
+     - 2.395 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_access_stretch: Read access, stretch
      - at most 3.0 ns at ss
-     - 2.371 ns
+     - 2.395 ns
      - ss, 1.62 V, -40 C
      - extracted array
    * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
      - at least 100 mV
-     - 314.1 mV
+     - 313.1 mV
      - ss, 1.62 V, -40 C
      - extracted array
    * - latch_offset: Latch offset, one sigma of 40 samples (design target)
@@ -219,7 +219,7 @@ Specification
      - schematic latch on the drawn column's load
    * - read_margin: Read margin, distance less 4 sigma (goal)
      - at least 100 mV
-     - 263.2 mV
+     - 262.1 mV
      - worst distance and worst sigma
      - extracted array and schematic latch
    * - hold_snm: Hold noise margin, mean less 3 sigma, 1.62 V
@@ -244,7 +244,7 @@ Specification
      - extracted array
    * - power: Power, a write and a read every cycle
      - at most 1.0 mW
-     - 0.939 mW
+     - 0.938 mW
      - tt, 1.8 V, 27 C
      - extracted array
    * - function_full: Read errors, whole pattern
@@ -259,7 +259,7 @@ Specification
      - extracted array
    * - model_swing: Model's RBL swing against the column's
      - at most 15 %
-     - 7.55 %
+     - 7.06 %
      - ss, 1.62 V, -40 C
      - model against the extracted column
    * - bist_bench: BIST RTL bench, failures
@@ -291,15 +291,17 @@ Specification
 The project adds rows of its own: no storage node may differ from the
 expected words after any cycle (0 errors in rw_short, 0 errors in rw_full),
 a bitline reading 0 reaches the level that the latch compares at most 15 ps
-after SAE (-8.5 ps at the latest) and changes by at most 25 mV from
-SAE to the tail's turn-on (17.0 mV at the most), the first-stage
-reset is off before the tail conducts (19.6 ps at the least), the
-read wordline falls within 150 ps of SAE (from 38.8 ps before it to
-1.0 ps after), the write bitlines are released after the wordline
-(192.4 ps at the least), every trim code is slower than the one
-below (9.6 ps a code at the least), no storage node leaves its
+after SAE (-7.3 ps at the latest) and changes by at most 25 mV from
+SAE to the tail's turn-on (14.5 mV at the most), the first-stage
+reset is off before the tail conducts (15.8 ps at the least), the
+read wordline falls within 150 ps of SAE (from 37.0 ps before it to
+1.8 ps after), the write bitlines are released after the wordline
+(192.3 ps at the least), every trim code is slower than the one
+below (9.5 ps a code at the least), no storage node leaves its
 rail in the leakage run, the trim scan finds a code with its guard step within
-0 to 7 at every corner (code 3 at the most), and the BIST takes at
+0 to 7 at every corner (code 3 at the most), the model's spread of a stored
+0's distance lies within 15 % of 200 cells with the kit's mismatch (13.4 %
+at the most), and the BIST takes at
 most 0.05 mW of its own in normal use (0.046 mW) and 0.06 mW with the
 register file's input pins (0.0557 mW). A write-through read returns the
 written word with no wrong bit at every corner and settles Q within 4 ns
@@ -317,50 +319,63 @@ rows, less 4 sigma of latch offset. The replica's detector cuts the read
 wordline two stages before SAE, so a bitline reading 0 has stopped when SAE
 rises, and the latch, whose first stage integrates only after SAE, decides
 on the bitline of the SAE edge. From SAE's midpoint to the moment the
-latch's tail conducts such a bitline changes by at most 17.0 mV at any
+latch's tail conducts such a bitline changes by at most 14.5 mV at any
 corner (row sample_shift, run ``ci``).
 
 The sense column is drawn, and CI runs the whole register file with its
 schematic, since its extraction takes the power row over the
 specification's 1.0 mW (Power and leakage). On the drawn column the read
 distance and the model's margins at code 4 are these (``make drawn_sense
-BENCHES="sense margin"``, run ``drawn_sense``, extracted array and sense
-column, with the offset row's 40 samples of the schematic latch):
+BENCHES="sense margin"``, run ``drawn_sense6``, extracted array and sense
+column, with the offset row's 40 samples of the schematic latch). The last
+column is the weakest of the spread bench's 200 cells with the kit's
+mismatch, less four sigma of latch offset.
 
 .. list-table:: Read distance and margin on the drawn sense column
    :header-rows: 1
-   :widths: 22 20 22 22 14
+   :widths: 20 16 18 18 12 16
 
    * - Corner
      - Distance at SAE
      - Weakest bit's margin, code 4
      - Weakest bit's margin, code 0
      - Code programmed
+     - Weakest sampled cell, code 4
    * - tt, 1.8 V, 27 C
-     - 307.2 mV
-     - 279.4 mV
-     - 68.9 mV
+     - 304.4 mV
+     - 276.4 mV
+     - 46.8 mV
      - 2
+     - 240.2 mV
    * - ss, 1.62 V, -40 C
-     - 304.0 mV
-     - 277.2 mV
-     - 47.7 mV
+     - 301.9 mV
+     - 275.7 mV
+     - 38.9 mV
      - 2
+     - 201.0 mV
    * - ff, 1.98 V, 85 C
-     - 312.7 mV
-     - 271.5 mV
-     - 83.4 mV
+     - 308.4 mV
+     - 268.2 mV
+     - 50.4 mV
      - 2
+     - 237.8 mV
    * - sf, 1.62 V, -40 C
-     - 308.5 mV
-     - 268.4 mV
-     - -9.4 mV
-     - 3
+     - 306.3 mV
+     - 267.1 mV
+     - -76.6 mV
+     - 4
+     - 100.7 mV
    * - fs, 1.62 V, 85 C
-     - 305.8 mV
-     - 276.7 mV
-     - 3.2 mV
+     - 303.4 mV
+     - 280.5 mV
+     - 13.3 mV
      - 3
+     - 141.5 mV
+
+At sf a stored 0 on the drawn column keeps about 50 mV less distance than
+on the schematic one, so the scan programs code 4 there and the default
+code keeps no guard step beyond the scan's own (pending row
+trim_guard_drawn).
 
 The decision bench (``make decision``, read path with the extracted column)
 finds the VREF shift at which each read of the critical column flips, beside
@@ -518,7 +533,7 @@ Power and leakage
      - 0.938 mW
      - the same
    * - Register file, row power
-     - 0.939 mW
+     - 0.938 mW
      - rw_full, extracted array (run ``ci``)
    * - BIST in normal use (TM low, D toggling every cycle) with the charge
        of the register file's input pins that its mux drives

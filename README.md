@@ -118,25 +118,25 @@ configuration, and its extraction in the whole circuit stays out of CI
 because it takes the power row over the specification's 1.0 mW (Layout,
 Sense column). The single-cell and single-latch benches (hold, write,
 offset) use the schematics, as the specification asks. The run named `ci`
-is `.ci/run` on a clean clone of commit 43f0afc with an empty HOME, whose
+is `.ci/run` on a clean clone of commit 19a779b with an empty HOME, whose
 circuits, benches and configurations are those of this README. The other
 runs are `signoff sim` runs, named by their output folder under `build/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 2.371 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_access_stretch (stretch) | at most 3 ns | 2.371 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_distance | at least 100 mV | 314.2 mV | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access | at most 4 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access_stretch (stretch) | at most 3 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_distance | at least 100 mV | 313.1 mV | ss, 1.62 V, -40 C | extracted array | ci |
 | latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 12.75 mV | sf, 1.62 V, -40 C | schematic latch, the drawn array's load | ci |
-| read_margin (goal) | at least 100 mV | 263.2 mV | the worst distance (ss) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
+| read_margin (goal) | at least 100 mV | 262.1 mV | the worst distance (ss) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
 | hold_snm | at least 150 mV, mean less 3 sigma | 428.8 mV | sf, 1.62 V | schematic cell | ci |
 | write_margin | at least 250 mV, mean less 3 sigma | 343.2 mV | fs, 1.62 V | schematic cell | ci |
 | leakage | at most 2 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
 | leakage_stretch (stretch) | at most 0.5 nA a bit | 0.057 nA a bit | ff, 1.98 V, 85 C | extracted array | ci |
-| power | at most 1 mW | 0.939 mW | tt, 1.8 V, 27 C | extracted array | ci |
+| power | at most 1 mW | 0.938 mW | tt, 1.8 V, 27 C | extracted array | ci |
 | function_full | 0 read errors | 0 errors | tt | extracted array | ci |
 | function | 0 read errors | 0 errors | all five corners | extracted array | ci |
-| model_swing | at most 15 % | 7.55 % | ss, 1.62 V, -40 C | model against the extracted column | ci |
+| model_swing | at most 15 % | 7.06 % | ss, 1.62 V, -40 C | model against the extracted column | ci |
 | bist_bench | 0 failures | 0 failures | logic | RTL | ci |
 | bist_reset | 0 unknown outputs | 0 unknown outputs | logic | RTL | ci |
 | bist_setup | at least 0 ns, slow corner, 5 % derate | 4.079 ns | ss, 100 C, 1.60 V Liberty | routed block | ci |
@@ -147,14 +147,15 @@ runs are `signoff sim` runs, named by their output folder under `build/`.
 | regfile_view (project) | 0 failures of the behavioural view's test | 0 failures | logic | RTL | ci |
 | storage_short (project) | 0 storage errors | 0 errors | all five corners | extracted array | ci |
 | storage_full (project) | 0 storage errors | 0 errors | tt | extracted array | ci |
-| sample_delay (project) | -100 to 15 ps from SAE's midpoint to the bitline level that the latch compares | -8.5 ps | ff, 1.98 V, 85 C | extracted array | ci |
-| sample_shift (project) | at most 25 mV of a bitline reading 0 from SAE to the tail's turn-on | 17.0 mV | sf, 1.62 V, -40 C | extracted array | ci |
-| reset_tail_gap (project) | at least 0 ps from SAE at 90 % to the tail's clock at 10 % | 19.6 ps | ff, 1.98 V, 85 C | extracted array | ci |
-| wordline_cut (project) | the read wordline's midpoint within 150 ps of SAE's | 38.8 ps before to 1.0 ps after | sf and fs | extracted array | ci |
-| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 192.4 ps | ff, 1.98 V, 85 C | extracted array | ci |
-| replica_steps (project) | at least 1 ps a code | 9.6 ps | ff, 1.98 V, 85 C | schematic replica | ci |
+| sample_delay (project) | -100 to 15 ps from SAE's midpoint to the bitline level that the latch compares | -7.3 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| sample_shift (project) | at most 25 mV of a bitline reading 0 from SAE to the tail's turn-on | 14.5 mV | sf, 1.62 V, -40 C | extracted array | ci |
+| reset_tail_gap (project) | at least 0 ps from SAE at 90 % to the tail's clock at 10 % | 15.8 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| wordline_cut (project) | the read wordline's midpoint within 150 ps of SAE's | 37.0 ps before to 1.8 ps after | sf and fs | extracted array | ci |
+| write_release (project) | at least 0 ps from WWL off to a write bitline's release | 192.3 ps | ff, 1.98 V, 85 C | extracted array | ci |
+| replica_steps (project) | at least 1 ps a code | 9.5 ps | ff, 1.98 V, 85 C | schematic replica | ci |
 | leakage_state (project) | storage within 100 mV of its rail | 0.00025 mV | ff, 1.98 V, 85 C | extracted array | ci |
 | trim_range (project) | a code with its guard step within 0 to 7 | code 3 | sf and fs, 1.62 V | model on the extracted column | ci |
+| read_spread (project) | sigma of a stored 0's distance at code 4, model within 15 % of 200 mismatch samples of the cell on the read path | 13.4 % | fs, 1.62 V, 85 C | model against schematic cells on the extracted column's read path | ci |
 | bist_power (project) | at most 0.05 mW | 0.046 mW | tt Liberty | routed block | ci |
 | bist_supply_power (project) | at most 0.06 mW, with the register file's input pins | 0.0557 mW | tt Liberty | routed block | ci |
 | ip_power_mw (goal) | at most 1.0 mW | 0.994 mW | power plus bist_supply_power | extracted array and routed block | ci |
@@ -165,9 +166,10 @@ runs are `signoff sim` runs, named by their output folder under `build/`.
 The write-through reads of rw_short settle Q 1.06, 1.65, 0.82, 1.46 and
 1.31 ns after CLK at tt, ss, ff, sf and fs, before a normal read of the
 same pattern, and read 0 wrong bits at every corner (run `ci`). The normal
-reads at ss take 2.29 to 2.37 ns (run `wt2`), against 2.215 ns at the worst
+reads at ss took 2.29 to 2.37 ns (run `wt2`), against 2.215 ns at the worst
 before write-through, since the cut-off device sits in series with the
-sense latch's output in the output latch's pull-down. The slowest is the
+sense latch's output in the output latch's pull-down, and with the sixth
+always-on trim step the worst takes 2.395 ns (run `ci`). The slowest is the
 read after the RE-low cycle that writes the row that RA points at. The crossings ran once outside CI, three on the first
 cut of write-through, whose load took the data latches' outputs in place of
 the write bitlines, and the one that bounds the match latch's race on the
@@ -191,10 +193,10 @@ distance at SAE, by 7.8 to 52.4 mV for the value that binds.
 
 The latch decides on the bitline of the SAE edge. The replica's detector
 cuts the read wordline two stages before SAE, so the wordline falls through
-its midpoint between 38.8 ps before and 1.0 ps after SAE's, and a bitline
-reading 0 changes by at most 17.0 mV from SAE's midpoint to the moment the
+its midpoint between 37.0 ps before and 1.8 ps after SAE's, and a bitline
+reading 0 changes by at most 14.5 mV from SAE's midpoint to the moment the
 latch's tail conducts (run ci), which came 46 to 93 ps after SAE's midpoint
-in the previous CI run, with the same latch. The decision bench (`make decision`, run `decision`, on the
+in an earlier CI run, with the same latch. The decision bench (`make decision`, run `decision`, on the
 design before write-through, whose latch is unchanged) finds the
 VREF shift at which each read of the critical column flips, against the
 distance at SAE:
@@ -347,7 +349,10 @@ programs code 2 at ss, code 3 at tt, sf and fs, and code 4 at ff (run
 `trimscan/tt` and `trimscan/ff`, `make trimscan` at 1.62 V, for tt at 27 C
 and ff at 85 C). At ff, 1.62 V, 85 C the scan's code 4 leaves the weakest
 of the 200 sampled cells 82 mV of margin, and the pending list keeps that
-case (weakest_cell_ff162).
+case (weakest_cell_ff162). On the drawn sense column, which CI does not run,
+a stored 0 keeps about 50 mV less distance at sf, the scan programs code 4
+there and the weakest sampled cell keeps 100.7 mV of margin at code 4 (run
+`drawn_sense6`, pending trim_guard_drawn).
 
 ## BIST
 
@@ -500,7 +505,7 @@ column (Layout, Sense column).
 
 The routed BIST adds 0.0557 mW in normal use with the charge of the register file's
 input pins that its mux drives (0.046 mW of its own, `flow/run.sh` in run
-ci), so the IP takes 0.994 mW with the power row of run ci, 0.939 mW,
+ci), so the IP takes 0.994 mW with the power row of run ci, 0.938 mW,
 within the specification's 1.0 mW. The plan's 0.90 mW for the register
 file and 0.96 mW for the IP, and its earlier 2.5 pJ for the sense columns,
 0.75 mW and 0.82 mW, are missed and stay on the pending list.
@@ -523,7 +528,7 @@ Other targets are recorded runs outside CI:
 
 | Command | What it does |
 |---|---|
-| `make model` | the model's two benches at the five corners: the swing against the column's transient (bench model), and the weakest bit's read margin, the failing bits and the error probability of one read against the eight trim codes, the 256 bits weakest first and the latch offset from the offset row's own 40 samples (bench margin) |
+| `make model` | the model's two benches at the five corners: the swing against the column's transient (bench model), and the weakest bit's read margin, the failing bits and the error probability of a read of a random cell against the eight trim codes, the 256 bits weakest first, the latch offset from the offset row's own 40 samples and the spread of a stored 0 against 200 sampled cells (bench margin) |
 | `make trimscan CORNER=ss` | steps TRIM at 1.62 V on the read path with the extracted critical column, takes the fastest code at which every one of the 256 bits keeps the specification's 100 mV of read margin, adds one guard step and prints the code to program |
 | `make decision` | the VREF shift at which a read of the critical column flips, for a stored 0 and a stored 1, beside the bitline's distance from VREF at SAE, at code 4 and code 0, at tt and ss |
 | `make bist TRIM=3` | the production test mode: the BIST's RTL in ngspice's d_cosim (Icarus) runs March C- on the whole register file with the extracted array, printing each element and address as it goes and at the end done, fail and the first failing address. The two data backgrounds run side by side, about an hour. It exits non-zero when BIST_FAIL is set or BIST_DONE never rises. |
@@ -562,12 +567,12 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone of commit
-43f0afc beside the shared folder, with an empty HOME and a bare environment,
-it ran 58 min 18 s in all, with 209 CPU-minutes (user and system time of all
-its processes, 12,555 s). The array's and the sense column's
-configurations took about a minute and a half each, the register file's 29
-rows 2,530 s and its three planted faults 829 s. The largest process, a
-whole-circuit ngspice run, held 3,695,076 kB, and five ran at a time, the
+19a779b beside the shared folder, with an empty HOME and a bare environment,
+it ran 58 min 21 s in all, with 213 CPU-minutes (user and system time of all
+its processes, 12,786 s). The array's and the sense column's
+configurations took about a minute and a half each, the register file's 30
+rows 2,570 s and its three planted faults 723 s. The largest process, a
+whole-circuit ngspice run, held 3,713,688 kB, and five ran at a time, the
 job count that the Makefile takes from the cores and the memory (8 cores
 and 23.5 GB here). Every configuration signed off (SIGNOFF PASS on
 rf_array, rf_sense and regfile).
@@ -575,12 +580,15 @@ rf_array, rf_sense and regfile).
 CI's plan was 45 minutes on this machine and 180 CPU-minutes, and both are
 missed and stay on the pending list (ci_time). rw_short grew from 8 to 10
 cycles for the two write-through reads and takes about 11.5 minutes a
-corner on one thread. On a machine with two cores the Makefile gives two
-slots, and CI would come to roughly 110 minutes of its 120. That is an
-estimate from this run, and no run on two cores has checked it.
+corner on one thread, and the margin bench's 200 sampled cells add about a
+minute a corner. On a machine with two cores the Makefile gives two slots,
+and CI would come to roughly 115 minutes of its 120, of which the planted
+wordline-driver fault, whose five model corners run one after another,
+takes about 23. That is an estimate from this run, and no run on two cores
+has checked it.
 
-The whole register file has 4,249 transistors: the array 2,048, the
-controller 448 with the write-through compare, the replica 511, two
+The whole register file has 4,273 transistors: the array 2,048, the
+controller 448 with the write-through compare, the replica 535, two
 decoders of 216, sixteen sense columns of 40, sixteen write drivers of 10
 and 10 decoupling devices on VREF. A whole-circuit run of the ten cycles of
 rw_short takes about 11 to 12 minutes a corner on one thread.

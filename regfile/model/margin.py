@@ -9,8 +9,11 @@ WEAKEST_SHOWN = 8
 
 
 def fit_data(run):
-    """The model bench's fits with the latch's and the cells': the offset row's samples, the noise,
-    the read devices' threshold sigma and the sampled cells' bitlines."""
+    """The model bench's fits with the latch's and the cells'.
+
+    They add the offset row's samples, the noise, the read devices'
+    threshold sigma and the bitlines of the spread bench's sampled cells.
+    """
     sigma = simulate.read_sigma(run)
     # The current tables reach as far as the grid of shifts on which the model takes a cell
     widest = max(sigma["ra"], sigma["rd"])

@@ -136,28 +136,12 @@ def test_offset_cells_refuses_a_missing_or_twofold_cell():
         simulate.offset_cells(twofold, "title\nXC0 a b rf_bitcell\n.end\n")
 
 
-class CannedRun:
-    """A run whose ngspice answers each sample with the case's lines."""
-
-    def __init__(self, folder, netlist):
-        self.folder = folder
-        self.header = folder / "header.spice"
-        self.header.write_text(HEADER)
-        self.netlist = folder / "cells.spice"
-        self.netlist.write_text(netlist)
-        self.decks = []
-
-    def ngspice(self, deck):
-        self.decks.append(deck)
-        return sample_logs()[len(self.decks) - 1]
-
-
-def test_offset_samples_write_the_rows_decks(tmp_path):
+def test_offset_samples_write_the_rows_decks(tmp_path, canned_run):
     # The netlist holds every cell that benches/offset.sp instantiates, as the bench's own netlist does
     names = re.findall(r"(?m)^X\S*(?: \S+)* (rf_\w+|sky130_fd_sc_hd__\w+)$", simulate.OFFSET_DECK.read_text())
     netlist = NETLIST + "".join(f".subckt {name} A B\n.ends {name}\n" for name in sorted(set(names))
                                 if f".subckt {name} " not in NETLIST)
-    run = CannedRun(tmp_path, netlist)
+    run = canned_run(HEADER, netlist, lambda k: sample_logs()[k])
     values = simulate.offset_samples(run)
     assert len(values) == simulate.OFFSET_SAMPLES == 40
     assert values == [simulate.offset_figure(text, 1) for text in sample_logs()]

@@ -7,14 +7,8 @@ import pytest
 
 from regfile.model import margin, simulate
 
-HEADER = """* sf
-.param MC_MM_SWITCH=0
-.param mismatch_factor=1
-.include /kit/continuous/models_fet.spice
-.option seed=1 klu
-.temp -40
-.param vdd=1.62
-"""
+# Only the two lines that a sample's header changes
+HEADER = ".param MC_MM_SWITCH=0\n.option seed=1 klu\n"
 
 READ = {"t_sae": 2.25e-9, "v_pre": 1.65, "v_ref": 1.32, "v_zero": 0.80}
 CAPACITANCE = {"v": [0.6, 1.5], "c": [14.4e-15, 14.3e-15]}
@@ -69,41 +63,30 @@ def test_spread_deck_gives_each_cell_its_own_load():
     assert pairs == [-1.0, 14.4e-15, 0.6, 14.4e-15, 1.5, 14.3e-15, 2.62, 14.3e-15]
 
 
-class CannedRun:
-    """A run folder whose ngspice prints the given lines."""
-
-    def __init__(self, folder, printed):
-        self.folder = folder
-        self.header = folder / "header.spice"
-        self.header.write_text(HEADER)
-        self.netlist = folder / "cells.spice"
-        self.netlist.write_text("* cells\n")
-        self.vdd = 1.62
-        self.printed = printed
-        (folder / simulate.SPREAD_WAVE).write_text(WAVE)
-
-    def ngspice(self, deck):
-        self.deck = deck.read_text()
-        return self.printed
+def spread_run(canned_run, tmp_path, printed):
+    """A canned run whose ngspice prints printed, with the read path's wordline in its folder."""
+    (tmp_path / simulate.SPREAD_WAVE).write_text(WAVE)
+    return canned_run(HEADER, "* cells\n", lambda k: printed)
 
 
-def test_cell_spread_reads_every_sample(tmp_path):
-    run = CannedRun(tmp_path, "spread 1 0.9\nnoise\nspread 0 0.8\nspread 2 0.7\n")
+def test_cell_spread_reads_every_sample(tmp_path, canned_run):
+    run = spread_run(canned_run, tmp_path, "spread 1 0.9\nnoise\nspread 0 0.8\nspread 2 0.7\n")
     assert simulate.cell_spread(run, READ, CAPACITANCE, samples=3) == [0.8, 0.9, 0.7]
+    deck = run.decks[-1].read_text()
     header = tmp_path / "spread_header.spice"
-    assert f".include {header}" in run.deck
+    assert f".include {header}" in deck
     assert header.read_text() == simulate.mismatch_header(HEADER, simulate.SPREAD_SEED)
-    assert "Vrwl rwl 0 pwl(0.00000e+00 0.00000 1.90000e-09 0.00000 2.00000e-09 1.40000 2.30000e-09 0.00000)" in run.deck
+    assert "Vrwl rwl 0 pwl(0.00000e+00 0.00000 1.90000e-09 0.00000 2.00000e-09 1.40000 2.30000e-09 0.00000)" in deck
 
 
 @pytest.mark.parametrize("printed", ["spread 0 0.8\nspread 2 0.7\n", "spread 0 0.8\nspread 1\nspread 2 0.7\n"])
-def test_cell_spread_refuses_a_missing_sample(tmp_path, printed):
+def test_cell_spread_refuses_a_missing_sample(tmp_path, canned_run, printed):
     with pytest.raises(simulate.SimulationError, match="2 of 3 samples"):
-        simulate.cell_spread(CannedRun(tmp_path, printed), READ, CAPACITANCE, samples=3)
+        simulate.cell_spread(spread_run(canned_run, tmp_path, printed), READ, CAPACITANCE, samples=3)
 
 
-def test_cell_spread_needs_the_wordline(tmp_path):
-    run = CannedRun(tmp_path, "")
+def test_cell_spread_needs_the_wordline(tmp_path, canned_run):
+    run = spread_run(canned_run, tmp_path, "")
     (tmp_path / simulate.SPREAD_WAVE).write_text(WAVE.replace("v(rwl5)", "v(rwl4)"))
     with pytest.raises(Exception, match="no column for RWL5"):
         simulate.cell_spread(run, READ, CAPACITANCE, samples=3)

@@ -58,7 +58,6 @@ XSENSE15 RBL15 VREF SAE PRE_N BYPASS_N LOAD WBL15 WBLB15 Q15 VDD VSS rf_sense
 XREPLICA RCLK PRE_N TRIM0 TRIM1 TRIM2 SAE CUT RCLKW VDD VSS rf_replica
 
 * VREF decoupling, about 2 pF of gate: ten 5 x 5 um NMOS in inversion.
-* The line must move under 10 mV when 16 latches fire together.
 XCREF0 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCREF1 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCREF2 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58

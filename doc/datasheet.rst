@@ -171,10 +171,14 @@ Timing
        before this change, which did not touch the write)
    * - Read access, CLK to Q, code 4
      - 2.395 ns at ss, 1.62 V, -40 C
-     - row read_access, extracted array (run ``ci``)
+     - row read_access, extracted array and schematic sense column (run
+       ``ci``). The drawn column, which the chip carries, reads more slowly
+       and is not simulated in CI.
    * - Write-through read, CLK to Q
      - 1.651 ns at ss, 1.62 V, -40 C
-     - row write_through_access, extracted array (run ``ci``)
+     - row write_through_access, extracted array and schematic sense column
+       (run ``ci``). The drawn column, which the chip carries, reads more
+       slowly and is not simulated in CI.
 
 .. image:: access.png
 
@@ -182,8 +186,8 @@ Read access against supply and temperature at the slow process corner, on
 the whole register file with the extracted array, code 4, from the design
 before the wordline cut and the new latch (run ``access_ss``, and
 ``access_ss_hot_high`` for 1.98 V and 85 C). The worst was 2.04 ns at
-1.62 V and -40 C, and the current design reads in 2.395 ns there
-(run ``ci``). The curve was not run again.
+1.62 V and -40 C, and the current design reads in 2.395 ns there on the
+schematic sense column (run ``ci``). The curve was not run again.
 
 Specification
 -------------
@@ -201,12 +205,14 @@ Specification
      - at most 4.0 ns
      - 2.395 ns
      - ss, 1.62 V, -40 C
-     - extracted array
+     - extracted array, schematic sense column. The drawn column, which the
+       chip carries, reads more slowly and is not simulated in CI.
    * - read_access_stretch: Read access, stretch
      - at most 3.0 ns at ss
      - 2.395 ns
      - ss, 1.62 V, -40 C
-     - extracted array
+     - extracted array, schematic sense column. The drawn column, which the
+       chip carries, reads more slowly and is not simulated in CI.
    * - read_distance: Smaller distance of RBL from VREF at SAE, code 4
      - at least 100 mV
      - 313.1 mV
@@ -305,7 +311,8 @@ at the most), and the BIST takes at
 most 0.05 mW of its own in normal use (0.046 mW) and 0.06 mW with the
 register file's input pins (0.0557 mW). A write-through read returns the
 written word with no wrong bit at every corner and settles Q within 4 ns
-(1.651 ns at the most), and the behavioural view passes its own test. The
+(1.651 ns at the most, on the schematic sense column), and the behavioural
+view passes its own test. The
 drawn array's own configuration holds its read-bitline capacitance to
 15 fF (10.39 fF), and the drawn sense column's holds its latch's offset to
 20 mV of sigma (12.11 mV) and its mean within 10 mV (7.28 mV).

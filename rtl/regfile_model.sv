@@ -22,7 +22,7 @@ module regfile (
   // Pin timing, ns
   localparam realtime SETUP    = 1.0;
   localparam realtime HOLD     = 0.3;
-  localparam realtime ACCESS   = 2.5;  // read_access, 2.215 ns at ss, 1.62 V, -40 C, rounded up
+  localparam realtime ACCESS   = 4.0;  // the specification's read-access limit, as the SDC's RF_Q delay
   localparam realtime HIGH_MIN = 4.5;
 
   typedef struct packed {

@@ -92,9 +92,9 @@ module tb_regfile_model;
     #(PERIOD / 2) CLK = 1'b1;
     #0.2 check("Q holds the old word before the hold time", Q === 16'h0F0F);
     #0.3 check("Q is X after the hold time", Q === 16'hxxxx);
-    #1.9 check("Q is still X just before the access time", Q === 16'hxxxx);
+    #3.4 check("Q is still X just before the access time", Q === 16'hxxxx);
     #0.2 check("Q is the word just after the access time", Q === 16'hBEEF);
-    #2.4 CLK = 1'b0;
+    #0.9 CLK = 1'b0;
 
     // A zero-delay change in the edge's own time step is no violation
     violations = dut.violations;

@@ -96,8 +96,9 @@ operations.
 integrators, module `regfile` with the black box's pins, which a simulation
 selects by defining WELKIN_REGFILE_MODEL. It samples the inputs at the rising
 edge of CLK, drives Q to X 0.3 ns after the edge of a read and to the word
-2.5 ns after it (the worst read access, 2.215 ns, rounded up), and holds Q
-while RE is low. A read of the row written in the same cycle returns the new
+4.0 ns after it, and holds Q while RE is low. The 4.0 ns is the
+specification's read-access limit, which the BIST's timing constraints also
+take as the latest RF_Q. A read of the row written in the same cycle returns the new
 data. It checks the setup of 1.0 ns, the hold of 0.3 ns and the least CLK
 high time of 4.5 ns, reports and counts each violation, and takes a violating
 input as X, so that the write or read that it feeds leaves X. An input that
@@ -124,8 +125,8 @@ runs are `signoff sim` runs, named by their output folder under `build/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array | ci |
-| read_access_stretch (stretch) | at most 3 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| read_access | at most 4 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array, schematic sense column (the drawn column, which the chip carries, reads more slowly and is not simulated in CI) | ci |
+| read_access_stretch (stretch) | at most 3 ns | 2.395 ns | ss, 1.62 V, -40 C | extracted array, schematic sense column (the drawn column, which the chip carries, reads more slowly and is not simulated in CI) | ci |
 | read_distance | at least 100 mV | 313.1 mV | ss, 1.62 V, -40 C | extracted array | ci |
 | latch_offset (design target) | at most 20 mV, one sigma of 40 samples | 12.75 mV | sf, 1.62 V, -40 C | schematic latch, the drawn array's load | ci |
 | read_margin (goal) | at least 100 mV | 262.1 mV | the worst distance (ss) less 4 times the worst sigma (sf) | extracted array and schematic latch | ci |
@@ -143,7 +144,7 @@ runs are `signoff sim` runs, named by their output folder under `build/`.
 | bist_hold | at least 0 ns, fast corner, 5 % derate | 0.058 ns | ff, -40 C, 1.95 V Liberty | routed block | ci |
 | bist_route | 0 violations | 0 violations | | routed block | ci |
 | write_through (project) | 0 wrong Q bits on the write-through reads | 0 errors | all five corners | extracted array | ci |
-| write_through_access (project) | at most 4 ns | 1.651 ns | ss, 1.62 V, -40 C | extracted array | ci |
+| write_through_access (project) | at most 4 ns | 1.651 ns | ss, 1.62 V, -40 C | extracted array, schematic sense column (the drawn column, which the chip carries, reads more slowly and is not simulated in CI) | ci |
 | regfile_view (project) | 0 failures of the behavioural view's test | 0 failures | logic | RTL | ci |
 | storage_short (project) | 0 storage errors | 0 errors | all five corners | extracted array | ci |
 | storage_full (project) | 0 storage errors | 0 errors | tt | extracted array | ci |

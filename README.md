@@ -119,7 +119,7 @@ configuration, and its extraction in the whole circuit stays out of CI
 because it takes the power row over the specification's 1.0 mW (Layout,
 Sense column). The single-cell and single-latch benches (hold, write,
 offset) use the schematics, as the specification asks. The run named `ci`
-is `.ci/run` on a clean clone of commit 19a779b with an empty HOME, whose
+is `.ci/run` on a clean clone of commit f433104 with an empty HOME, whose
 circuits, benches and configurations are those of this README. The other
 runs are `signoff sim` runs, named by their output folder under `build/`.
 
@@ -568,28 +568,36 @@ and Python 3 with numpy, scipy, klayout, pytest and matplotlib, which
 ## Continuous integration
 
 `.ci/run` builds the venv and calls `make test`. On a clean clone of commit
-19a779b beside the shared folder, with an empty HOME and a bare environment,
-it ran 58 min 21 s in all, with 213 CPU-minutes (user and system time of all
-its processes, 12,786 s). The array's and the sense column's
-configurations took about a minute and a half each, the register file's 30
-rows 2,570 s and its three planted faults 723 s. The largest process, a
-whole-circuit ngspice run, held 3,713,688 kB, and five ran at a time, the
-job count that the Makefile takes from the cores and the memory (8 cores
-and 23.5 GB here). Every configuration signed off (SIGNOFF PASS on
-rf_array, rf_sense and regfile).
+f433104 beside the shared folder, with an empty HOME and a bare environment,
+it ran 1 h 40 min 39 s in all, with 352 CPU-minutes (user and system time
+of all its processes, 21,136 s). The array's configuration took 74 s of
+checks and the sense column's 137 s, the register file's 30 rows 4,283 s
+and its three planted faults 1,499 s. The largest process, a whole-circuit
+ngspice run, held 3,713,636 kB, and five ran at a time, the job count that
+the Makefile takes from the cores and the memory (8 cores and 23.5 GB
+here). Every configuration signed off (SIGNOFF PASS on rf_array, rf_sense
+and regfile), with the same figures as the run of 19a779b before it.
+
+The same benches on 19a779b had taken 58 min 21 s and 213 CPU-minutes on
+this machine. No ngspice run changed between the two commits, and the
+machine's cores ran slower. A lone rw_short run at tt, one thread, took
+17 min 14 s after this CI run (`signoff sim` in the clean clone, folder
+`timecheck_tt`), against about 11.5 minutes a corner before.
 
 CI's plan was 45 minutes on this machine and 180 CPU-minutes, and both are
 missed and stay on the pending list (ci_time). rw_short grew from 8 to 10
-cycles for the two write-through reads and takes about 11.5 minutes a
-corner on one thread, and the margin bench's 200 sampled cells add about a
-minute a corner. On a machine with two cores the Makefile gives two slots,
-and CI would come to roughly 115 minutes of its 120, of which the planted
+cycles for the two write-through reads, and the margin bench's 200 sampled
+cells add about a minute a corner. On a machine with two cores the
+Makefile gives two slots. At the speed of the run of 19a779b CI would come
+to roughly 115 minutes of its 120 there, of which the planted
 wordline-driver fault, whose five model corners run one after another,
-takes about 23. That is an estimate from this run, and no run on two cores
-has checked it.
+takes about 23. At the speed of the run of f433104 it would come to about
+3 hours and miss the 120 minutes. Both are estimates, and no run on two
+cores has checked them.
 
 The whole register file has 4,273 transistors: the array 2,048, the
 controller 448 with the write-through compare, the replica 535, two
 decoders of 216, sixteen sense columns of 40, sixteen write drivers of 10
 and 10 decoupling devices on VREF. A whole-circuit run of the ten cycles of
-rw_short takes about 11 to 12 minutes a corner on one thread.
+rw_short takes about 11 to 17 minutes a corner on one thread, as the
+machine's speed varies.

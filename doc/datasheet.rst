@@ -312,9 +312,8 @@ most 0.05 mW of its own in normal use (0.046 mW) and 0.06 mW with the
 register file's input pins (0.0557 mW). A write-through read returns the
 written word with no wrong bit at every corner and settles Q within 4 ns
 (1.651 ns at the most, on the schematic sense column), and the behavioural
-view passes its own test. The
-drawn array's own configuration holds its read-bitline capacitance to
-15 fF (10.39 fF), and the drawn sense column's holds its latch's offset to
+view passes its own test. The drawn array's own configuration holds its
+read-bitline capacitance to 15 fF (10.39 fF), and the drawn sense column's holds its latch's offset to
 20 mV of sigma (12.11 mV) and its mean within 10 mV (7.28 mV).
 
 Read margin and trim

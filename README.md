@@ -98,8 +98,8 @@ selects by defining WELKIN_REGFILE_MODEL. It samples the inputs at the rising
 edge of CLK, drives Q to X 0.3 ns after the edge of a read and to the word
 4.0 ns after it, and holds Q while RE is low. The 4.0 ns is the
 specification's read-access limit, which the BIST's timing constraints also
-take as the latest RF_Q. A read of the row written in the same cycle returns the new
-data. It checks the setup of 1.0 ns, the hold of 0.3 ns and the least CLK
+take as the latest RF_Q. A read of the row written in the same cycle returns
+the new data. It checks the setup of 1.0 ns, the hold of 0.3 ns and the least CLK
 high time of 4.5 ns, reports and counts each violation, and takes a violating
 input as X, so that the write or read that it feeds leaves X. An input that
 changes after the edge in the edge's own time step, as from a zero-delay
